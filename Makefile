@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# Makefile
+# Benches, tests and sign-off of the LNA macro
+# ------------------------------------------------------------------------------
+
+CONFIG  := signoff/lna.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+BENCHES := sparam noise ripple stability wake power_down
+
+.PHONY: all setup $(BENCHES) test signoff check plots clean
+
+# main benches at one corner, figures printed
+all: setup $(BENCHES)
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# what CI runs
+check: test signoff
+
+clean:
+	rm -rf build
+
+# datasheet curves from the last sign-off run
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py

@@ -1,0 +1,157 @@
+# ------------------------------------------------------------------------------
+# post.py
+# Post scripts of the macro's benches
+# ------------------------------------------------------------------------------
+"""Run as `python3 benches/post.py BENCH` from the project root, after the
+bench's deck has run in $SIGNOFF_DIR. Prints the bench's figures as
+`name = value`, and exits non-zero when anything it needs is missing."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+TOP_FILE = "cells/lna_top.sp"
+TOP_CONNECTIONS = ["vdd", "vref", "en", "rfin", "rfout", "0"]
+
+BAND = (0.3e9, 3e9)
+RIPPLE_BAND = (1e6, 100e6)
+SOURCE_OHM = 50.0
+
+CARRIER_HZ = 1e9
+SOURCE_DBM = -40.0
+SETTLE_DB = 0.5
+FINAL_WINDOW_S = 200e-9
+SETTLED_WINDOW_S = 2e-6
+EDGE_GUARD_S = 10e-9
+
+
+def source_amplitude(dbm, ohm=SOURCE_OHM):
+    """Open-circuit amplitude of a source whose available power is dbm."""
+    watts = 10 ** (dbm / 10) * 1e-3
+    return (8 * ohm * watts) ** 0.5
+
+
+def macro_hbts(run_dir, root="."):
+    with open(os.path.join(run_dir, "cells.spice")) as handle:
+        cells = handle.read()
+    with open(os.path.join(root, TOP_FILE)) as handle:
+        top = handle.read()
+    return measure.hbt_terminals(cells + "\n" + top, "lna_top", "xdut", TOP_CONNECTIONS)
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def sparam(run_dir):
+    data = measure.read_wrdata(os.path.join(run_dir, "sp.txt"))
+    frequency = np.real(measure.column(data, "frequency"))
+    s11 = measure.column(data, "s_1_1")
+    s21 = measure.column(data, "s_2_1")
+    s12 = measure.column(data, "s_1_2")
+    s22 = measure.column(data, "s_2_2")
+
+    operating = measure.read_raw(os.path.join(run_dir, "op.raw"))
+    return {
+        "s21_min_db": float(np.min(measure.db20(measure.band(frequency, s21, *BAND)))),
+        "s11_max_db": float(np.max(measure.db20(measure.band(frequency, s11, *BAND)))),
+        "mu_min": float(np.min(measure.edwards_sinsky_mu(s11, s12, s21, s22))),
+        "vce_max_v": measure.vce_max(macro_hbts(run_dir), operating),
+    }
+
+
+def noise(run_dir):
+    data = measure.read_wrdata(os.path.join(run_dir, "noise.txt"))
+    frequency = np.real(measure.column(data, "frequency"))
+    density = measure.column(data, "inoise_spectrum")
+    figure = measure.noise_figure_db(measure.band(frequency, density, *BAND), SOURCE_OHM)
+    return {"nf_max_db": float(np.max(figure))}
+
+
+def ripple(run_dir):
+    data = measure.read_wrdata(os.path.join(run_dir, "ripple.txt"))
+    frequency = np.real(measure.column(data, "frequency"))
+    output = measure.column(data, "v(rfout)")
+    supply = measure.column(data, "v(vdd)")
+    ratio = measure.band(frequency, output / supply, *RIPPLE_BAND)
+    return {"rejection_min_db": float(np.min(-measure.db20(ratio)))}
+
+
+def wake(run_dir):
+    vectors = measure.read_raw(os.path.join(run_dir, "wake.raw"))
+    time = measure.column(vectors, "time")
+    enable = measure.column(vectors, "v(en)")
+    supply = measure.column(vectors, "v(vdd)")
+    half = float(np.max(supply)) / 2
+
+    rise = measure.first_rising_edge(time, enable, half)
+    fall = measure.first_falling_edge(time, enable, half, after=rise)
+    start = fall - FINAL_WINDOW_S
+
+    centres, gains = measure.cycle_gain_db(
+        time, measure.column(vectors, "v(rfout)"), CARRIER_HZ,
+        source_amplitude(SOURCE_DBM), 0.0, fall)
+    final = float(np.mean(gains[centres > start]))
+    settle = measure.settling_time(centres, gains, final, SETTLE_DB, rise, 1 / CARRIER_HZ)
+
+    supply_current = -measure.column(vectors, "i(vdd)")
+    power = measure.window_mean(time, supply * supply_current, start, fall)
+    return {
+        "gain_db": final,
+        "t_wake_ns": settle * 1e9,
+        "vce_max_v": measure.vce_max(macro_hbts(run_dir), vectors),
+        "vreg_v": measure.window_mean(time, measure.column(vectors, "v(xdut.vreg)"), start, fall),
+        "p_active_mw": power * 1e3,
+    }
+
+
+def power_down(run_dir):
+    vectors = measure.read_raw(os.path.join(run_dir, "power_down.raw"))
+    time = measure.column(vectors, "time")
+    enable = measure.column(vectors, "v(en)")
+    supply = measure.column(vectors, "v(vdd)")
+    current = -measure.column(vectors, "i(vdd)")
+    half = float(np.max(supply)) / 2
+
+    rise = measure.first_rising_edge(time, enable, half)
+    fall = measure.first_falling_edge(time, enable, half, after=rise)
+    if fall + 2 * SETTLED_WINDOW_S > time[-1]:
+        raise measure.MeasureError("run ends before the current settles after the pulse")
+    before = measure.window_mean(time, current, rise - EDGE_GUARD_S - SETTLED_WINDOW_S,
+                                 rise - EDGE_GUARD_S)
+    after = measure.window_mean(time, current, time[-1] - SETTLED_WINDOW_S, time[-1])
+    return {"i_pd_ua": max(before, after) * 1e6}
+
+BENCHES = {
+    "sparam": sparam,
+    "noise": noise,
+    "ripple": ripple,
+    "wake": wake,
+    "power_down": power_down,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print("post.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](run_dir)
+    except (measure.MeasureError, OSError) as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,17 @@
+*-------------------------------------------------------------------------------
+* settled.inc
+* Operating-point start for the macro with EN high
+*-------------------------------------------------------------------------------
+* The precharge latch has two states at DC with EN held high, and the
+* operating point of the whole macro fails in some mismatch samples without a
+* start. These are the settled values that the wake bench reaches at tt.
+.nodeset v(xdut.pre)=0 v(xdut.fast)=0
+.nodeset v(xdut.vreg)=2.0 v(xdut.fb)=1.2
+.nodeset v(xdut.xcore.base)=0.80 v(xdut.xcore.repc)=0.80 v(xdut.xcore.e1c)=0.50
+.nodeset v(xdut.xcore.c1)=1.29 v(xdut.xcore.cb)=1.36 v(xdut.xcore.c2)=1.34
+.nodeset v(xdut.xcore.ve2)=0.44
+
+* A teraohm from every node to ground keeps the first Newton steps finite
+* where HBT self-heating starts from zero current. Without it some mismatch
+* samples fell back to a transient operating point or failed.
+.options rshunt=1e12

@@ -1,0 +1,90 @@
+*-------------------------------------------------------------------------------
+* ldo_output_stage.sp
+* Pass device, feedback divider, rail bank and pull-down
+*-------------------------------------------------------------------------------
+.subckt ldo_output_stage VDD33 GATE VREG FB ENA PRE VSS
+* PRE has no use here. The rail ramp is set by the error amplifier's soft start.
+
+*--- enable inverter ------------------------------------------------------------
+* minimum inverter, drives one gate
+XENP  ENB   ENA   VDD33 VDD33 sg13_hv_pmos w=1u   l=0.45u
+* minimum inverter, drives one gate
+XENN  ENB   ENA   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u
+
+*--- pass device ----------------------------------------------------------------
+* 8 mA at 1.0 V drop and ss_cold with the gate above 1 V
+XPASS VREG  GATE  VDD33 VDD33 sg13_hv_pmos w=400u l=0.6u ng=20
+
+*--- feedback divider -----------------------------------------------------------
+* Ten equal 5.2 kohm units set FB = 0.6 VREG, about 38 uA.
+* upper leg, unit 1 of 4
+XRT1  VREG  RT1   VSS   rppd w=1u l=20u
+* upper leg, unit 2 of 4
+XRT2  RT1   RT2   VSS   rppd w=1u l=20u
+* upper leg, unit 3 of 4
+XRT3  RT2   RT3   VSS   rppd w=1u l=20u
+* upper leg, unit 4 of 4
+XRT4  RT3   FB    VSS   rppd w=1u l=20u
+* lower leg, unit 1 of 6
+XRL1  FB    RL1   VSS   rppd w=1u l=20u
+* lower leg, unit 2 of 6
+XRL2  RL1   RL2   VSS   rppd w=1u l=20u
+* lower leg, unit 3 of 6
+XRL3  RL2   RL3   VSS   rppd w=1u l=20u
+* lower leg, unit 4 of 6
+XRL4  RL3   RL4   VSS   rppd w=1u l=20u
+* lower leg, unit 5 of 6
+XRL5  RL4   RL5   VSS   rppd w=1u l=20u
+* lower leg, unit 6 of 6
+XRL6  RL5   RL6   VSS   rppd w=1u l=20u
+* divider switch, wide so its drop moves VREG by a few mV only
+XSWD  RL6   ENA   VSS   VSS   sg13_hv_nmos w=20u l=0.45u ng=2
+
+*--- rail bank ------------------------------------------------------------------
+* 150 pF in forty 50 um square units
+XCB01  VREG  VSS  cap_cmim w=50u l=50u
+XCB02  VREG  VSS  cap_cmim w=50u l=50u
+XCB03  VREG  VSS  cap_cmim w=50u l=50u
+XCB04  VREG  VSS  cap_cmim w=50u l=50u
+XCB05  VREG  VSS  cap_cmim w=50u l=50u
+XCB06  VREG  VSS  cap_cmim w=50u l=50u
+XCB07  VREG  VSS  cap_cmim w=50u l=50u
+XCB08  VREG  VSS  cap_cmim w=50u l=50u
+XCB09  VREG  VSS  cap_cmim w=50u l=50u
+XCB10  VREG  VSS  cap_cmim w=50u l=50u
+XCB11  VREG  VSS  cap_cmim w=50u l=50u
+XCB12  VREG  VSS  cap_cmim w=50u l=50u
+XCB13  VREG  VSS  cap_cmim w=50u l=50u
+XCB14  VREG  VSS  cap_cmim w=50u l=50u
+XCB15  VREG  VSS  cap_cmim w=50u l=50u
+XCB16  VREG  VSS  cap_cmim w=50u l=50u
+XCB17  VREG  VSS  cap_cmim w=50u l=50u
+XCB18  VREG  VSS  cap_cmim w=50u l=50u
+XCB19  VREG  VSS  cap_cmim w=50u l=50u
+XCB20  VREG  VSS  cap_cmim w=50u l=50u
+XCB21  VREG  VSS  cap_cmim w=50u l=50u
+XCB22  VREG  VSS  cap_cmim w=50u l=50u
+XCB23  VREG  VSS  cap_cmim w=50u l=50u
+XCB24  VREG  VSS  cap_cmim w=50u l=50u
+XCB25  VREG  VSS  cap_cmim w=50u l=50u
+XCB26  VREG  VSS  cap_cmim w=50u l=50u
+XCB27  VREG  VSS  cap_cmim w=50u l=50u
+XCB28  VREG  VSS  cap_cmim w=50u l=50u
+XCB29  VREG  VSS  cap_cmim w=50u l=50u
+XCB30  VREG  VSS  cap_cmim w=50u l=50u
+XCB31  VREG  VSS  cap_cmim w=50u l=50u
+XCB32  VREG  VSS  cap_cmim w=50u l=50u
+XCB33  VREG  VSS  cap_cmim w=50u l=50u
+XCB34  VREG  VSS  cap_cmim w=50u l=50u
+XCB35  VREG  VSS  cap_cmim w=50u l=50u
+XCB36  VREG  VSS  cap_cmim w=50u l=50u
+XCB37  VREG  VSS  cap_cmim w=50u l=50u
+XCB38  VREG  VSS  cap_cmim w=50u l=50u
+XCB39  VREG  VSS  cap_cmim w=50u l=50u
+XCB40  VREG  VSS  cap_cmim w=50u l=50u
+
+*--- power-down -----------------------------------------------------------------
+* discharges the bank in about 0.2 us
+XPD   VREG  ENB   VSS   VSS   sg13_hv_nmos w=10u l=0.45u
+
+.ends ldo_output_stage

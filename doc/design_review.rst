@@ -1,0 +1,122 @@
+.. -----------------------------------------------------------------------------
+.. design_review.rst
+.. Review findings on the macro's plan and their cover
+.. -----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Scope
+=======
+
+The plan was reviewed before design by reviewers who had only the requirements and the plan. They worked concrete cases by hand and with small numerical solves, without circuit simulation. A second review of the plan gave four more cases (R1 to R4). Each case that held for the plan is kept below with its fix and the run that covers it. States are those of the sign-off run named in the README.
+
+2 Findings
+==========
+
+The table below lists every finding, its severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state
+   * - DR1
+     - T1's base-collector capacitance, multiplied by 1 + A1 at the input, takes S11 at 3 GHz to -9 to -10 dB at ss_cold once extraction is added.
+     - serious
+     - Common-base cascode T1C on T1. The input capacitance is budgeted for layout.
+     - Row s11 at every corner (met on the schematic). The extracted core is not drawn yet, so the extracted case is pending.
+   * - DR2
+     - A -30 dBm tone drives T1 past 1.5 V at ss_cold and compresses the measured gain.
+     - serious
+     - Cascode holds T1 near 0.7 V. The wake tone is -40 dBm.
+     - Row hbt_vce (wake bench, every corner). The -30 dBm run at ss_cold with VREG 2 % high was made on the core's block bench (1.30 V); the macro-level record that sets the datasheet's largest input is not made yet.
+   * - DR3
+     - The replica cannot charge Cin and CF in time, so Ic1 arrives after 1.5 us and Vce1 peaks at 1.61 V.
+     - serious
+     - While FAST is high, RB1 is bypassed and a second replica at 1 mA holds the base. PRE ends only after FB trips and a 20 ns delay.
+     - Rows wake_up and hbt_vce at every corner. The slowest and fastest rail ramps at ss_cold were run on the core's block bench only.
+   * - DR4
+     - A bias that leads the rail overstresses T2 on wake-up and on power-down.
+     - serious
+     - The replica is fed from VREG, FAST holds the base on it in power-down too, and the cascode base is decoupled to both rails so that it follows a rail ramp.
+     - Row hbt_vce, whose wake bench includes EN falling, at every corner. Runs with EN toggled before the rail settles and with VREF stepping after PRE are not made yet.
+   * - DR5
+     - PRE never ends if EN falls during the precharge, and the precharge keeps drawing current.
+     - serious
+     - PRE is ENA and not done, where done is set by the delayed FB trip or the timeout and cleared by ENA low. PRE cannot outlive ENA.
+     - Row power_down_current at ff_hot, whose bench applies a 150 ns EN pulse.
+   * - DR6
+     - The gain budget disagreed with the headroom and power tables.
+     - minor
+     - One set of values (RC1 282 ohm, RE 124 ohm, RC2 186 ohm, RF 1.1 kohm) gives about 17 dB at tt.
+     - Row s21 at every corner. The model's iip3 is not built yet.
+   * - DR7
+     - Above 2 MHz the VREG pole costs too much phase, and below 1.5 MHz the loop settles too slowly.
+     - minor
+     - The loop is compensated for a crossover inside the window with a 300 ohm load. In the macro it crosses at 1.35 MHz at tt and 0.75 MHz at ss_hot, below the window, because the amplifier's bias current follows VDD33 less its threshold. The wake-up row still holds with 360 ns to spare at ss_hot. A supply-independent bias for the amplifier is the next step.
+     - Rows regulator_stability (88.5 degrees or more) and wake_up (639 ns or less) at every corner.
+   * - DR8
+     - The pair's loop gain crosses unity more than once, and a search that takes the first crossing reports the harmless one.
+     - minor
+     - lna_pm_deg is the smallest margin over every crossing in both source cases, 180 where there is none.
+     - tests/test_measure.py (loops with two crossings in either order, none, and a loop still above unity at the end of the sweep).
+   * - R1
+     - The phantom-zero capacitor across RE adds a loop pole. At 280 fF it takes the source-open margin to 37 degrees at ss_cold.
+     - serious
+     - The capacitor (3 fF) sits across RF, where it adds about 12 degrees. Larger values cost S11 (24 fF gives -10.5 dB at 3 GHz).
+     - Row lna_stability at every corner, and the placement sweep kept in section 3.
+   * - R2
+     - The bias buffer's offset sets Ic1 while FAST is high, and no row looks at it with mismatch during wake-up.
+     - serious
+     - The buffer is a scaled replica without a loop, split into eight instances. Its offset is -1.6 to +2.9 mV over 20 fixed-seed samples at ss_cold (about 3 mV at three sigma).
+     - Project row hbt_vce_wake_mismatch (wake bench, 10 fixed-seed mismatch samples at ss_cold): 1.23 V at most.
+   * - R3
+     - Nothing set the pass gate during PRE, so the rail either collapsed or overshot at the hand-over.
+     - serious
+     - The error amplifier owns GATE at every moment. The rail ramps through the pass device as the loop follows a soft-start reference, with a feed-forward during PRE, so there is no hand-over step.
+     - Rows wake_up and regulator_startup at every corner.
+   * - R4
+     - No row holds the RF figures with the extracted core.
+     - serious
+     - Once drawn, lna_core gets its layout key in the macro's own configuration, so every bench there simulates the extracted core inside lna_top and every row holds at every corner with the same limits.
+     - Pending until the core is drawn (signoff/pending, drawn_core).
+
+3 Phantom-zero placement
+========================
+
+The sweep below was run on the core's block bench with Tian's method, source at 50 ohm and open. It gives the smallest margin in degrees over every unity crossing. The 50 ohm case is set by the crossing near 0.6 MHz, which the capacitor does not touch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placement
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - none
+     - 109.6 / 64.1
+     - 106.9 / 61.1
+     - 113.9 / 67.7
+     - 111.6 / 66.2
+   * - 280 fF across RE
+     - 109.6 / 43.0
+     - 106.9 / 37.1
+     - 113.9 / 49.4
+     - 111.6 / 47.2
+   * - 3 fF across RF
+     - 109.6 / 74.6
+     - 106.9 / 73.1
+     - 113.9 / 76.9
+     - 111.6 / 75.7
+   * - 24 fF across RF
+     - 109.6 / 94.9
+     - 106.9 / 90.8
+     - 113.9 / 96.2
+     - 111.6 / 95.3

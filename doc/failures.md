@@ -1,0 +1,61 @@
+# Design failures
+
+Each note gives the failure as it was met, its cause and the fix. Block notes come from the block benches in `benches/blocks`; macro notes from the benches in `benches` through `lna_top`.
+
+## 1. Feedback pair and bias
+
+### 1.1 Amplifier buffer held T2 and itself above 1.5 V
+The first precharge buffer was an HBT amplifier, always on. Its pair's collector sat at VREG (about 1.9 V Vce), and it had a second stable state with its output at VREG. Cascodes and a full turn-off with FAST low removed both, but the buffer then slewed during the rail ramp and overshot the base by 44 mV, which took T2 to 2.0 V at tt. In the macro's first wake run at tt, T2 reached 1.75 V and a buffer device 1.81 V. The buffer is now a second replica, eight diode-connected devices at the replica's current density, with no loop to overshoot.
+
+### 1.2 Replica noise on the base
+The replica's collector noise reached the T1 base through RB1 and gave an NF of 3.1 dB. 9.6 pF on the replica collector brought it to 2.2 dB.
+
+### 1.3 Phantom capacitor too large
+24 fF across RF gave S11 of -10.5 dB at 3 GHz, because the loop multiplies it at the input. It is 3 fF now.
+
+### 1.4 Buffer offset from per-instance mismatch
+The kit draws a 10 % area mismatch for every npn13G2 instance whatever its Nx, so one replica device and one buffer device gave an offset sigma of 2.8 mV, and one of 20 samples at ss_cold reached 1.52 V Vce. T1, the replica and the buffer are now split into 4, 4 and 8 instances.
+
+### 1.5 Cascode base lagged the rail ramp
+With its decoupling to VSS only, the T1C base trailed a rising rail and T1C reached 1.30 V at ss_cold. The decoupling is split between VSS and VREG in the ratio of the stack (1.16 V now).
+
+### 1.6 Bypass switch charge kick
+A 40 um RB1 bypass switch kicked the base at the FAST edge and gave 1.309 V in the design-target run (ss_cold, VREG 2 % high, -30 dBm). At 20 um it is 1.297 V.
+
+## 2. Regulator
+
+### 2.1 Rail ramp lagged the soft-start reference
+The error amplifier needs an input error in proportion to the slope of GATE, so with only the loop the rail trailed the soft-start ramp and settled late. A feed-forward current, switched on by PRE, now walks GATE down at about the rate that the ramp needs.
+
+### 2.2 Slow hand-over from the soft-start node to VREF
+The input pair had too much overdrive, so the hand-over between the two reference devices crept. The pair was widened and runs at 5 uA a side.
+
+### 2.3 Feed-forward drew current in power-down
+The first feed-forward drew 0.11 mA with ENA low (the macro's first power-down run read 160 uA at ff_hot with it) and sank current where it should source, because its output was tied to the wrong node. It now feeds the FB-side load.
+
+### 2.4 Supply rejection of 11 dB at tt
+The output sink's bias followed VDD33, so supply ripple reached GATE as gate-source voltage on the pass device. The sink's gate is now filtered (480 kohm, 1 pF), and PRE bypasses the filter so that the sink is ready at once on wake. The regulator alone then gives 21.8 dB at tt.
+
+### 2.5 Overshoot with the feed-forward always on
+With the feed-forward running after PRE, the 10 uA tail could not overrule its 20 uA and the rail rose to 2.052 V when PRE ended at 300 ns. The feed-forward is gated by PRE.
+
+### 2.6 False operating point in the loop bench
+The operating point found VREG at 3.1 to 3.4 V at tt and ff_hot. A nodeset on the rail in the bench starts the solver in the regulated state.
+
+## 3. Power control
+
+### 3.1 Timeout short at tt
+The timeout was 463 ns with 180 kohm. The resistor is now 194 kohm, which gives 498 ns at tt.
+
+## 4. Macro
+
+### 4.1 Operating point failed in mismatch samples
+In the sparam bench, one or two of the 20 mismatch samples at tt failed their operating point. Gmin and source stepping failed, and the transient fallback stopped with a time step too small, after HBT self-heating had received a NaN in the first Newton steps. The other runs converged only by the transient fallback. A start from the settled values and a teraohm from every node to ground (`benches/settled.inc`) make every sample converge directly, with S21 and S11 at tt unchanged to six digits.
+
+## 5. Benches
+
+### 5.1 Noise of a hot source resistor
+ngspice 45 reads a resistor's `temp=16.85` as about 317 K of noise. The noise bench sets the source resistor's `dtemp` from its own temperature instead, which gives exactly 290 K.
+
+### 5.2 Loop-gain output names
+In the stability bench, ngspice read `$source.txt` in a file name as a variable named `source.txt` and wrote nothing. The bench now writes each source case as its own block of commands.
