@@ -8,7 +8,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := sparam noise ripple stability wake power_down
 
-.PHONY: all setup $(BENCHES) test signoff check plots clean
+.PHONY: all setup $(BENCHES) test signoff check pending plots clean
 
 # main benches at one corner, figures printed
 all: setup $(BENCHES)
@@ -25,8 +25,12 @@ test: setup
 signoff:
 	signoff run $(CONFIG)
 
-# what CI runs
-check: test signoff
+# what CI runs, then the open items
+check: test signoff pending
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -103,10 +103,10 @@ Two commands set up and run everything on a fresh machine.
 | Command      | What it does                                                        |
 |--------------|---------------------------------------------------------------------|
 | `make`       | installs the Python packages, runs the six benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
-| `make check` | the test command: installs the Python packages, runs the tests, then `signoff run signoff/lna.toml` whole; CI runs it through `.ci/run` |
+| `make check` | the test command: installs the Python packages, runs the tests, then `signoff run signoff/lna.toml` whole, and prints the open items; CI runs it through `.ci/run` |
 
-A whole sign-off run took 6 min 40 s on 8 cores.
+The whole of `.ci/run` took 6 min 34 s on 8 cores, almost all of it in the sign-off run.
 
 ## 6 Open items
 
-Everything not yet met or not yet built stands in `signoff/pending`, which the sign-off run prints. Now that is the behavioural model with its gain agreement and IIP3 rows, the drawn core with its own rule script and its analog configuration, the planted faults, the outside-CI runs at the crossing corners, the large-signal record, and two budgets of the regulator (its crossover window and its own rejection) that no specification row checks. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
+Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off run. Now that is the behavioural model with its gain agreement and IIP3 rows, the drawn core with its own rule script and its analog configuration, the planted faults, the outside-CI runs at the crossing corners, the large-signal record, and two budgets of the regulator (its crossover window and its own rejection) that no specification row checks. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
