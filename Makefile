@@ -25,8 +25,10 @@ test: setup
 signoff:
 	signoff run $(CONFIG)
 
-# what CI runs, then the open items
-check: test signoff pending
+# what CI runs; the open items are printed whatever the verdict
+check: test
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
