@@ -21,9 +21,9 @@ EN┤ power_control ├──────►│ ldo_error_amp  ├────�
                                           └────────────────────────────┘
 ```
 
-The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode. Together they keep every collector-emitter voltage near or below 1.2 V from a 2.0 V rail, settled, under signal and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds about 12 degrees to the loop's margin with the source open.
+The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode. Together they keep every collector-emitter voltage near or below 1.2 V from a 2.0 V rail, settled, under signal and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds about 12 degrees to the loop's margin with the source open (core block bench, Tian's method, all four corners).
 
-The replica bias is a 1:5 copy of T1 fed from VREG, so Ic1 follows the rail at every instant. While FAST is high (during the precharge and in power-down) RB1 is bypassed and a second replica, eight diode-connected devices at 1 mA, holds the T1 base on the replica voltage. It has no loop, so it cannot overshoot while the rail ramps, and its offset over 20 fixed-seed mismatch samples at ss_cold stayed within 3 mV.
+The replica bias is a 1:5 copy of T1 fed from VREG, so Ic1 follows the rail at every instant. While FAST is high (during the precharge and in power-down) RB1 is bypassed and a second replica, eight diode-connected devices at 1 mA, holds the T1 base on the replica voltage. It has no loop, so it cannot overshoot while the rail ramps, and its offset stayed between -1.6 and +2.9 mV over 20 fixed-seed mismatch samples of the core's wake bench at ss_cold.
 
 The error amplifier owns the pass gate at every moment. On wake-up its loop follows a soft-start reference, with a feed-forward during PRE, so the rail ramps through the pass device and there is no hand-over step when PRE ends. PRE ends once FB passes about 95 % of VREF and 20 ns more, or after a timeout of about 500 ns, and it can never outlive ENA.
 
