@@ -105,7 +105,7 @@ Two commands set up and run everything on a fresh machine.
 | `make`       | installs the Python packages, runs the six benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, runs the tests, then `signoff run signoff/lna.toml` whole, and prints the open items; CI runs it through `.ci/run` |
 
-The whole of `.ci/run` took 6 min 34 s on 8 cores, almost all of it in the sign-off run.
+The whole of `.ci/run` took 7 min 0 s on 8 cores in the last clean-clone run, almost all of it in the sign-off run.
 
 ## 6 Open items
 
