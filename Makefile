@@ -8,7 +8,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := sparam noise ripple stability wake power_down
 
-.PHONY: all setup $(BENCHES) test signoff check pending plots clean
+.PHONY: all setup $(BENCHES) test layout signoff check pending plots clean
 
 # main benches at one corner, figures printed
 all: setup $(BENCHES)
@@ -22,7 +22,13 @@ $(BENCHES):
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn core, built and never committed
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna_core.py
+
+signoff: layout
 	signoff run $(CONFIG)
 
 # what CI runs; the open items are printed whatever the verdict

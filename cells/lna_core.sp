@@ -6,8 +6,13 @@
 .subckt lna_core VREG RFIN RFOUT FAST VSS
 
 *--- input coupling -------------------------------------------------------------
-* 40 pF keeps S11 near -16 dB at 0.3 GHz
-XCIN   RFIN   base   cap_cmim  w=163u l=163u
+* 40 pF keeps S11 near -16 dB at 0.3 GHz. One MIM device may hold at most
+* 5,625 um2 and 8 pF, so it is five units of 7.97 pF.
+XCIN1  RFIN   base   cap_cmim  w=72.9u l=72.9u
+XCIN2  RFIN   base   cap_cmim  w=72.9u l=72.9u
+XCIN3  RFIN   base   cap_cmim  w=72.9u l=72.9u
+XCIN4  RFIN   base   cap_cmim  w=72.9u l=72.9u
+XCIN5  RFIN   base   cap_cmim  w=72.9u l=72.9u
 
 *--- input stage ----------------------------------------------------------------
 * Every npn13G2 instance draws its own 10 % area mismatch whatever its Nx, so
@@ -43,8 +48,11 @@ XQ2    c2     c1     ve2   VSS   npn13G2  Nx=6
 XRE    ve2    VSS    VSS   rppd  w=4u l=1.65u
 * 186 ohm, 0.66 V drop at 3.5 mA
 XRC2   VREG   c2     VSS   rppd  w=4u l=2.6u
-* 30 pF, 0.25 dB into 50 ohm at 0.3 GHz
-XCOUT  c2     RFOUT  cap_cmim  w=141u l=141u
+* 30 pF, 0.25 dB into 50 ohm at 0.3 GHz, four units of 7.46 pF
+XCOUT1 c2     RFOUT  cap_cmim  w=70.5u l=70.5u
+XCOUT2 c2     RFOUT  cap_cmim  w=70.5u l=70.5u
+XCOUT3 c2     RFOUT  cap_cmim  w=70.5u l=70.5u
+XCOUT4 c2     RFOUT  cap_cmim  w=70.5u l=70.5u
 
 *--- feedback -------------------------------------------------------------------
 * 1.1 kohm centres the input on 50 ohm over the corners
@@ -68,8 +76,9 @@ XQREP3 repc   repb   VSS   VSS   npn13G2  Nx=1
 XQREP4 repc   repb   VSS   VSS   npn13G2  Nx=1
 * 9.7 kohm, five times RB1 for the same base-current drop as T1
 XRBREP repc   repb   VSS   rppd  w=1u l=37.5u
-* 9.6 pF shunts the replica noise away from RB1
-XCREP  repc   VSS    cap_cmim  w=80u l=80u
+* 9.6 pF shunts the replica noise away from RB1, two units of 4.8 pF
+XCREP1 repc   VSS    cap_cmim  w=56.6u l=56.6u
+XCREP2 repc   VSS    cap_cmim  w=56.6u l=56.6u
 * 2 kohm bias feed, 96 ns with Cin and CF
 XRB1   repc   base   VSS   rppd  w=1u l=7.5u
 
