@@ -6,13 +6,13 @@
 .subckt lna_core VREG RFIN RFOUT FAST VSS
 
 *--- input coupling -------------------------------------------------------------
-* 40 pF keeps S11 near -16 dB at 0.3 GHz. One MIM device may hold at most
-* 5,625 um2 and 8 pF, so it is five units of 7.97 pF.
-XCIN1  RFIN   base   cap_cmim  w=72.9u l=72.9u
-XCIN2  RFIN   base   cap_cmim  w=72.9u l=72.9u
-XCIN3  RFIN   base   cap_cmim  w=72.9u l=72.9u
-XCIN4  RFIN   base   cap_cmim  w=72.9u l=72.9u
-XCIN5  RFIN   base   cap_cmim  w=72.9u l=72.9u
+* 40 pF holds S11 at 0.3 GHz. One MIM device may hold at most 5,625 um2 and
+* 8 pF, so it is five units of 7.97 pF, bottom plates on RFIN.
+XCIN1  base   RFIN   cap_cmim  w=72.9u l=72.9u
+XCIN2  base   RFIN   cap_cmim  w=72.9u l=72.9u
+XCIN3  base   RFIN   cap_cmim  w=72.9u l=72.9u
+XCIN4  base   RFIN   cap_cmim  w=72.9u l=72.9u
+XCIN5  base   RFIN   cap_cmim  w=72.9u l=72.9u
 
 *--- input stage ----------------------------------------------------------------
 * Every npn13G2 instance draws its own 10 % area mismatch whatever its Nx, so
@@ -29,17 +29,25 @@ XRC1A  VREG   c1     VSS   rppd  w=2u l=4.1u
 XRC1B  VREG   c1     VSS   rppd  w=2u l=4.1u
 
 *--- cascode bias ---------------------------------------------------------------
-* 5.7 kohm, 0.11 mA through the stack
-XRCB1  VREG   cb     VSS   rppd  w=1u l=22u
+* 0.8 kohm and 2.9 kohm, 0.11 mA through the stack, tapped at clb for the clamp
+XRCB1A VREG   clb    VSS   rppd  w=1u l=3u
+XRCB1B clb    cb     VSS   rppd  w=1u l=11u
 * diode tracks the Vbe of T1C
 XQCB   cb     cb     cbl   VSS   npn13G2  Nx=1
-* 5.2 kohm, sets the 0.5 V that T1 keeps as Vce
-XRCB2  cbl    VSS    VSS   rppd  w=1u l=20u
+* 7.5 kohm puts the cascode base near 1.6 V, so T1 keeps about 0.75 V
+XRCB2  cbl    VSS    VSS   rppd  w=1u l=29u
 * The decoupling is split between the rails in the ratio of the stack, so the
 * cascode base follows a rail ramp at once and T1C stays below 1.2 V.
 * 3 pF each
 XCCBL  cb     VSS    cap_cmim  w=45u l=45u
 XCCBH  VREG   cb     cap_cmim  w=45u l=45u
+
+*--- c1 clamp -------------------------------------------------------------------
+* A strong input drives T1 to peaks that saturate T1C and cut T2 off, so that
+* T1C and T2 see nearly all of VREG once the swing turns. The follower feeds
+* c1 once it falls about 1.1 V below clb, which keeps T1C out of saturation
+* and T2 on. It is off by 0.6 V when settled.
+XQCL   VREG   clb    c1    VSS   npn13G2  Nx=1
 
 *--- second stage ---------------------------------------------------------------
 * 3.5 mA at Nx=6, well below the high-injection knee
@@ -48,17 +56,18 @@ XQ2    c2     c1     ve2   VSS   npn13G2  Nx=6
 XRE    ve2    VSS    VSS   rppd  w=4u l=1.65u
 * 186 ohm, 0.66 V drop at 3.5 mA
 XRC2   VREG   c2     VSS   rppd  w=4u l=2.6u
-* 30 pF, 0.25 dB into 50 ohm at 0.3 GHz, four units of 7.46 pF
+* 22 pF in three units of 7.46 pF, bottom plates on RFOUT. More buys no gain
+* at 0.3 GHz and costs MIM area.
 XCOUT1 c2     RFOUT  cap_cmim  w=70.5u l=70.5u
 XCOUT2 c2     RFOUT  cap_cmim  w=70.5u l=70.5u
 XCOUT3 c2     RFOUT  cap_cmim  w=70.5u l=70.5u
-XCOUT4 c2     RFOUT  cap_cmim  w=70.5u l=70.5u
 
 *--- feedback -------------------------------------------------------------------
-* 1.1 kohm centres the input on 50 ohm over the corners
-XRF    ve2    fb     VSS   rppd  w=1u l=4u
-* 8 pF, a short against RF down to 0.3 GHz
-XCF    fb     base   cap_cmim  w=73u l=73u
+* 0.9 kohm puts the input near 41 ohm at tt and 55 ohm at ss_hot, which
+* centres S11 over the corners once the bottom plates load the base
+XRF    ve2    fb     VSS   rppd  w=1u l=3.2u
+* 4 pF, a short against RF down to 0.3 GHz, bottom plate on fb
+XCF    base   fb     cap_cmim  w=52u l=52u
 * The phantom zero sits across RF. Across RE it adds a loop pole instead.
 * 3 fF, worth 12 degrees of margin for 0.6 dB of S11 at 3 GHz
 XCPH   ve2    fb     cap_cmim  w=1.42u l=1.42u
