@@ -8,7 +8,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := sparam noise ripple stability wake power_down
 
-.PHONY: all setup $(BENCHES) test layout signoff check pending plots clean
+.PHONY: all setup $(BENCHES) test layout rules signoff check pending plots clean
 
 # main benches at one corner, figures printed
 all: setup $(BENCHES)
@@ -27,6 +27,10 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna_core.py
+
+# the project's own measure of LU.b and the wide-metal spacing rules
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/lna_core.gds
 
 signoff: layout
 	signoff run $(CONFIG)
