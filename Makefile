@@ -8,7 +8,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := sparam noise ripple stability wake power_down
 
-.PHONY: all setup $(BENCHES) test layout rules signoff check pending plots clean
+.PHONY: all setup $(BENCHES) test layout rules signoff check pending plots crossings clean
 
 # main benches at one corner, figures printed
 all: setup $(BENCHES)
@@ -19,7 +19,7 @@ setup:
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 
 # drawn core, built and never committed
@@ -46,6 +46,10 @@ pending:
 
 clean:
 	rm -rf build
+
+# crossing corners and stress runs, outside CI, recorded in doc/crossings.md
+crossings:
+	$(PYTHON) benches/crossings/run.py $(PART)
 
 # datasheet curves from the last sign-off run
 plots:

@@ -5,7 +5,7 @@
 """Command bench, run by signoff at each corner from the project root.
 
 Both loops are broken inside the simulated netlists by Tian's method. The
-pair's loop is cut where the feedback capacitor XCF meets the T1 base, with
+pair's loop is cut where the feedback capacitor meets the T1 base, with
 the source at 50 ohm and open. The regulator's loop is cut at FB, between the
 divider tap and the error amplifier's input. Prints lna_pm_deg and ldo_pm_deg,
 each the smallest margin over every unity crossing (180 where there is none).
@@ -21,6 +21,12 @@ import measure  # noqa: E402
 
 TOP_FILE = "cells/lna_top.sp"
 SETTLED_FILE = "benches/settled.inc"
+
+# the feedback capacitor's two nets, and the side that is cut
+CUT_MODEL = "cap_cmim"
+CUT_NETS = ["base", "fb"]
+CUT_NODE = "base"
+CUT_RETURN = "tian_return"
 
 LNA_SWEEP = "dec 40 1k 30g"
 LDO_SWEEP = "dec 40 10 1g"
@@ -88,38 +94,45 @@ class BreakError(Exception):
     pass
 
 
-def cut_subcircuit(text, cell, instance, pin, node, new_node, probe, new_is_return):
+def cut_subcircuit(text, cell, model, nets, node, new_node, probe, new_is_return):
     """Move one pin of one instance onto a new node, and add the probes.
 
+    The instance is found by its model and nets, because an extracted cell is
+    flat and renames its devices: exactly one instance of the model inside the
+    cell may touch every net in nets, and node must be exactly one of its pins.
     The probe source V<probe> runs from the return side of the cut to the
     forward side, and I<probe> feeds the return side.
     """
     return_node, forward_node = (new_node, node) if new_is_return else (node, new_node)
-    lines = text.splitlines()
+    wanted = {net.lower() for net in nets}
     inside = False
-    found = False
+    seen_cell = False
+    matches = []
     result = []
-    for line in lines:
+    for line in measure._logical_lines(text):
         words = line.split()
         lower = [word.lower() for word in words]
-        if lower[:1] == [".subckt"] and lower[1:2] == [cell]:
-            inside = True
-        elif inside and lower[:1] == [".ends"]:
-            if not found:
-                raise BreakError(f"{instance} not found in {cell}")
+        if lower[0] == ".subckt" and lower[1:2] == [cell]:
+            inside = seen_cell = True
+        elif inside and lower[0] == ".ends":
+            if len(matches) != 1:
+                raise BreakError(f"{len(matches)} instances of {model} on {', '.join(nets)} in {cell}")
             result.append(f"V{probe} {return_node} {forward_node} dc 0 ac 0")
             result.append(f"I{probe} 0 {return_node} dc 0 ac 0")
             inside = False
-        elif inside and lower[:1] == [instance.lower()]:
-            if found:
-                raise BreakError(f"{instance} appears twice in {cell}")
-            if len(words) <= pin or lower[pin] != node.lower():
-                raise BreakError(f"{instance} pin {pin} is not on {node}: {line}")
-            words[pin] = new_node
-            line = " ".join(words)
-            found = True
+        elif inside and lower[0].startswith("x"):
+            plain = [index for index, word in enumerate(lower) if "=" not in word][1:]
+            if plain and lower[plain[-1]] == model.lower():
+                pins = plain[:-1]
+                if wanted <= {lower[index] for index in pins}:
+                    on_node = [index for index in pins if lower[index] == node.lower()]
+                    if len(on_node) != 1:
+                        raise BreakError(f"{words[0]} has {len(on_node)} pins on {node}")
+                    words[on_node[0]] = new_node
+                    line = " ".join(words)
+                    matches.append(words[0])
         result.append(line)
-    if not found:
+    if not seen_cell:
         raise BreakError(f"subcircuit {cell} not found")
     return "\n".join(result) + "\n"
 
@@ -150,9 +163,9 @@ def main():
         return 2
 
     try:
-        cells = cut_subcircuit(read(netlist), "lna_core", "XCF", 2, "base",
-                               "tian_return", "tian", new_is_return=True)
-        top = cut_subcircuit(read(TOP_FILE), "lna_top", "XEA", 2, "FB",
+        cells = cut_subcircuit(read(netlist), "lna_core", CUT_MODEL, CUT_NETS, CUT_NODE,
+                               CUT_RETURN, "tian", new_is_return=True)
+        top = cut_subcircuit(read(TOP_FILE), "lna_top", "ldo_error_amp", ["FB"], "FB",
                              "fb_forward", "ldo", new_is_return=False)
     except (BreakError, OSError) as error:
         print(f"stability.py: {error}", file=sys.stderr)

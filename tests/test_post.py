@@ -64,8 +64,8 @@ XQ1 c1 base VSS VSS npn13G2 Nx=10
 
 
 def test_cut_moves_one_pin_and_adds_probes():
-    cut = stability.cut_subcircuit(CORE, "lna_core", "XCF", 2, "base", "tian_return",
-                                   "tian", new_is_return=True)
+    cut = stability.cut_subcircuit(CORE, "lna_core", "cap_cmim", ["base", "mid"], "base",
+                                   "tian_return", "tian", new_is_return=True)
     lines = cut.splitlines()
     assert "XCF mid tian_return cap_cmim w=5u l=5u" in lines
     assert "XQ1 c1 base VSS VSS npn13G2 Nx=10" in lines
@@ -75,13 +75,44 @@ def test_cut_moves_one_pin_and_adds_probes():
 
 
 def test_cut_on_forward_side_turns_the_probe():
-    cut = stability.cut_subcircuit(CORE, "lna_core", "XCF", 2, "base", "forward",
-                                   "probe", new_is_return=False)
+    cut = stability.cut_subcircuit(CORE, "lna_core", "cap_cmim", ["base", "mid"], "base",
+                                   "forward", "probe", new_is_return=False)
     assert "Vprobe base forward dc 0 ac 0" in cut
     assert "Iprobe 0 base dc 0 ac 0" in cut
 
 
-@pytest.mark.parametrize("instance, pin, node", [("XCX", 2, "base"), ("XCF", 1, "base")])
-def test_cut_fails_when_the_pin_is_not_there(instance, pin, node):
+def test_cut_finds_a_renamed_device_on_a_continued_line():
+    flat = """.subckt lna_core base mid VSS
+X17 base
++ mid cap_cmim w=5u l=5u
+C3 base mid 1.2f
+.ends lna_core
+"""
+    cut = stability.cut_subcircuit(flat, "lna_core", "cap_cmim", ["base", "mid"], "mid",
+                                   "n", "p", new_is_return=True)
+    assert "X17 base n cap_cmim w=5u l=5u" in cut.splitlines()
+    assert "C3 base mid 1.2f" in cut.splitlines()
+
+
+@pytest.mark.parametrize("model, nets, node", [
+    ("cap_cmim", ["base", "c1"], "base"),
+    ("cap_rfcmim", ["base", "mid"], "base"),
+    ("cap_cmim", ["base", "mid"], "c1"),
+])
+def test_cut_fails_when_the_pin_is_not_there(model, nets, node):
     with pytest.raises(stability.BreakError):
-        stability.cut_subcircuit(CORE, "lna_core", instance, pin, node, "n", "p", True)
+        stability.cut_subcircuit(CORE, "lna_core", model, nets, node, "n", "p", True)
+
+
+def test_cut_fails_on_two_candidates():
+    split = CORE.replace("XCF mid base cap_cmim w=5u l=5u",
+                         "XCF1 mid base cap_cmim w=5u l=5u\nXCF2 base mid cap_cmim w=5u l=5u")
+    with pytest.raises(stability.BreakError):
+        stability.cut_subcircuit(split, "lna_core", "cap_cmim", ["base", "mid"], "base",
+                                 "n", "p", True)
+
+
+def test_cut_fails_without_the_cell():
+    with pytest.raises(stability.BreakError):
+        stability.cut_subcircuit(CORE, "other_core", "cap_cmim", ["base", "mid"], "base",
+                                 "n", "p", True)
