@@ -7,9 +7,9 @@
 * start. These are the settled values that the wake bench reaches at tt.
 .nodeset v(xdut.pre)=0 v(xdut.fast)=0
 .nodeset v(xdut.vreg)=2.0 v(xdut.fb)=1.2
-.nodeset v(xdut.xcore.base)=0.80 v(xdut.xcore.repc)=0.80 v(xdut.xcore.e1c)=0.50
-.nodeset v(xdut.xcore.c1)=1.29 v(xdut.xcore.cb)=1.36 v(xdut.xcore.c2)=1.34
-.nodeset v(xdut.xcore.ve2)=0.44
+.nodeset v(xdut.xcore.base)=0.80 v(xdut.xcore.repc)=0.80 v(xdut.xcore.e1c)=0.73
+.nodeset v(xdut.xcore.c1)=1.28 v(xdut.xcore.cb)=1.59 v(xdut.xcore.c2)=1.35
+.nodeset v(xdut.xcore.ve2)=0.43 v(xdut.xcore.clb)=1.91
 
 * A teraohm from every node to ground keeps the first Newton steps finite
 * where HBT self-heating starts from zero current. Without it some mismatch

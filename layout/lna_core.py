@@ -1,0 +1,1103 @@
+# ------------------------------------------------------------------------------
+# lna_core.py
+# Draws the feedback pair lna_core from the IHP SG13G2 PCells and writes
+# build/gds/lna_core.gds
+#
+# Run from the project's root as `make layout`, that is
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
+#
+# Each device's sizes (w, l, Nx, ng) are read from cells/lna_core.sp by instance
+# name when the script runs; where each instance goes is written out below, one
+# entry per instance name (PLACEMENT). An instance of the netlist with no entry,
+# or an entry that names no instance, stops the script with a message.
+#
+# Floor plan, bottom to top (x to the right, um):
+#   input block  two rows of MIM units: CCBL CIN1 CIN2 CIN3 CREP1 below, and
+#                CCBH CIN4 CF CIN5 CREP2 above, next to the band. Neighbours
+#                that share a net on a plate are strapped on that plate's layer
+#                (TopMetal1 for the first terminal, Metal5 for the second), so
+#                the wiring follows the netlist's terminal order
+#   band         VSS rail (Metal3 over a ptap1 strip); precharge buffer (zone
+#                A); the npn arrays under a ptap1 strip (zone B); T2 with RE,
+#                RC2, RF, the phantom capacitor and the c1 clamp (zone D); the
+#                resistor bank (zone C); VREG rail (Metal3)
+#   output row   the COUT units
+#   ring         ptap1 under a Metal3 VSS ring around everything
+# Layers: Metal1 device wiring, Metal2 tracks in the arrays, Metal3 verticals
+# and rails, Metal4 long tracks between zones, Metal5 and TopMetal1 the MIM
+# plates and the risers from them into the band.
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "cells", "lna_core.sp")
+OUTPUT = os.path.join(ROOT, "build", "gds", "lna_core.gds")
+CELL = "lna_core"
+GRID = 0.005
+
+
+def fail(message):
+    sys.stderr.write(f"layout/lna_core.py: {message}\n")
+    sys.exit(1)
+
+
+# ------------------------------------------------------------------------------
+# The netlist: instance name -> (nodes, model, parameters)
+# ------------------------------------------------------------------------------
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    """A SPICE number, in SI units."""
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        fail(f"cannot read the number {text!r} in {SCHEMATIC}")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def read_netlist():
+    lines, inside, found = [], False, {}
+    with open(SCHEMATIC) as handle:
+        for raw in handle:
+            line = raw.split("$")[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == CELL:
+            inside, ports = True, words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+        if not inside or not words[0][0] in "xX":
+            if inside and words[0][0] not in ".":
+                fail(f"{words[0]} in {CELL} is not a subcircuit instance of the kit; the script draws only those")
+            continue
+        values = [word for word in words[1:] if "=" in word]
+        plain = [word for word in words[1:] if "=" not in word]
+        params = {key.lower(): value for key, value in (word.split("=", 1) for word in values)}
+        found[words[0].upper()] = (plain[:-1], plain[-1], params)
+    if not found:
+        fail(f"no .subckt {CELL} with instances in {SCHEMATIC}")
+    return ports, found
+
+
+PORTS, NETLIST = read_netlist()
+
+# ------------------------------------------------------------------------------
+# Placement: one entry per instance name. The kind names the PCell that draws
+# it; the slot says where it goes (used by the zone that draws it).
+# ------------------------------------------------------------------------------
+
+PLACEMENT = {
+    # input block, lower row (column, row)
+    "XCCBL": ("cap", (0, 0)), "XCIN1": ("cap", (1, 0)), "XCIN2": ("cap", (2, 0)),
+    "XCIN3": ("cap", (3, 0)), "XCREP1": ("cap", (4, 0)),
+    # input block, upper row, next to the band
+    "XCCBH": ("cap", (0, 1)), "XCIN4": ("cap", (1, 1)), "XCF": ("cap", (2, 1)),
+    "XCIN5": ("cap", (3, 1)), "XCREP2": ("cap", (4, 1)),
+    # output row
+    "XCOUT1": ("cap", (0, 2)), "XCOUT2": ("cap", (1, 2)), "XCOUT3": ("cap", (2, 2)),
+    # phantom zero, beside the fb via in zone D
+    "XCPH": ("cap", "fb"),
+    # npn arrays in zone B: (group, row, column); row 1 is the upper one
+    "XQFST1": ("npn", ("fst", 1, 0)), "XQFST2": ("npn", ("fst", 1, 1)),
+    "XQFST3": ("npn", ("fst", 1, 2)), "XQFST4": ("npn", ("fst", 1, 3)),
+    "XQFST5": ("npn", ("fst", 2, 0)), "XQFST6": ("npn", ("fst", 2, 1)),
+    "XQFST7": ("npn", ("fst", 2, 2)), "XQFST8": ("npn", ("fst", 2, 3)),
+    # common centroid of T1 (A, B) and the replica (R): A R R A over B R R B
+    "XQ1A1": ("npn", ("cc", 1, 0)), "XQREP1": ("npn", ("cc", 1, 1)),
+    "XQREP2": ("npn", ("cc", 1, 2)), "XQ1A2": ("npn", ("cc", 1, 3)),
+    "XQ1B1": ("npn", ("cc", 2, 0)), "XQREP3": ("npn", ("cc", 2, 1)),
+    "XQREP4": ("npn", ("cc", 2, 2)), "XQ1B2": ("npn", ("cc", 2, 3)),
+    # cascode over its bias diode
+    "XQ1C": ("npn", ("casc", 1, 0)), "XQCB": ("npn", ("casc", 2, 0)),
+    # zone D
+    "XQ2": ("npn", ("t2", 1, 0)),
+    "XRE": ("rppd", "under T2"), "XRC2": ("rppd", "over T2"), "XRF": ("rppd", "left of T2"),
+    # resistor bank (zone C): horizontal rows from the top; RC1 interleaved with RREF
+    "XRREFA": ("rppd", ("bank", 0)), "XRC1A": ("rppd", ("bank", 1)), "XRREFB": ("rppd", ("bank", 2)),
+    "XRREFC": ("rppd", ("bank", 3)), "XRC1B": ("rppd", ("bank", 4)), "XRREFD": ("rppd", ("bank", 5)),
+    "XRCB1A": ("rppd", ("bank low", 0)), "XRCB1B": ("rppd", ("bank low", 1)), "XRCB2": ("rppd", ("bank low", 2)),
+    "XRBREP": ("rppd", ("bank low", 3)),
+    # the c1 clamp, in zone D left of T2
+    "XQCL": ("npn", ("clamp", 2, 0)),
+    # under the common-centroid array
+    "XRB1": ("rppd", "under cc"), "XMBYP": ("nmosHV", "under cc"),
+    # precharge buffer (zone A)
+    "XRFAST": ("rppd", "zone A"), "XMFEED": ("pmosHV", "zone A"),
+    "XMINVP": ("pmosHV", "zone A"), "XMINVN": ("nmosHV", "zone A"),
+}
+
+MODELS = {"cap": "cap_cmim", "npn": "npn13G2", "rppd": "rppd", "nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
+
+missing = sorted(set(NETLIST) - set(PLACEMENT))
+stray = sorted(set(PLACEMENT) - set(NETLIST))
+if missing or stray:
+    fail("the placement and cells/lna_core.sp disagree: "
+         + (f"no placement for {', '.join(missing)}" if missing else "")
+         + ("; " if missing and stray else "")
+         + (f"placements that name no instance: {', '.join(stray)}" if stray else ""))
+for name, (kind, _) in PLACEMENT.items():
+    if NETLIST[name][1].lower() != MODELS[kind].lower():
+        fail(f"{name} is {NETLIST[name][1]} in the netlist, but its placement draws a {MODELS[kind]}")
+
+
+# The nets that the wiring below is drawn for; a resistor's two ends may come in either order,
+# and the MIM units are wired by whichever nets their plates carry.
+EXPECT = {
+    "XQ1A1": "e1c base VSS VSS", "XQ1A2": "e1c base VSS VSS", "XQ1B1": "e1c base VSS VSS", "XQ1B2": "e1c base VSS VSS",
+    "XQREP1": "repc repb VSS VSS", "XQREP2": "repc repb VSS VSS", "XQREP3": "repc repb VSS VSS", "XQREP4": "repc repb VSS VSS",
+    **{f"XQFST{k}": "hold hold VSS VSS" for k in range(1, 9)},
+    "XQ1C": "c1 cb e1c VSS", "XQCB": "cb cb cbl VSS", "XQCL": "VREG clb c1 VSS", "XQ2": "c2 c1 ve2 VSS",
+    "XRC1A": "VREG c1", "XRC1B": "VREG c1", "XRREFA": "VREG repc", "XRREFB": "VREG repc", "XRREFC": "VREG repc",
+    "XRREFD": "VREG repc", "XRCB1A": "VREG clb", "XRCB1B": "clb cb", "XRCB2": "cbl VSS", "XRBREP": "repc repb",
+    "XRB1": "repc base", "XRE": "ve2 VSS", "XRC2": "VREG c2", "XRF": "ve2 fb", "XRFAST": "feed hold",
+    "XMINVN": "fast_n FAST VSS VSS", "XMINVP": "fast_n FAST VREG VREG", "XMFEED": "feed fast_n VREG VREG",
+    "XMBYP": "hold FAST base VSS", "XCPH": "ve2 fb",
+}
+for name, wanted in EXPECT.items():
+    if name not in NETLIST:
+        continue
+    have, want = NETLIST[name][0], wanted.split()
+    kind = PLACEMENT[name][0]
+    if kind == "rppd":
+        same = sorted(have[:2]) == sorted(want) and have[2] == "VSS"
+    elif kind in ("nmosHV", "pmosHV"):
+        same = have == want or have == [want[2], want[1], want[0], want[3]]
+    else:
+        same = have == want
+    if not same:
+        fail(f"{name} is on {' '.join(have)} in cells/lna_core.sp, but the layout wires it as {wanted}; update the wiring")
+
+
+def um(name, key):
+    """A size of an instance in um, on the 5 nm grid."""
+    params = NETLIST[name][2]
+    if key not in params:
+        fail(f"{name} has no {key} in {SCHEMATIC}")
+    value = number(params[key]) * 1e6
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        fail(f"{name}: {key}={params[key]} is not on the kit's 5 nm grid")
+    return round(value / GRID) * GRID
+
+
+def count(name, key, default):
+    params = NETLIST[name][2]
+    return int(round(number(params[key]))) if key in params else default
+
+
+def nets(name):
+    return NETLIST[name][0]
+
+
+# PCell limits that the kit's cells do not refuse themselves
+for name, (kind, _) in PLACEMENT.items():
+    if kind == "npn" and not 1 <= count(name, "nx", 1) <= 10:
+        fail(f"{name}: npn13G2 takes Nx from 1 to 10, not {count(name, 'nx', 1)}")
+    if kind == "cap":
+        w, l = um(name, "w"), um(name, "l")
+        if min(w, l) < 1.14 or w * l < 1.3 or w * l > 5625 or w * l * 1.5e-3 > 8.0 + 1e-9:
+            fail(f"{name}: a cmim of {w} x {l} um is outside MIM.a/f/g or the PCell's 8 pF")
+    if kind == "rppd" and (um(name, "w") < 0.5 or um(name, "l") < 0.5):
+        fail(f"{name}: rppd needs w and l of at least 0.5 um")
+    if kind in ("nmosHV", "pmosHV"):
+        ng = count(name, "ng", 1)
+        finger = um(name, "w") / ng
+        if um(name, "l") < 0.45 or finger < 0.3 or abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
+            fail(f"{name}: each finger must be at least 0.3 um and a multiple of 10 nm, with l >= 0.45 um")
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+LAYOUT = pya.Layout()
+LAYOUT.dbu = 0.001
+LAYOUT.technology_name = "sg13g2"
+TOP = LAYOUT.create_cell(CELL)
+
+LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+         "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+         "MIM": (36, 0)}
+ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def layer(name, purpose=None):
+    number_, datatype = LAYER[name]
+    return LAYOUT.layer(number_, datatype if purpose is None else purpose)
+
+
+def box(name, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    TOP.shapes(layer(name)).insert(pya.DBox(x1, y1, x2, y2))
+    return pya.DBox(x1, y1, x2, y2)
+
+
+def hwire(name, x1, x2, y, width):
+    x1, x2 = sorted((x1, x2))
+    return box(name, x1 - width / 2, y - width / 2, x2 + width / 2, y + width / 2)
+
+
+def vwire(name, x, y1, y2, width):
+    y1, y2 = sorted((y1, y2))
+    return box(name, x - width / 2, y1 - width / 2, x + width / 2, y2 + width / 2)
+
+
+LABELS = []
+
+
+def label(net, name, x, y):
+    """A net label in the top cell, on the metal's label purpose (25)."""
+    TOP.shapes(layer(name, 25)).insert(pya.DText(net, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+    LABELS.append((net, name, x, y))
+
+
+_CELLS = {}
+
+
+def pcell(name, **params):
+    """One PCell variant, made once; the kit's cells are made one at a time."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in _CELLS:
+        cell = LAYOUT.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            fail(f"the kit's PCell {name} could not be made with {params}; is KLAYOUT_PATH set to the kit's klayout folder?")
+        _CELLS[key] = cell
+    return _CELLS[key]
+
+
+def place(cell, x, y, rotation=0):
+    trans = pya.DTrans(rotation, False, pya.DVector(snap(x), snap(y)))
+    TOP.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return trans
+
+
+def shapes_of(cell, name, purpose=None, trans=pya.DTrans()):
+    """The merged shapes of one layer of a cell, as boxes in um, after trans."""
+    region = pya.Region(cell.begin_shapes_rec(layer(name, purpose))).merged()
+    boxes = [trans * polygon.bbox().to_dtype(LAYOUT.dbu) for polygon in region.each()]
+    return sorted(boxes, key=lambda b: (b.left, b.bottom))
+
+
+def via(x, y, bottom, top_, columns=1, rows=1):
+    """The kit's via_stack from bottom to top_ at (x, y), one TopVia1 where it reaches TopMetal1."""
+    params = {"b_layer": bottom, "t_layer": top_, "vn_columns": columns, "vn_rows": rows}
+    if top_ == "TopMetal1":
+        params.update(vt1_columns=1, vt1_rows=1)
+    cell = pcell("via_stack", **params)
+    place(cell, x, y)
+    # the stack's own pads on the layers in between can be under the minimum area (Mn.d)
+    inner = ORDER[ORDER.index(bottom) + 1:ORDER.index(top_)] if bottom in ORDER else ORDER[:ORDER.index(top_)][1:]
+    for name in inner:
+        if name == "TopMetal1":
+            continue
+        pad = shapes_of(cell, name)
+        if pad and pad[0].width() * pad[0].height() < 0.16:
+            w_, h_ = max(pad[0].width(), 0.4), max(pad[0].height(), 0.4)
+            box(name, x - w_ / 2, y - h_ / 2, x + w_ / 2, y + h_ / 2)
+    return cell.dbbox().moved(snap(x), snap(y))
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+class Device:
+    pass
+
+
+DEVICES = {}
+
+
+def npn(name, x, y):
+    """npn13G2 in R0 with its first emitter at (x, y). C and B are Metal1 strips, E a Metal2 strip."""
+    nx = count(name, "nx", 1)
+    cell = pcell("npn13G2", Nx=nx)
+    trans = place(cell, x, y)
+    device = Device()
+    device.name, device.x, device.y, device.nx = name, snap(x), snap(y), nx
+    pins = shapes_of(cell, "Metal1", 2, trans)
+    device.B, device.C = sorted(pins, key=lambda b: b.bottom)
+    device.E = shapes_of(cell, "Metal2", None, trans)[0]
+    device.bbox = cell.dbbox().transformed(trans)
+    device.last = device.x + (nx - 1) * 1.85  # the last emitter's x
+    device.c, device.b, device.e = nets(name)[:3]
+    DEVICES[name] = device
+    return device
+
+
+def npn_size(name):
+    """(left, right) of an npn13G2's box about its first emitter, before placing it."""
+    nx = count(name, "nx", 1)
+    return -3.35, 3.35 + (nx - 1) * 1.85
+
+
+def rppd(name, x, y, horizontal=False):
+    """rppd with its body's lower-left corner at (x, y); horizontal ones run along x.
+    Returns the device with its two terminals: .a at the body's start and .b at its end."""
+    w, l = um(name, "w"), um(name, "l")
+    cell = pcell("rppd", w=f"{w:g}u", l=f"{l:g}u")
+    if horizontal:
+        trans = place(cell, x + l, y, 1)  # R90: the body [0,w]x[0,l] turns into [-l,0]x[0,w]
+    else:
+        trans = place(cell, x, y)
+    device = Device()
+    device.name, device.w, device.l = name, w, l
+    ends = shapes_of(cell, "Metal1", 2, trans)
+    if horizontal:
+        device.a, device.b = sorted(ends, key=lambda b: b.left)  # the start is on the left
+    else:
+        device.a, device.b = sorted(ends, key=lambda b: b.bottom)
+    device.bbox = cell.dbbox().transformed(trans)
+    DEVICES[name] = device
+    return device
+
+
+def cap(name, x, y):
+    """cmim with its MIM's lower-left corner at (x, y). .top is the TopMetal1 plate, .bottom the Metal5 one."""
+    w, l = um(name, "w"), um(name, "l")
+    cell = pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
+    trans = place(cell, x, y)
+    device = Device()
+    device.name, device.w, device.l = name, w, l
+    device.mim = pya.DBox(snap(x), snap(y), snap(x) + w, snap(y) + l)
+    device.top = shapes_of(cell, "TopMetal1", None, trans)[0]
+    device.bottom = shapes_of(cell, "Metal5", None, trans)[0]
+    device.plate, device.under = nets(name)[:2]
+    DEVICES[name] = device
+    return device
+
+
+def mos(name, x, y, top_is="s"):
+    """HV MOS in R0 with its active's lower-left corner at (x, y). The PCell leaves gates and the
+    source and drain strips apart: this joins the gates with a poly bar under the active (contact on
+    the left, .gate), and the strips into two combs, .top above the active and .bottom below it."""
+    kind = PLACEMENT[name][0]
+    w, l, ng = um(name, "w"), um(name, "l"), count(name, "ng", 1)
+    cell = pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    trans = place(cell, x, y)
+    strips = [b for b in shapes_of(cell, "Metal1", None, trans)]
+    gates = shapes_of(cell, "GatPoly", None, trans)
+    finger = strips[0].height()
+    top_strips, bottom_strips = (strips[0::2], strips[1::2]) if top_is == "s" else (strips[1::2], strips[0::2])
+    # gates joined under the active
+    box("GatPoly", x - 0.8, gates[0].bottom - 0.42, gates[-1].right, gates[0].bottom)
+    gx, gy = x - 0.5, gates[0].bottom - 0.21
+    via(gx, gy, "GatPoly", "Metal1")
+    box("Metal1", gx - 0.18, gy - 0.15, gx + 0.18, gy + 0.15)  # M1.d: the contact's own pad is too small
+    for strip in top_strips:
+        box("Metal1", strip.left, strip.top - 0.1, strip.right, y + finger + 0.9)
+    top_bar = box("Metal1", top_strips[0].left, y + finger + 0.6, top_strips[-1].right, y + finger + 0.9)
+    for strip in bottom_strips:
+        box("Metal1", strip.left, y - 1.4, strip.right, strip.bottom + 0.1)
+    bottom_bar = box("Metal1", bottom_strips[0].left, y - 1.4, bottom_strips[-1].right, y - 1.1)
+    outline = cell.dbbox().transformed(trans)
+    box("ThickGateOx", min(outline.left, x - 1.1), min(outline.bottom, y - 1.75), outline.right, max(outline.top, y + finger + 1.25))
+    device = Device()
+    device.name, device.gate, device.top, device.bottom = name, (gx, gy), top_bar, bottom_bar
+    device.bbox = pya.DBox(min(outline.left, x - 1.1), min(outline.bottom, y - 1.75), outline.right, max(outline.top, y + finger + 1.25))
+    d, g, s, b = nets(name)
+    device.top_net, device.bottom_net = (s, d) if top_is == "s" else (d, s)
+    device.g, device.body = g, b
+    device.active = pya.DBox(x, y, x + outline.width(), y + finger)
+    DEVICES[name] = device
+    return device
+
+
+def ptap(x, y, w, l):
+    """A ptap1 with its active's lower-left corner at (x, y), w along x and l along y."""
+    place(pcell("ptap1", w=f"{w:g}u", l=f"{l:g}u"), x, y)
+
+
+def ntap(x, y, w, l):
+    place(pcell("ntap1", w=f"{w:g}u", l=f"{l:g}u"), x, y)
+
+
+def end_via(x, y, terminal, bottom="Metal1", top_="Metal3"):
+    """A via stack on a resistor's end, with as many cuts along the end as fit."""
+    along = max(terminal.width(), terminal.height())
+    n = max(1, min(6, int((along - 0.2) / 0.41)))
+    if terminal.height() >= terminal.width():
+        via(x, y, bottom, top_, 1, n)
+    else:
+        via(x, y, bottom, top_, n, 1)
+
+
+def cx(b):
+    return (b.left + b.right) / 2
+
+
+def cy(b):
+    return (b.bottom + b.top) / 2
+
+
+# ------------------------------------------------------------------------------
+# Input block and output row: MIM units in columns
+# ------------------------------------------------------------------------------
+
+GAP = 3.0      # between the Metal5 plates of two units
+MARGIN = 0.6   # Metal5 beyond the MIM
+CHANNEL = 8.0  # between the input block's rows, crossed by the straps
+
+caps_at = {slot: name for name, (kind, slot) in PLACEMENT.items() if kind == "cap" and isinstance(slot, tuple)}
+for column in range(5):
+    for row in range(2):
+        if (column, row) not in caps_at:
+            fail(f"the input block has no unit in column {column}, row {row}")
+
+
+def cap_w(name):
+    return um(name, "w") + 2 * MARGIN
+
+
+def cap_l(name):
+    return um(name, "l") + 2 * MARGIN
+
+
+COLUMN_W = [max(cap_w(caps_at[(c, r)]) for r in (0, 1)) for c in range(5)]
+COLUMN_X = [0.0]
+for c in range(1, 5):
+    COLUMN_X.append(snap(COLUMN_X[-1] + COLUMN_W[c - 1] + GAP))
+ROW0_H = max(cap_l(caps_at[(c, 0)]) for c in range(5))
+ROW1_Y = snap(ROW0_H + CHANNEL)
+BLOCK_TOP = snap(ROW1_Y + max(cap_l(caps_at[(c, 1)]) for c in range(5)))
+WIDTH = snap(COLUMN_X[4] + COLUMN_W[4])
+
+for (c, r), name in caps_at.items():
+    if r == 2:
+        continue
+    w, l = um(name, "w"), um(name, "l")
+    x = COLUMN_X[c] + MARGIN + (COLUMN_W[c] - cap_w(name)) / 2
+    y = MARGIN if r == 0 else BLOCK_TOP - MARGIN - l  # the lower row sits on y = 0, the upper one on the band
+    cap(name, snap(x), snap(y))
+
+# ------------------------------------------------------------------------------
+# The band: y measured from its bottom edge
+# ------------------------------------------------------------------------------
+
+Y0 = snap(BLOCK_TOP + 3.0)
+H = 40.0
+
+
+def B(b):
+    return snap(Y0 + b)
+
+
+RAIL = 5.0
+VSS_RAIL = (B(0), B(RAIL))
+VREG_RAIL = (B(H - RAIL), B(H))
+RING_IN, RING_W = 2.0, 3.0
+
+# npn rows: emitters of the lower row (2) and the upper row (1)
+ROW2 = 19.5
+ROW1 = ROW2 + 7.11 + 1.0
+# Metal4 tracks between the zones (band-local y): repb, cbl and repc at the array's own
+# Metal2 tracks or strips that they leave from, cb between the rows
+T_FAST, T_REPB, T_CBL, T_REPC, T_CB = 17.11, ROW2 - 3.6, ROW2, ROW2 + 2.0, ROW2 + 4.1
+
+# ---- zone B: the npn arrays --------------------------------------------------
+
+XB0 = 96.0
+y1, y2 = B(ROW1), B(ROW2)
+
+
+def group(kind):
+    members = {}
+    for name, (k, slot) in PLACEMENT.items():
+        if k == "npn" and slot[0] == kind:
+            members[(slot[1], slot[2])] = name
+    return members
+
+
+def columns_of(members):
+    count_ = 1 + max(c for _, c in members)
+    return [[members.get((r, c)) for r in (1, 2)] for c in range(count_)]
+
+
+def lay_group(members, x_start, gap=0.6):
+    """Two rows in columns; each column as wide as its widest device, devices centred in it."""
+    x = x_start
+    for column in columns_of(members):
+        widths = [npn_size(n)[1] - npn_size(n)[0] for n in column if n]
+        width = max(widths)
+        for row, name in zip((y1, y2), column):
+            if name:
+                left, right = npn_size(name)
+                npn(name, x + (width - (right - left)) / 2 - left, row)
+        x += width + gap
+    return x - gap
+
+
+FST, CC, CASC = group("fst"), group("cc"), group("casc")
+X_HOLD = XB0 + 1.0
+fst_right = lay_group(FST, XB0 + 2.5)
+cc_left = fst_right + 1.0
+cc_right = lay_group(CC, cc_left)
+XC_CC = snap((cc_left + cc_right) / 2)
+casc_left = cc_right + 1.0
+casc_right = lay_group(CASC, casc_left)
+# the cascode column holds different widths, each device centred in it
+q1c, qcb = DEVICES[CASC[(1, 0)]], DEVICES[CASC[(2, 0)]]
+
+# ---- tracks of zone B (Metal2) ------------------------------------------------
+TW = 0.3  # track width
+t_top_1, t_top_2 = y1 + 2.0, y1 + 2.8   # above the upper row: e1c / hold, and repc / c1
+t_mid_1, t_mid_2 = y1 - 2.0, y1 - 3.6   # under the upper row: base, repb (kept apart: base is light)
+t_mid_3, t_mid_4 = y2 + 2.8, y2 + 2.0   # over the lower row: e1c, repc / hold
+t_bot_1, t_bot_2 = y2 - 2.0, y2 - 3.6   # under the lower row: base, repb
+
+cc_devices = [DEVICES[n] for n in CC.values()]
+fst_devices = [DEVICES[n] for n in FST.values()]
+cc_x1 = min(d.bbox.left for d in cc_devices)
+cc_x2 = max(d.bbox.right for d in cc_devices)
+fst_x1 = min(d.bbox.left for d in fst_devices)
+fst_x2 = max(d.bbox.right for d in fst_devices)
+
+
+def stub_up(device, track_y, at_x):
+    """Metal1 from the collector strip up to a Metal2 track, with its via."""
+    vwire("Metal1", at_x, cy(device.C), track_y, 0.3)
+    via(at_x, track_y, "Metal1", "Metal2")
+
+
+def stub_down(device, track_y, at_x):
+    vwire("Metal1", at_x, cy(device.B), track_y, 0.3)
+    via(at_x, track_y, "Metal1", "Metal2")
+
+
+def diode(device):
+    """Collector to base, by Metal1 along the device's left side."""
+    xj = device.x - 1.3
+    box("Metal1", xj - 0.15, device.B.bottom, device.B.left + 0.1, device.B.top)
+    box("Metal1", xj - 0.15, device.C.bottom, device.C.left + 0.1, device.C.top)
+    box("Metal1", xj - 0.15, device.B.bottom, xj + 0.15, device.C.top)
+
+
+def stub_x(device):
+    """Where a stub leaves a device: at its middle emitter."""
+    return snap(device.x + (device.nx - 1) // 2 * 1.85)
+
+
+# the fast-start diodes
+for d in fst_devices:
+    diode(d)
+    track = t_top_1 if d.y == y1 else t_mid_4
+    stub_up(d, track, stub_x(d))
+hwire("Metal2", fst_x1 + 0.5, fst_x2 - 0.5, t_top_1, TW)
+hwire("Metal2", fst_x1 + 0.5, fst_x2 - 0.5, t_mid_4, TW)
+# hold: a Metal3 line on the group's left joins both tracks, and runs down to RFAST and MBYP
+for t in (t_top_1, t_mid_4):
+    hwire("Metal2", X_HOLD, fst_x1 + 0.5, t, TW)
+    via(X_HOLD, t, "Metal2", "Metal3")
+HOLD_LOW = B(6.75)
+vwire("Metal3", X_HOLD, HOLD_LOW, t_top_1, 0.5)
+label("hold", "Metal3", X_HOLD, t_top_1 - 1.0)
+
+# the common-centroid array: collectors up, bases down
+for d in cc_devices:
+    is_t1 = nets(d.name)[0] == "e1c"
+    if d.y == y1:
+        stub_up(d, t_top_1 if is_t1 else t_top_2, stub_x(d))
+        stub_down(d, t_mid_1 if is_t1 else t_mid_2, stub_x(d))
+    else:
+        stub_up(d, t_mid_3 if is_t1 else t_mid_4, stub_x(d))
+        stub_down(d, t_bot_1 if is_t1 else t_bot_2, stub_x(d))
+for t in (t_top_2, t_mid_1, t_mid_2, t_mid_4, t_bot_1, t_bot_2):
+    hwire("Metal2", cc_x1 + 0.5, cc_x2 - 0.5, t, TW)
+# e1c runs on to the cascode's emitter strip, above and below the upper row
+X_E1C = snap(q1c.x - 0.6)
+hwire("Metal2", cc_x1 + 0.5, X_E1C, t_top_1, TW)
+hwire("Metal2", cc_x1 + 0.5, X_E1C, t_mid_3, TW)
+vwire("Metal2", X_E1C, t_mid_3, t_top_1, 0.4)
+label("e1c", "Metal2", cc_x1 + 1.0, t_mid_3)
+
+# Metal3 verticals in the array: base in the middle, repb left of it, repc right of it
+X_BASE, X_REPB, X_REPC = XC_CC, snap(XC_CC - 2.5), snap(XC_CC + 2.5)
+BASE_DOWN = B(14.5)
+vwire("Metal3", X_BASE, BASE_DOWN, t_mid_1, 0.5)
+via(X_BASE, t_mid_1, "Metal2", "Metal3")
+via(X_BASE, t_bot_1, "Metal2", "Metal3")
+via(X_BASE, BASE_DOWN, "Metal3", "Metal5", 2, 2)
+label("base", "Metal2", cc_x1 + 1.0, t_bot_1)
+
+vwire("Metal3", X_REPB, t_bot_2, t_mid_2, 0.5)
+via(X_REPB, t_mid_2, "Metal2", "Metal3")
+via(X_REPB, t_bot_2, "Metal2", "Metal4")
+
+RB1_Y = B(10.0)
+vwire("Metal3", X_REPC, RB1_Y + 0.5, t_top_2, 0.5)
+via(X_REPC, t_top_2, "Metal2", "Metal3")
+via(X_REPC, t_mid_4, "Metal2", "Metal4")
+
+# emitters of both groups on Metal2 lines, tied to the VSS rail by Metal3 verticals
+for row in (y1, y2):
+    hwire("Metal2", fst_x1 + 1.0, cc_x2 - 1.0, row, 1.0)
+vss_drops = [snap(cx(DEVICES[CC[(1, 0)]].bbox)), snap(cx(DEVICES[CC[(1, 3)]].bbox)), snap((fst_x1 + fst_x2) / 2)]
+# a ptap1 strip over the arrays keeps every collector contact within LU.b's 20 um of a tie
+TIE_Y = snap(DEVICES[CC[(1, 0)]].bbox.top + 1.0)
+if TIE_Y + 1.0 > VREG_RAIL[0] - 0.5:
+    fail("no room for the substrate tie between the arrays and the VREG rail")
+ptap(snap(fst_x1), TIE_Y, snap(casc_right - fst_x1), 1.0)
+for xv in vss_drops:
+    vwire("Metal3", xv, VSS_RAIL[1] - 1.0, TIE_Y + 0.5, 2.0)
+    for row in (y1, y2):
+        via(xv, row, "Metal2", "Metal3", 2, 2)
+    via(xv, TIE_Y + 0.5, "Metal1", "Metal3", 2, 1)
+
+# the cascode and its diode
+box("Metal1", q1c.last - 0.3, cy(q1c.C), q1c.last + 0.3, t_top_2 + 0.3)
+via(q1c.last, t_top_2, "Metal1", "Metal2", 1, 2)
+diode(qcb)
+X_CB = snap(qcb.x)  # over the diode, and under the cascode's base strip
+vwire("Metal1", X_CB, cy(qcb.C), cy(q1c.B), 0.3)
+cb_y = B(T_CB)
+box("Metal1", X_CB - 0.15, cb_y - 0.3, X_CB + 0.15, cb_y + 0.3)
+via(X_CB, cb_y, "Metal1", "Metal4", 2, 2)
+via(qcb.x, y2, "Metal2", "Metal4", 2, 2)   # cbl, from the diode's emitter
+
+# ---- under the array: MBYP (hold, FAST, base) and RB1 (repc, base) ------------
+mbyp = mos("XMBYP", snap(XC_CC - 11.5), B(8.0), top_is="s")
+if mbyp.top_net != "base" and mbyp.bottom_net != "base":
+    fail("XMBYP does not touch base")
+base_bar, hold_bar = (mbyp.top, mbyp.bottom) if mbyp.top_net == "base" else (mbyp.bottom, mbyp.top)
+# base comb up to the lower base track, clear of the array's stubs
+X_MB = snap(base_bar.right - 0.15)
+vwire("Metal1", X_MB, cy(base_bar), t_bot_1, 0.3)
+via(X_MB, t_bot_1, "Metal1", "Metal2")
+# hold comb to the hold line, on Metal2
+via(snap(hold_bar.left + 0.3), HOLD_LOW, "Metal1", "Metal2")
+box("Metal1", hold_bar.left, HOLD_LOW - 0.15, hold_bar.left + 0.5, hold_bar.bottom + 0.15)
+hwire("Metal2", X_HOLD, hold_bar.left + 0.3, HOLD_LOW, TW)
+via(X_HOLD, HOLD_LOW, "Metal2", "Metal3")
+# gate from FAST on Metal4
+via(mbyp.gate[0], mbyp.gate[1], "Metal1", "Metal4")
+vwire("Metal4", mbyp.gate[0], mbyp.gate[1], B(T_FAST), 0.4)
+
+rb1 = rppd("XRB1", X_REPC + 0.28, RB1_Y, horizontal=True)
+# its start (left) is repc under the repc line, its end is base
+via(cx(rb1.a), cy(rb1.a), "Metal1", "Metal3")
+X_RB1 = snap(cx(rb1.b))
+vwire("Metal1", X_RB1, cy(rb1.b), t_bot_1, 0.3)
+via(X_RB1, t_bot_1, "Metal1", "Metal2")
+hwire("Metal2", cc_x2 - 0.5, X_RB1, t_bot_1, TW)
+
+# ---- zone D: T2, RE, RC2, RF and CPH, and the c1 clamp -------------------------
+XD0 = snap(casc_right + 2.0)
+CLAMP = group("clamp")[(2, 0)]
+q2 = npn("XQ2", snap(XD0 + 12.0), y1)
+# RF upright at the zone's left, fb at its foot
+rf = rppd("XRF", XD0 + 0.5, B(8.0))
+fb_x, fb_y = snap(cx(rf.a)), snap(cy(rf.a))
+via(fb_x, fb_y, "Metal1", "TopMetal1", 2, 1)
+label("fb", "TopMetal1", fb_x, fb_y)
+# the phantom capacitor: bottom plate (fb) joined to the via's Metal5, top plate (ve2) to a via of its own
+cph = cap("XCPH", fb_x + 3.0, fb_y - um("XCPH", "l") / 2)
+box("Metal5", fb_x, fb_y - 0.3, cph.bottom.left + 0.1, fb_y + 0.3)
+box("TopMetal1", cph.mim.left, cy(cph.mim) - 0.9, cph.mim.right + 0.5, cy(cph.mim) + 0.9)
+X_VE2_CPH = snap(cph.mim.right + 3.2)
+box("TopMetal1", cph.mim.left, cy(cph.mim) - 0.9, X_VE2_CPH, cy(cph.mim) + 0.9)
+via(X_VE2_CPH, cy(cph.mim), "Metal3", "TopMetal1", 2, 2)
+# a ptap1 strip under T2, tied down to the VSS rail on Metal3 at its right end
+T2_TIE_Y = snap(q2.bbox.bottom - 7.0)
+ptap(snap(q2.bbox.left + 0.5), T2_TIE_Y, snap(q2.bbox.width() - 1.0), 1.0)
+X_T2_TIE = snap(q2.bbox.right - 1.5)
+via(X_T2_TIE, T2_TIE_Y + 0.5, "Metal1", "Metal3", 2, 1)
+vwire("Metal3", X_T2_TIE, VSS_RAIL[1] - 1.0, T2_TIE_Y + 0.5, 1.0)
+# RE under T2, its foot in the VSS rail
+X_Q2M = snap(q2.x + (q2.nx - 1) * 1.85 / 2)
+re_ = rppd("XRE", X_Q2M - um("XRE", "w") / 2, B(4.9))
+end_via(cx(re_.a), cy(re_.a), re_.a)
+end_via(cx(re_.b), cy(re_.b), re_.b)
+box("Metal3", re_.b.left, re_.b.bottom, re_.b.right, max(re_.b.top, fb_y + 0.25))
+# ve2: T2's emitter strip down to RE, RF and CPH on Metal3
+via(X_Q2M, q2.y, "Metal2", "Metal3", 2, 2)
+vwire("Metal3", X_Q2M, cy(re_.b), q2.y, 2.0)
+via(cx(rf.b), cy(rf.b), "Metal1", "Metal3")
+hwire("Metal3", cx(rf.b), X_Q2M, cy(rf.b), 0.5)
+hwire("Metal3", X_VE2_CPH, X_Q2M, cy(cph.mim), 0.5)
+label("ve2", "Metal3", X_Q2M, cy(rf.b))
+# RC2 over T2, its head in the VREG rail
+rc2_y = max(VREG_RAIL[0] + 0.5 - 0.28 - um("XRC2", "l"), q2.bbox.top + 0.35 + 0.61)
+if rc2_y + um("XRC2", "l") + 0.43 > VREG_RAIL[1] - 0.2:
+    fail("XRC2 is too long to sit between T2 and the VREG rail")
+rc2 = rppd("XRC2", X_Q2M - um("XRC2", "w") / 2, snap(rc2_y))
+end_via(cx(rc2.b), cy(rc2.b), rc2.b)
+box("Metal1", X_Q2M - 1.0, q2.C.bottom, X_Q2M + 1.0, cy(rc2.a) + 0.15)
+X_C2 = snap(q2.last - 0.5)
+box("Metal1", X_C2 - 0.4, q2.C.bottom, X_C2 + 0.4, B(ROW1 + 3.8) + 0.35)
+via(X_C2, B(ROW1 + 3.8), "Metal1", "TopMetal1", 2, 2)
+# c1: from the cascode's collector along the upper Metal2 track to T2's base and on to RC1
+X_C1_Q2 = snap(q2.x - 1.85)
+vwire("Metal1", X_C1_Q2, cy(q2.B), t_top_2, 0.3)
+box("Metal1", X_C1_Q2 - 0.15, q2.B.bottom, q2.B.left + 0.1, q2.B.top)
+via(X_C1_Q2, t_top_2, "Metal1", "Metal2")
+label("c1", "Metal2", X_C1_Q2 - 1.0, t_top_2)
+
+# ---- zone C: the resistor bank ------------------------------------------------
+XC0 = snap(q2.bbox.right + 3.5)
+bank = {slot[1]: name for name, (kind, slot) in PLACEMENT.items() if kind == "rppd" and isinstance(slot, tuple) and slot[0] == "bank"}
+low = {slot[1]: name for name, (kind, slot) in PLACEMENT.items() if kind == "rppd" and isinstance(slot, tuple) and slot[0] == "bank low"}
+b_top = H - RAIL - 2.0
+rows_y = {}
+y_cursor = B(b_top)
+for index in sorted(bank):
+    name = bank[index]
+    y_cursor = snap(y_cursor - um(name, "w"))
+    rows_y[name] = y_cursor
+    y_cursor = snap(y_cursor - 1.0)
+bank_devices = {name: rppd(name, XC0, y, horizontal=True) for name, y in rows_y.items()}
+# VREG on every start, on a Metal3 strap up into the rail
+X_VREG_BANK = snap(cx(next(iter(bank_devices.values())).a))
+for name, device in bank_devices.items():
+    if nets(name)[0] != "VREG":
+        fail(f"{name} is in the bank, whose left ends are VREG")
+    end_via(X_VREG_BANK, cy(device.a), device.a)
+# repc on the ends of the RREF rows, c1 on the ends of the RC1 rows
+rref = [d for n, d in bank_devices.items() if nets(n)[1] == "repc"]
+rc1 = [d for n, d in bank_devices.items() if nets(n)[1] == "c1"]
+X_REPC_BANK = snap(cx(rref[0].b))
+for d in rref:
+    end_via(X_REPC_BANK, cy(d.b), d.b)
+vwire("Metal3", X_REPC_BANK, B(T_REPC), max(cy(d.b) for d in rref), 0.6)
+label("repc", "Metal3", X_REPC_BANK, cy(rref[0].b) - 1.0)
+X_C1_BANK = snap(cx(rc1[0].b))
+for d in rc1:
+    end_via(X_C1_BANK, cy(d.b), d.b, "Metal1", "Metal2")
+vwire("Metal2", X_C1_BANK, min(cy(d.b) for d in rc1), t_top_2, 1.0)
+hwire("Metal2", q1c.last, X_C1_BANK, t_top_2, 0.6)
+
+# the lower rows: RCB1A (VREG, clb) and RCB1B (clb, cb) end to end, then RCB2 (cbl, VSS);
+# under them RBREP (repb, repc) ending under the repc strap
+rnames = {"VREG clb": None, "clb cb": None, "cbl VSS": None, "repc repb": None}
+for name in low.values():
+    key = next((k for k in rnames if sorted(k.split()) == sorted(nets(name)[:2])), None)
+    if key is None:
+        fail(f"{name} has no place in the bank's lower rows")
+    rnames[key] = name
+low_y = B(12.5)
+rcb1a = rppd(rnames["VREG clb"], XC0, low_y, horizontal=True)
+via(X_VREG_BANK, cy(rcb1a.a), "Metal1", "Metal3")
+vwire("Metal3", X_VREG_BANK, cy(rcb1a.a), VREG_RAIL[0] + 1.0, 2.0)
+rcb1b = rppd(rnames["clb cb"], snap(rcb1a.bbox.right + 1.5), low_y, horizontal=True)
+box("Metal1", rcb1a.b.left, cy(rcb1a.b) - 0.15, rcb1b.a.right, cy(rcb1a.b) + 0.15)
+X_CLB_BANK = snap((rcb1a.b.right + rcb1b.a.left) / 2)
+CLB_Y = B(14.6)
+vwire("Metal1", X_CLB_BANK, cy(rcb1a.b), CLB_Y, 0.3)
+via(X_CLB_BANK, CLB_Y, "Metal1", "Metal2")
+x_cb_end = snap(cx(rcb1b.b))
+via(x_cb_end, cy(rcb1b.b), "Metal1", "Metal3")
+vwire("Metal3", x_cb_end, cy(rcb1b.b), B(T_CB), 0.5)
+via(x_cb_end, B(T_CB), "Metal3", "Metal4")
+rcb2 = rppd(rnames["cbl VSS"], snap(x_cb_end + 4.0), low_y, horizontal=True)
+x_cbl_end = snap(cx(rcb2.a))
+via(x_cbl_end, cy(rcb2.a), "Metal1", "Metal3")
+vwire("Metal3", x_cbl_end, cy(rcb2.a), B(T_CBL), 0.5)
+via(x_cbl_end, B(T_CBL), "Metal3", "Metal4")
+x_vss_end = snap(cx(rcb2.b))
+via(x_vss_end, cy(rcb2.b), "Metal1", "Metal3")
+vwire("Metal3", x_vss_end, VSS_RAIL[1] - 1.0, cy(rcb2.b), 0.8)
+rbrep_name = rnames["repc repb"]
+rbrep = rppd(rbrep_name, snap(X_REPC_BANK - 0.28 - um(rbrep_name, "l")), B(8.5), horizontal=True)
+vwire("Metal3", X_REPC_BANK, cy(rbrep.b), B(T_REPC), 0.6)
+via(X_REPC_BANK, cy(rbrep.b), "Metal1", "Metal3")
+# repb rises on Metal3 past the risers of the row above; step it left along Metal1 where it would meet one
+x_repb_end = snap(cx(rbrep.a))
+others = (x_cb_end, x_cbl_end, x_vss_end)
+while any(abs(x_repb_end - x) < 1.6 for x in others):
+    x_repb_end = snap(x_repb_end - 1.6)
+if x_repb_end != snap(cx(rbrep.a)):
+    box("Metal1", x_repb_end - 0.3, cy(rbrep.a) - 0.15, rbrep.a.right, cy(rbrep.a) + 0.15)
+via(x_repb_end, cy(rbrep.a), "Metal1", "Metal3")
+vwire("Metal3", x_repb_end, cy(rbrep.a), B(T_REPB), 0.5)
+via(x_repb_end, B(T_REPB), "Metal3", "Metal4")
+via(X_REPC_BANK, B(T_REPC), "Metal3", "Metal4")
+if x_vss_end + 1.5 > X_REPC_BANK - 1.0 or rbrep.bbox.left < XC0 - 0.5 or x_repb_end < XC0:
+    fail("the bank's lower rows no longer fit under the bank; lengthen the bank or move them")
+
+# the c1 clamp left of T2: collector to the VREG rail, emitter to the c1 track, base to clb
+qcl = npn(CLAMP, snap(XD0 + 3.9), y2)
+box("Metal1", qcl.x + 0.3, qcl.C.bottom, qcl.x + 0.7, VREG_RAIL[0] + 1.0)
+via(qcl.x + 0.5, VREG_RAIL[0] + 0.8, "Metal1", "Metal3")
+vwire("Metal2", qcl.x - 0.5, qcl.y, t_top_2, 0.4)
+vwire("Metal1", qcl.x, cy(qcl.B), CLB_Y, 0.3)
+via(qcl.x, CLB_Y, "Metal1", "Metal2")
+hwire("Metal2", qcl.x, X_CLB_BANK, CLB_Y, TW)
+label("clb", "Metal2", X_CLB_BANK - 1.0, CLB_Y)
+
+# ---- Metal4 tracks between zones ------------------------------------------------
+hwire("Metal4", X_REPB, x_repb_end, B(T_REPB), 0.5)
+hwire("Metal4", X_REPC, X_REPC_BANK, B(T_REPC), 0.5)
+hwire("Metal4", qcb.x, x_cbl_end, B(T_CBL), 0.5)
+vwire("Metal4", qcb.x, B(T_CBL), y2, 0.6)
+label("repb", "Metal4", X_REPB + 2.0, B(T_REPB))
+label("cbl", "Metal4", qcb.x + 2.0, B(T_CBL))
+
+# ---- zone A: the precharge buffer ----------------------------------------------
+XA0 = 3.5
+mfeed = mos("XMFEED", XA0, B(23.0), top_is="s")
+minvp = mos("XMINVP", XA0 + 12.5, B(28.0), top_is="s")
+minvn = mos("XMINVN", XA0 + 12.5, B(17.5), top_is="d")
+for d, net in ((mfeed, "VREG"), (minvp, "VREG")):
+    if d.top_net != net:
+        fail(f"{d.name}'s source is not {net}")
+box("NWell", XA0 - 1.0, mfeed.active.bottom - 1.9, XA0 + 16.6, B(H - RAIL - 0.5))
+ntap(XA0 + 15.0, mfeed.active.bottom, 1.0, 10.0)
+# VREG: the pmos combs and the tap up into the rail
+for bar, width in ((mfeed.top, 1.0), (minvp.top, 0.6)):
+    x_ = snap(bar.left + width / 2)
+    box("Metal1", bar.left, bar.bottom, bar.left + width, VREG_RAIL[0] + 1.2)
+    via(x_, VREG_RAIL[0] + 0.8, "Metal1", "Metal3", 2 if width > 0.9 else 1, 2)
+box("Metal1", XA0 + 15.08, mfeed.active.bottom + 9.0, XA0 + 15.92, VREG_RAIL[0] + 1.2)
+via(XA0 + 15.5, VREG_RAIL[0] + 0.8, "Metal1", "Metal3")
+# fast_n: the inverter's drains, up the right side, to MFEED's gate on Metal2
+X_FASTN = snap(minvn.top.right - 0.15)
+vwire("Metal1", X_FASTN, cy(minvn.top), cy(minvp.bottom), 0.3)
+fn_y = snap(mfeed.gate[1])
+via(mfeed.gate[0], fn_y, "Metal1", "Metal2")
+via(X_FASTN, fn_y, "Metal1", "Metal2")
+hwire("Metal2", mfeed.gate[0], X_FASTN, fn_y, TW)
+label("fast_n", "Metal2", mfeed.gate[0] + 1.0, fn_y)
+# FAST: both inverter gates, to the left edge on Metal2 and to MBYP on Metal4
+X_FAST = snap(minvn.gate[0])
+vwire("Metal1", X_FAST, minvn.gate[1], minvp.gate[1], 0.36)
+fast_y = B(T_FAST)
+via(X_FAST, fast_y, "Metal1", "Metal4")
+hwire("Metal2", 0.0, X_FAST, fast_y, 0.4)
+hwire("Metal4", X_FAST, mbyp.gate[0], fast_y, 0.4)
+label("FAST", "Metal2", 0.5, fast_y)
+# VSS: MINVN's source down to the VSS rail
+vwire("Metal1", snap(minvn.bottom.left + 0.15), VSS_RAIL[1] - 1.0, cy(minvn.bottom), 0.3)
+via(snap(minvn.bottom.left + 0.15), VSS_RAIL[1] - 1.0, "Metal1", "Metal3")
+# RFAST along x: its start is feed (MFEED's drain comb), its end is hold
+rfast = rppd("XRFAST", XA0 + 18.5, B(6.5), horizontal=True)
+feed_y = snap(mfeed.bottom.top - 0.15)
+x_feed = snap(mfeed.bottom.right - 0.3)
+via(x_feed, feed_y, "Metal1", "Metal2")
+tap_y = snap(min(feed_y, rfast.a.top - 0.4))
+via(cx(rfast.a), tap_y, "Metal1", "Metal2", 1, 2)
+hwire("Metal2", x_feed, cx(rfast.a), feed_y, 0.5)
+vwire("Metal2", cx(rfast.a), tap_y, feed_y, 0.5)
+label("feed", "Metal2", cx(rfast.a) - 1.0, feed_y)
+hold_y = snap(cy(rfast.b))
+via(cx(rfast.b), hold_y, "Metal1", "Metal3")
+hwire("Metal3", cx(rfast.b), X_HOLD, hold_y, 0.5)
+
+# ---- rails, ring and substrate ties ---------------------------------------------
+TOP_ROW_Y = snap(Y0 + H + 6.0)
+cout_names = [caps_at[(c, 2)] for c in sorted(c for c, r in caps_at if r == 2)]
+x_ = 0.0
+for name in cout_names:
+    cap(name, snap(x_ + MARGIN), snap(TOP_ROW_Y + MARGIN))
+    x_ = snap(x_ + cap_w(name) + GAP)
+TOP_Y = snap(TOP_ROW_Y + max(cap_l(n) for n in cout_names))
+WIDTH = max(WIDTH, snap(x_ - GAP))
+
+box("Metal3", -RING_IN - RING_W, VSS_RAIL[0], WIDTH + RING_IN + RING_W, VSS_RAIL[1])
+box("Metal3", 0.5, VREG_RAIL[0], WIDTH - 0.5, VREG_RAIL[1])
+label("VSS", "Metal3", WIDTH / 2, cy(pya.DBox(0, VSS_RAIL[0], 1, VSS_RAIL[1])))
+label("VREG", "Metal3", WIDTH / 2, cy(pya.DBox(0, VREG_RAIL[0], 1, VREG_RAIL[1])))
+# a ptap1 strip under the VSS rail, tied every 10 um
+ptap(0.0, VSS_RAIL[0] + 1.0, WIDTH, 1.0)
+for k in range(int(WIDTH // 10) + 1):
+    x_ = snap(min(5.0 + 10.0 * k, WIDTH - 1.0))
+    via(x_, VSS_RAIL[0] + 1.5, "Metal1", "Metal3")
+
+# the ring: Metal3 over ptap1 on all four sides
+r0 = -RING_IN - RING_W
+x_lo, x_hi, y_lo, y_hi = r0, WIDTH - r0, r0, TOP_Y - r0
+box("Metal3", x_lo, y_lo, x_lo + RING_W, y_hi)
+box("Metal3", x_hi - RING_W, y_lo, x_hi, y_hi)
+box("Metal3", x_lo, y_lo, x_hi, y_lo + RING_W)
+box("Metal3", x_lo, y_hi - RING_W, x_hi, y_hi)
+tap_w = 1.0
+mid = RING_W / 2 - tap_w / 2
+ptap(x_lo + mid, y_lo + mid, tap_w, snap(y_hi - y_lo - 2 * mid))
+ptap(x_hi - mid - tap_w, y_lo + mid, tap_w, snap(y_hi - y_lo - 2 * mid))
+ptap(x_lo + mid + tap_w + 0.5, y_lo + mid, snap(x_hi - x_lo - 2 * mid - 2 * tap_w - 1.0), tap_w)
+ptap(x_lo + mid + tap_w + 0.5, y_hi - mid - tap_w, snap(x_hi - x_lo - 2 * mid - 2 * tap_w - 1.0), tap_w)
+for k in range(int((y_hi - y_lo) // 10)):
+    y_ = snap(y_lo + 5.0 + 10.0 * k)
+    via(x_lo + RING_W / 2, y_, "Metal1", "Metal3")
+    via(x_hi - RING_W / 2, y_, "Metal1", "Metal3")
+for k in range(int((x_hi - x_lo) // 10)):
+    x_ = snap(x_lo + 5.0 + 10.0 * k)
+    via(x_, y_lo + RING_W / 2, "Metal1", "Metal3")
+    via(x_, y_hi - RING_W / 2, "Metal1", "Metal3")
+
+# ---- the MIM units' wiring -------------------------------------------------------
+# Each unit carries one net on its top plate (TopMetal1) and one on its bottom plate
+# (Metal5), as the netlist orders them. Neighbours that share a net on the same plate
+# are strapped on that layer; neighbours in a column that share a net on different
+# plates meet at a via in the gap between them. Each net then leaves the units once.
+D = DEVICES
+units = {slot: D[name] for slot, name in caps_at.items()}
+PLATE = {"TopMetal1": "plate", "Metal5": "under"}
+
+
+def on(unit, net):
+    """The layers on which a unit carries net."""
+    return [name for name, side in PLATE.items() if getattr(unit, side) == net]
+
+
+def strap_x(a, b, name):
+    """Neighbours in a row."""
+    y_ = cy(pya.DBox(0, max(a.mim.bottom, b.mim.bottom), 1, min(a.mim.top, b.mim.top)))
+    box(name, a.mim.right - 2.0, y_ - 4.0, b.mim.left + 2.0, y_ + 4.0)
+
+
+def strap_y(a, b, name, x_=None):
+    """Neighbours in a column, a below b."""
+    x_ = cx(pya.DBox(max(a.mim.left, b.mim.left), 0, min(a.mim.right, b.mim.right), 1)) if x_ is None else x_
+    box(name, x_ - 4.0, a.mim.top - 2.0, x_ + 4.0, b.mim.bottom + 2.0)
+
+
+for row in (0, 1, 2):
+    cols = sorted(c for c, r in units if r == row)
+    for c in cols:
+        if (c + 1, row) not in units:
+            continue
+        a, b = units[(c, row)], units[(c + 1, row)]
+        for name, side in PLATE.items():
+            if getattr(a, side) == getattr(b, side):
+                strap_x(a, b, name)
+        if {a.plate, a.under} & {b.plate, b.under} - {getattr(a, PLATE[n]) for n in PLATE if getattr(a, PLATE[n]) == getattr(b, PLATE[n])}:
+            fail(f"{a.name} and {b.name} share a net on different plates side by side; put them in one column")
+for c in range(5):
+    a, b = units[(c, 0)], units[(c, 1)]
+    shared = False
+    for name, side in PLATE.items():
+        if getattr(a, side) == getattr(b, side):
+            strap_y(a, b, name)
+            shared = True
+    crossed = [(x, y_) for x, y_ in (("plate", "under"), ("under", "plate")) if getattr(a, x) == getattr(b, y_)]
+    if crossed:
+        if shared:
+            fail(f"{a.name} and {b.name} share nets on both plates in two ways")
+        lower, upper = crossed[0]
+        mid = snap((a.bottom.top + b.bottom.bottom) / 2)
+        xm = cx(a.mim)
+        for unit, side in ((a, lower), (b, upper)):
+            layer_ = "TopMetal1" if side == "plate" else "Metal5"
+            box(layer_, xm - 2.0, cy(unit.mim), xm + 2.0, mid)
+        via(xm, mid, "Metal5", "TopMetal1", 2, 2)
+
+upper_row = [units[(c, 1)] for c in range(5)]
+top_row = [units[(c, 2)] for c in sorted(c for c, r in units if r == 2)]
+cap_nets = {net for u in units.values() for net in (u.plate, u.under)}
+
+
+def nearest_unit(row, net, x_):
+    """The unit of row that carries net, nearest to x_."""
+    found = [u for u in row if net in (u.plate, u.under)]
+    if not found:
+        fail(f"no MIM unit of its row carries {net}")
+    return min(found, key=lambda u: max(0.0, u.bottom.left + 2.2 - x_, x_ - u.bottom.right + 2.2))
+
+
+def riser(u, net, x_, y_, jog_y, width=2.1):
+    """From unit u, on the layer that carries net, to (x_, y_): straight, or with a jog at jog_y
+    where x_ is not over the unit. Returns the layer."""
+    layer_ = on(u, net)[0]
+    xu = min(max(x_, u.bottom.left + 2.2), u.bottom.right - 2.2)
+    if layer_ == "TopMetal1":
+        start = cy(u.mim)
+    else:
+        start = u.bottom.top - 1.0 if jog_y > cy(u.mim) else u.bottom.bottom + 1.0
+    if abs(xu - x_) < 1e-6:
+        vwire(layer_, x_, start, y_, width)
+    else:
+        vwire(layer_, xu, start, jog_y, width)
+        hwire(layer_, xu, x_, jog_y, width)
+        vwire(layer_, x_, jog_y, y_, width)
+    return layer_
+
+
+JOG_LOW = B(2.5)  # in the VSS rail's strip, where nothing but these risers runs on Metal5 or TopMetal1
+
+
+def rise(net, x_, y_, target, width=2.1):
+    """From the input block's upper row up to (x_, y_), and a via down to target there."""
+    u = nearest_unit(upper_row, net, x_)
+    layer_ = riser(u, net, x_, y_, JOG_LOW, width)
+    if target != layer_:
+        a_, b_ = sorted((target, layer_), key=ORDER.index)
+        via(x_, y_, a_, b_, 2, 2)
+    return layer_
+
+
+X_CB_UP = snap(XA0 + 19.5)
+X_VREG_UP = snap(XA0 + 7.0)
+hwire("Metal4", X_CB_UP, x_cb_end, B(T_CB), 0.5)
+label("cb", "Metal4", X_CB_UP + 2.0, B(T_CB))
+handled = set()
+# base: to the array's Metal3 line
+rise("base", X_BASE, BASE_DOWN, "Metal3")
+handled.add("base")
+# fb: up to RF's foot, where the via reaches every metal
+rise("fb", fb_x, fb_y, "Metal5", 2.1 if "fb" in [u.plate for u in upper_row] else 1.0)
+handled.add("fb")
+# cb: the upper unit that carries it, up to the cb track
+rise("cb", X_CB_UP, B(T_CB), "Metal4")
+handled.add("cb")
+# VREG: up into the VREG rail
+rise("VREG", X_VREG_UP, VREG_RAIL[0] + 2.5, "Metal3")
+handled.add("VREG")
+# repc: up to the bank's repc strap
+rise("repc", X_REPC_BANK, B(11.0), "Metal3")
+handled.add("repc")
+# VSS: out to the ring, on whichever plate carries it
+for u in units.values():
+    for layer_ in on(u, "VSS"):
+        left = cx(u.mim) < WIDTH / 2
+        x_ring = x_lo + RING_W / 2 if left else x_hi - RING_W / 2
+        if left:
+            box(layer_, x_lo, cy(u.mim) - 3.0, u.mim.left + 2.0, cy(u.mim) + 3.0)
+        else:
+            box(layer_, u.mim.right - 2.0, cy(u.mim) - 3.0, x_hi, cy(u.mim) + 3.0)
+        via(x_ring, cy(u.mim), "Metal3", layer_, 2, 4)
+handled.add("VSS")
+# c2: from T2's collector via up to the output unit above it
+c2_unit = nearest_unit(top_row, "c2", X_C2)
+layer_c2 = riser(c2_unit, "c2", X_C2, B(ROW1 + 3.8), snap(VREG_RAIL[1] + 3.0))
+label("c2", layer_c2, X_C2, VREG_RAIL[1] + 1.5)
+handled.add("c2")
+# the ports on the units: labelled on their plate's layer
+for net in ("RFIN", "RFOUT"):
+    holder = next((u for u in units.values() if net in (u.plate, u.under)), None)
+    if holder is None:
+        fail(f"no MIM unit carries {net}")
+    layer_ = on(holder, net)[0]
+    label(net, layer_, cx(holder.mim), cy(holder.mim) if layer_ == "TopMetal1" else holder.bottom.bottom + 0.3)
+    handled.add(net)
+if cap_nets - handled:
+    fail(f"the MIM units carry nets that the layout does not wire: {', '.join(sorted(cap_nets - handled))}")
+
+# ------------------------------------------------------------------------------
+# Write
+# ------------------------------------------------------------------------------
+
+every_net = {net for nodes, _, _ in NETLIST.values() for net in nodes} | set(PORTS)
+unlabelled = every_net - {net for net, *_ in LABELS}
+if unlabelled:
+    fail(f"nets with no label in the top cell: {', '.join(sorted(unlabelled))}")
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+LAYOUT.write(OUTPUT)
+bbox = TOP.dbbox()
+print(f"layout/lna_core.py: wrote {os.path.relpath(OUTPUT, ROOT)}, {bbox.width():.1f} x {bbox.height():.1f} um "
+      f"= {bbox.width() * bbox.height():.0f} um2, MIM {sum(um(n, 'w') * um(n, 'l') for n, (k, _) in PLACEMENT.items() if k == 'cap'):.0f} um2")
