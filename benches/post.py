@@ -23,6 +23,7 @@ SOURCE_OHM = 50.0
 
 CARRIER_HZ = 1e9
 SOURCE_DBM = -40.0
+STRONG_DBM = -20.0
 SETTLE_DB = 0.5
 FINAL_WINDOW_S = 200e-9
 SETTLED_WINDOW_S = 2e-6
@@ -81,8 +82,8 @@ def ripple(run_dir):
     return {"rejection_min_db": float(np.min(-measure.db20(ratio)))}
 
 
-def wake(run_dir):
-    vectors = measure.read_raw(os.path.join(run_dir, "wake.raw"))
+def wake(run_dir, raw_name="wake.raw", source_dbm=SOURCE_DBM):
+    vectors = measure.read_raw(os.path.join(run_dir, raw_name))
     time = measure.column(vectors, "time")
     enable = measure.column(vectors, "v(en)")
     supply = measure.column(vectors, "v(vdd)")
@@ -94,7 +95,7 @@ def wake(run_dir):
 
     centres, gains = measure.cycle_gain_db(
         time, measure.column(vectors, "v(rfout)"), CARRIER_HZ,
-        source_amplitude(SOURCE_DBM), 0.0, fall)
+        source_amplitude(source_dbm), 0.0, fall)
     final = float(np.mean(gains[centres > start]))
     settle = measure.settling_time(centres, gains, final, SETTLE_DB, rise, 1 / CARRIER_HZ)
 
@@ -107,6 +108,11 @@ def wake(run_dir):
         "vreg_v": measure.window_mean(time, measure.column(vectors, "v(xdut.vreg)"), start, fall),
         "p_active_mw": power * 1e3,
     }
+
+
+def wake_strong(run_dir):
+    figures = wake(run_dir, "wake_strong.raw", STRONG_DBM)
+    return {name: figures[name] for name in ("gain_db", "vce_max_v", "vreg_v")}
 
 
 def power_down(run_dir):
@@ -126,12 +132,36 @@ def power_down(run_dir):
     after = measure.window_mean(time, current, time[-1] - SETTLED_WINDOW_S, time[-1])
     return {"i_pd_ua": max(before, after) * 1e6}
 
+
+def power_up(run_dir):
+    # The final window must start after the supply ramp has ended, so that a
+    # run cut short never passes for a settled rail.
+    final_window_s = 1e-6
+    vectors = measure.read_raw(os.path.join(run_dir, "power_up.raw"))
+    time = measure.column(vectors, "time")
+    supply = measure.column(vectors, "v(vdd)")
+    rail = measure.column(vectors, "v(xdut.vreg)")
+    if not (np.all(np.isfinite(supply)) and np.all(np.isfinite(rail))):
+        raise measure.MeasureError("supply or rail not finite")
+
+    start = time[-1] - final_window_s
+    top = float(np.max(supply))
+    if top <= 0 or np.any(supply[time >= start] < 0.999 * top):
+        raise measure.MeasureError("supply still ramping in the final window")
+    return {
+        "vreg_peak_v": float(np.max(rail)),
+        "vreg_final_v": measure.window_mean(time, rail, start, time[-1]),
+        "vce_max_v": measure.vce_max(macro_hbts(run_dir), vectors),
+    }
+
 BENCHES = {
     "sparam": sparam,
     "noise": noise,
     "ripple": ripple,
     "wake": wake,
+    "wake_strong": wake_strong,
     "power_down": power_down,
+    "power_up": power_up,
 }
 
 

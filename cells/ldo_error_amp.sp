@@ -28,6 +28,12 @@ XSWB  RB5   ENA   NBIAS VSS sg13_hv_nmos w=2u   l=0.45u
 * 10 uA diode, long for matching
 XNB   NBIAS NBIAS VSS   VSS sg13_hv_nmos w=4u   l=2u
 
+*--- bias start kick ------------------------------------------------------------
+* The ENA edge couples NBIAS most of the way to its level through 0.3 pF.
+* The 10 uA reference alone took about 50 ns to lift the bias gates, and the
+* rail could not move before it had.
+XCK   ENA   NBIAS cap_cmim w=14u l=14u
+
 *--- PRE boost ------------------------------------------------------------------
 * PRE doubles the tail reference while the rail ramps, which doubles the
 * first-stage gm and slew rate and leaves the output stage alone.

@@ -28,14 +28,24 @@ XMNBS  rbias  ENA    VSS    VSS    sg13_hv_nmos w=1u   l=0.45u  $ bias switch
 XMPBO  pbias  ENA    VDD33  VDD33  sg13_hv_pmos w=0.5u l=0.4u   $ mirror off while disabled
 
 *--- FB comparator --------------------------------------------------------------
-* The VREF side has four units against one on the FB side. The pair then
-* balances with FB 5 to 7 % below VREF.
+* The VREF side has twelve units against one on the FB side, so the pair
+* balances with FB several percent below VREF. PRE then ends with the rail
+* still low, because the core's fast-start feed leaves VREG when FAST falls and
+* lifts it by about 0.14 V.
 XMPT   tail   pbias  VDD33  VDD33  sg13_hv_pmos w=2u   l=2u     $ 4 uA tail, 1:1 mirror
 XMPF   cmp_a  FB     tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit
-XMPR1  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 1 of 4
-XMPR2  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 2 of 4
-XMPR3  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 3 of 4
-XMPR4  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 4 of 4
+XMPR1  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 1 of 12
+XMPR2  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 2 of 12
+XMPR3  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 3 of 12
+XMPR4  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 4 of 12
+XMPR5  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 5 of 12
+XMPR6  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 6 of 12
+XMPR7  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 7 of 12
+XMPR8  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 8 of 12
+XMPR9  cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 9 of 12
+XMPR10 cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 10 of 12
+XMPR11 cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 11 of 12
+XMPR12 cmp_o  VREF   tail   VDD33  sg13_hv_pmos w=10u  l=1u     $ input unit 12 of 12
 XMNLA  cmp_a  cmp_a  VSS    VSS    sg13_hv_nmos w=2u   l=2u     $ mirror load diode
 XMNLB  cmp_o  cmp_a  VSS    VSS    sg13_hv_nmos w=2u   l=2u     $ mirror load output
 XMNLO  cmp_o  en_b   VSS    VSS    sg13_hv_nmos w=0.5u l=0.45u  $ hold low while disabled

@@ -10,7 +10,7 @@ Design review
 1 Scope
 =======
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan. They worked concrete cases by hand and with small numerical solves, without circuit simulation. A second review of the plan gave four more cases (R1 to R4). Each case that held for the plan is kept below with its fix and the run that covers it. States are those of the sign-off run named in the README.
+The plan was reviewed before design by reviewers who had only the requirements and the plan. They worked concrete cases by hand and with small numerical solves, without circuit simulation. A second review of the plan gave four more cases (R1 to R4). The first cut on transistors was then reviewed with short simulations on a copy, which gave DR9 to DR15. Each case that held for the plan is kept below with its fix and the run that covers it. States are those of the sign-off run named in the README.
 
 2 Findings
 ==========
@@ -85,7 +85,43 @@ The table below lists every finding, its severity, the fix and the test or run t
      - No row holds the RF figures with the extracted core.
      - serious
      - Once drawn, lna_core gets its layout key in the macro's own configuration, so every bench there simulates the extracted core inside lna_top and every row holds at every corner with the same limits.
-     - Pending until the core is drawn (signoff/pending, drawn_core).
+     - Every bench of the macro's configuration simulates the extracted core, and the core's own configuration holds core_s21 on it.
+
+   * - DR9
+     - Cin (40 pF), Cout (30 pF) and the replica's bypass (9.6 pF) are each one MIM device, beyond MIM.g (5,625 um2) and the PCell's 8 pF.
+     - serious
+     - Repeated units within both limits: Cin five of 7.97 pF, Cout three of 7.46 pF, the bypass two of 4.8 pF.
+     - DRC of the drawn core (signoff run of the core's configuration, zero errors).
+   * - DR10
+     - The MIM bottom plates on the base and on RFOUT take S11 at ss_hot to -10.7 dB and two of 20 mismatch samples past -10 dB.
+     - serious
+     - Bottom plates of Cin on RFIN, of CF on fb and of Cout on RFOUT. RF from 1.1 to 0.9 kohm and CF from 8 to 4 pF, chosen in runs that carried the estimated plate loads, until extraction replaced them.
+     - Rows s11 and s11_mismatch on the extracted core. S11 at the crossing ff_cold misses the limit, with three recorded attempts (doc/failures.md, section 6).
+   * - DR11
+     - The stability bench cuts the loop at an instance name that the extracted netlist does not have, and inner nets are probed by name.
+     - serious
+     - The cut is found by model and nets (the one cap_cmim on base and fb) and fails otherwise. Every net of the core is labelled in the top cell.
+     - Row lna_stability on the extracted core, tests/test_post.py (renamed device, two candidates, none) and tests/test_labels.py (every net named by a bench is labelled).
+   * - DR12
+     - A -20 dBm input takes T1C to 1.57 V at ss_cold.
+     - serious
+     - A follower from a tap of the cascode-bias stack feeds c1 once it falls 1.1 V below the tap, and the cascode base sits near 1.6 V.
+     - Project row hbt_vce_strong (wake bench at -20 dBm, every corner), and the large-signal record in doc/crossings.md.
+   * - DR13
+     - The macro holds about 173,600 um2 of MIM, nearly the kit's recommended total for a chip.
+     - minor
+     - The core's MIM fell from 62,000 to 54,600 um2 (CF and Cout smaller). Cin cannot shrink without losing S11 at 0.3 GHz. The regulator's bank is unchanged.
+     - Area figures in the datasheet.
+   * - DR14
+     - With EN tied to VDD33 through a slow supply ramp, VREG overshoots to 2.17 V.
+     - minor
+     - See the regulator notes in doc/failures.md.
+     - Project row regulator_power_up (power_up bench, ff_hot at 3.0 and 3.6 V).
+   * - DR15
+     - VREF arriving after EN skips the fast start and VREG follows VREF up.
+     - minor
+     - None in the circuit. The datasheet states that VREF must be present before EN rises.
+     - Datasheet, section 2. A late VREF run is kept in doc/crossings.md.
 
 3 Phantom-zero placement
 ========================

@@ -22,6 +22,12 @@ With its decoupling to VSS only, the T1C base trailed a rising rail and T1C reac
 ### 1.6 Bypass switch charge kick
 A 40 um RB1 bypass switch kicked the base at the FAST edge and gave 1.309 V in the design-target run (ss_cold, VREG 2 % high, -30 dBm). At 20 um it is 1.297 V.
 
+### 1.7 Cascode and T2 past 1.5 V with a strong input
+In the core's wake bench at ss_cold with a -20 dBm tone, T1C reached 1.565 V and T2 1.45 V. The current peaks of T1 saturated T1C, which held e1c between 0.10 and 0.33 V, while c1 swung from 0.27 to 1.89 V and T2 cut off each time c1 fell. Raising the cascode base alone gave 1.48 V, and a T1C of Nx=8 1.46 V. A follower from a tap of the cascode-bias stack (clb) now feeds c1 once it falls about 1.1 V below clb, so T1C stays out of saturation and T2 stays on, and the cascode base sits near 1.6 V. The same run now reads 1.41 V (T2) and 1.15 V (T1C).
+
+### 1.8 S11 margin lost to the MIM bottom plates
+With the estimated bottom-plate loads in the schematic (230 fF for Cin, 46 fF for CF, 173 fF for Cout), S11 at ss_hot read -10.2 dB at 3 GHz. The input resistance was 65 ohm at ss_hot and the input node carried about 0.45 pF. RF went from 1.1 to 0.9 kohm and CF from 8 to 4 pF, with Cin's plates on RFIN. The extracted core reads -12.5 dB at ss_hot in the macro.
+
 ## 2. Regulator
 
 ### 2.1 Rail ramp lagged the soft-start reference
@@ -59,3 +65,16 @@ ngspice 45 reads a resistor's `temp=16.85` as about 317 K of noise. The noise be
 
 ### 5.2 Loop-gain output names
 In the stability bench, ngspice read `$source.txt` in a file name as a variable named `source.txt` and wrote nothing. The bench now writes each source case as its own block of commands.
+
+## 6. Limits missed after three attempts
+
+### 6.1 S11 at fast and cold
+At the crossing ff_cold (ff, bcs, -40 C, 3.6 V), S11 of the macro with the extracted core reads -9.32 dB, worst at 0.3 GHz. The input resistance of the core spans 29 ohm at ff_cold to 54 ohm at ss_hot at 1 GHz, because the loop gain rises as the temperature falls and RF moves by 10 % with the resistor corner. The corners of the sign-off run keep at least 2 dB of margin. The attempts below were run on the core alone with the estimated bottom-plate loads and 60 fF of base wiring, at the CI corners and ff_cold.
+
+| Attempt | Change | ff_cold (dB) | ss_hot (dB) |
+|---------|--------|--------------|-------------|
+| 1 | RF 0.9 to 1.0 kohm, CF 4 or 8 pF, Cin 40 or 48 pF | -8.95 to -10.41 | -11.45 to -9.79 |
+| 2 | replica current (VREG - k Vbe)/RREF, with a resistor across the replica, k = 1.5, 1.75 and 2 | -11.10 to -9.81 | -9.72 to -11.18, and ff_hot down to 10 dB of S21 at k = 2 |
+| 3 | phantom capacitor 6 and 10 fF, RF 1.0 and 1.1 kohm | -9.82 to -10.47 | -10.16 to -8.27 |
+
+The replica's Vbe moves only about 0.8 mV/K, so a resistor across it trades the temperature spread for a process spread. No choice of RF meets both ends, and the values of the first row's -8.95 dB case stand, since they hold the sign-off corners with margin.
