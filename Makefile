@@ -4,19 +4,20 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/lna.toml
+CONFIGS := signoff/lna_core.toml signoff/lna.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := sparam noise ripple stability wake power_down
+BENCHES := sparam noise ripple stability wake wake_strong power_down power_up
 
-.PHONY: all setup $(BENCHES) test layout rules signoff check pending plots crossings clean
+.PHONY: all setup $(BENCHES) test layout rules signoff check pending plots schematic crossings clean
 
-# main benches at one corner, figures printed
-all: setup $(BENCHES)
+# main benches at one corner, on the extracted core, figures printed
+all: setup layout $(BENCHES)
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: setup layout
@@ -33,11 +34,11 @@ rules: layout
 	$(PYTHON) layout/rules.py build/gds/lna_core.gds
 
 signoff: layout
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs; the open items are printed whatever the verdict
-check: test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+check: test rules
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
@@ -51,7 +52,12 @@ clean:
 crossings:
 	$(PYTHON) benches/crossings/run.py $(PART)
 
-# datasheet curves from the last sign-off run
-plots:
+# datasheet curves from the last sign-off run, and the layout
+plots: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py
+	$(PYTHON) layout/plot_layout.py
+
+# every bench and row on the schematic core, for comparison, outside CI
+schematic:
+	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/signoff/lna_schematic

@@ -41,7 +41,7 @@ def sparam_plot():
         axis.grid(True, which="both", linewidth=0.3)
     gain_axis.legend(fontsize=8)
     match_axis.set_xlabel("frequency (GHz)")
-    gain_axis.set_title("S-parameters, schematic, four corners")
+    gain_axis.set_title("S-parameters, extracted core, four corners")
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "sparam.png"), dpi=80)
 
@@ -56,7 +56,7 @@ def noise_plot():
     axis.axhline(4.0, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("NF (dB)")
-    axis.set_title("Noise figure, schematic, four corners")
+    axis.set_title("Noise figure, extracted core, four corners")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -77,7 +77,7 @@ def wake_plot():
     gain_axis.set_ylim(-20, 20)
     rail_axis.set_ylabel("VREG (V)")
     rail_axis.set_xlabel("time (ns); EN rises at 100 ns and falls at 1400 ns")
-    gain_axis.set_title("Wake-up and power-down at 1 GHz, schematic")
+    gain_axis.set_title("Wake-up and power-down at 1 GHz, extracted core")
     for axis in (gain_axis, rail_axis):
         axis.grid(True, linewidth=0.3)
     gain_axis.legend(fontsize=8)
