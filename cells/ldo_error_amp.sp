@@ -61,8 +61,63 @@ XPS   SS    PS    VDD33 VDD33 sg13_hv_pmos w=8u  l=2u
 * SS and INN, so FB tracks the ramp and then hands over to VREF smoothly.
 * 2.0 pF, 10 uA gives 5 mV/ns
 XCSS  SS    VSS   cap_cmim w=36.5u l=36.5u
-* holds the ramp at zero while ENA is low
-XSSR  SS    ENB   VSS   VSS   sg13_hv_nmos w=1u  l=0.45u
+* holds the ramp at zero while ENA is low or the supply is short
+XSSR  SS    SS_RESET VSS VSS   sg13_hv_nmos w=1u  l=0.45u
+
+*--- supply hold ----------------------------------------------------------------
+* With EN tied to a slowly rising VDD33 the loop sat in dropout and overshot VREG
+* once it took control. SS is held at zero until 5/11 of VDD33 passes VREF
+* (2.64 V), so the rail then starts as on a wake. The comparator has no positive
+* feedback, which leaves one DC state at every supply.
+* The divider is kept near 130 kohm because gmin stepping loads every node. A
+* megohm divider then read a short supply and the macro lost its operating point.
+* upper leg, unit 1 of 6, 12 kohm
+XRV1  VDD33 RV1   VSS rppd w=0.5u l=11.5u b=1
+* upper leg, unit 2 of 6
+XRV2  RV1   RV2   VSS rppd w=0.5u l=11.5u b=1
+* upper leg, unit 3 of 6
+XRV3  RV2   RV3   VSS rppd w=0.5u l=11.5u b=1
+* upper leg, unit 4 of 6
+XRV4  RV3   RV4   VSS rppd w=0.5u l=11.5u b=1
+* upper leg, unit 5 of 6
+XRV5  RV4   RV5   VSS rppd w=0.5u l=11.5u b=1
+* upper leg, unit 6 of 6
+XRV6  RV5   SUPPLY_TAP VSS rppd w=0.5u l=11.5u b=1
+* lower leg, unit 1 of 5
+XRV7  SUPPLY_TAP RV7 VSS rppd w=0.5u l=11.5u b=1
+* lower leg, unit 2 of 5
+XRV8  RV7   RV8   VSS rppd w=0.5u l=11.5u b=1
+* lower leg, unit 3 of 5
+XRV9  RV8   RV9   VSS rppd w=0.5u l=11.5u b=1
+* lower leg, unit 4 of 5
+XRV10 RV9   RV10  VSS rppd w=0.5u l=11.5u b=1
+* lower leg, unit 5 of 5
+XRV11 RV10  RV11  VSS rppd w=0.5u l=11.5u b=1
+* The switch sits below the divider, so the tap floats to VDD33 while off and
+* falls from above on a wake, which never asserts the hold.
+XSWV  RV11  ENA   VSS   VSS   sg13_hv_nmos w=4u  l=0.45u
+
+*--- supply comparator ----------------------------------------------------------
+* 2.5 uA tail, a quarter of the bias diode
+XHT   HOLD_TAIL   NBIAS       VSS   VSS   sg13_hv_nmos w=1u  l=2u
+* supply side, on the mirror diode
+XHA   HOLD_MIRROR SUPPLY_TAP  HOLD_TAIL VSS sg13_hv_nmos w=4u  l=1u
+* reference side, pulls SUPPLY_OK low while the supply is short
+XHB   SUPPLY_OK   INN         HOLD_TAIL VSS sg13_hv_nmos w=4u  l=1u
+* mirror diode
+XHMD  HOLD_MIRROR HOLD_MIRROR VDD33 VDD33 sg13_hv_pmos w=2u  l=2u
+* mirror output
+XHMO  SUPPLY_OK   HOLD_MIRROR VDD33 VDD33 sg13_hv_pmos w=2u  l=2u
+* SUPPLY_OK starts high, so a wake is never held while the comparator biases up
+XOFK  SUPPLY_OK   ENA         VDD33 VDD33 sg13_hv_pmos w=0.5u l=0.45u
+
+*--- soft-start reset -----------------------------------------------------------
+* SS_RESET = not(ENA and SUPPLY_OK)
+XRP1  SS_RESET ENA       VDD33 VDD33 sg13_hv_pmos w=1u  l=0.45u
+XRP2  SS_RESET SUPPLY_OK VDD33 VDD33 sg13_hv_pmos w=1u  l=0.45u
+XRN1  SS_RESET ENA       RN1   VSS   sg13_hv_nmos w=1u  l=0.45u
+* long, so a low SUPPLY_OK near the pair's source still reads as low
+XRN2  RN1      SUPPLY_OK VSS   VSS   sg13_hv_nmos w=1u  l=2u
 
 *--- ramp feed-forward ----------------------------------------------------------
 * While PRE is set and SS is below INN, 20 uA joins the INP side load and so

@@ -115,7 +115,7 @@ The table below lists every finding, its severity, the fix and the test or run t
    * - DR14
      - With EN tied to VDD33 through a slow supply ramp, VREG overshoots to 2.17 V.
      - minor
-     - See the regulator notes in doc/failures.md.
+     - The soft start is held at zero until 5/11 of VDD33 passes VREF (2.64 V), by a comparator with no static feedback, so the rail starts only with headroom and the macro keeps one DC state.
      - Project row regulator_power_up (power_up bench, ff_hot at 3.0 and 3.6 V).
    * - DR15
      - VREF arriving after EN skips the fast start and VREG follows VREF up.

@@ -48,6 +48,18 @@ With the feed-forward running after PRE, the 10 uA tail could not overrule its 2
 ### 2.6 False operating point in the loop bench
 The operating point found VREG at 3.1 to 3.4 V at tt and ff_hot. A nodeset on the rail in the bench starts the solver in the regulated state.
 
+### 2.7 Overshoot on a slow supply ramp with EN tied high
+With EN tied to VDD33 through a 10 us ramp, VREG peaked at 2.168 V at ff_hot and 3.0 V. Between about 2.0 and 2.6 V of VDD33 the loop sat in dropout with the pass gate near VSS, and about 10 uA into the 9.6 pF Miller capacitor could not lift the gate as fast as the supply rose. A first supply detector with hysteresis held the rail to 2.03 V, but the operating point of the macro then failed in the ripple and stability benches. A reference that followed VDD33 into the pair still peaked at 2.091 V. The soft start is now held at zero until 5/11 of VDD33 passes VREF (2.64 V), by a comparator with no static feedback, so there is one DC state at every supply. VREG now peaks at 1.999 V (3.0 V) and 2.009 V (3.6 V) at ff_hot.
+
+### 2.8 Operating point lost with a high-impedance supply tap
+With a 1.3 Mohm divider for the supply comparator, every stepping method failed at ss_hot in the sparam bench, and a separate hold device on the soft-start node broke the stepping even with its gate at VSS. A 132 kohm divider, switched off by ENA, and the hold merged into the existing soft-start reset converge at every corner.
+
+### 2.9 Dead time before the rail moved
+After ENA rose, the 10 uA reference took about 50 ns to charge the bias gates, and the rail did not move before it had. A 0.3 pF capacitor from ENA to NBIAS now kicks the bias most of the way at the edge.
+
+### 2.10 Rail lift when FAST falls
+The core's fast-start feed stops drawing from VREG when FAST falls, which lifts the rail by 0.14 to 0.17 V, and VREG peaked at 2.061 V at tt in the normal wake. The PRE comparator now ends the precharge with FB near 90 % of VREF (12 units against one), and the peak is 2.041 V.
+
 ## 3. Power control
 
 ### 3.1 Timeout short at tt
