@@ -1,0 +1,70 @@
+# ------------------------------------------------------------------------------
+# test_results.py
+# Datasheet table generator on small known runs
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import results  # noqa: E402
+
+ROWS = [
+    {"name": "gain", "about": "Gain", "min": 13, "unit": "dB"},
+    {"name": "vce", "about": "Vce", "max": 1.5, "unit": "V"},
+    {"name": "rail", "about": "Rail", "min": 1.95, "max": 2.05, "unit": "V"},
+    {"name": "model", "about": "Model", "max": 0.5, "unit": "dB"},
+]
+
+
+def write_values(path, records):
+    lines = ["row,where,value,unit,netlist"] + [f"{r},{w},{v},x,schematic" for r, w, v in records]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_each_kind_in_either_order(tmp_path, order):
+    records = [("gain", "tt", 16.0), ("gain", "tt", 14.0),
+               ("vce", "tt", 1.2), ("vce", "tt", 1.4),
+               ("rail", "tt", 2.01), ("rail", "tt", 1.96)][::order]
+    values = results.read_values(write_values(tmp_path / "values.csv", records))
+    text = results.table(ROWS, values)
+    assert "| Gain | ≥ 13 | dB | 14 |" in text
+    assert "| Vce | ≤ 1.5 | V | 1.4 |" in text
+    assert "| Rail | 1.95 to 2.05 | V | 1.96 |" in text
+    assert "| Model | ≤ 0.5 | dB | not run |" in text
+
+
+def test_samples_and_vdd_points_fall_under_their_corner(tmp_path):
+    records = [("vce", "ss_cold sample 3", 1.3), ("vce", "ss_cold sample 4", 1.1),
+               ("vce", "ff_hot vdd=3.0", 0.9), ("vce", "ff_hot vdd=3.6", 1.0)]
+    values = results.read_values(write_values(tmp_path / "values.csv", records))
+    assert values["vce"] == {"ss_cold": [1.3, 1.1], "ff_hot": [0.9, 1.0]}
+    assert "| Vce | ≤ 1.5 | V |  | 1.3 |  | 1 |" in results.table(ROWS, values)
+
+
+def test_schematic_column_takes_worst_over_corners(tmp_path):
+    values = results.read_values(write_values(tmp_path / "a.csv", [("gain", "tt", 15.0)]))
+    schematic = results.read_values(write_values(
+        tmp_path / "b.csv", [("gain", "tt", 16.0), ("gain", "ss_hot", 14.5)]))
+    assert "| Gain | ≥ 13 | dB | 15 |  |  |  | 14.5 |" in results.table(ROWS, values, schematic)
+
+
+def test_garbled_values_fail(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.read_values(write_values(tmp_path / "values.csv", [("gain", "tt", "nan-ish")]))
+    (tmp_path / "empty.csv").write_text("row,where,value\n")
+    with pytest.raises(results.ResultsError):
+        results.read_values(str(tmp_path / "empty.csv"))
+    (tmp_path / "other.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(results.ResultsError):
+        results.read_values(str(tmp_path / "other.csv"))
+
+
+def test_missing_run_or_markers_fail(tmp_path, monkeypatch):
+    assert results.main(["results.py", str(tmp_path / "nowhere")]) == 1
+    with pytest.raises(results.ResultsError):
+        results.replace_between("no markers here", "table")
