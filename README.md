@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The macro is a low-noise amplifier for 0.3 to 3 GHz in the receive path of a duty-cycled radio. A two-stage npn13G2 shunt-series feedback pair gives a 50 ohm input and about 17 dB of gain without inductors. Its own LDO makes a quiet 2.0 V rail (VREG) from the chip's shared 3.3 V rail, and a power-control block turns everything off from the EN pin and brings the gain back within 1 us of the enable edge.
+The macro is a low-noise amplifier for 0.3 to 3 GHz in the receive path of a duty-cycled radio. A two-stage npn13G2 shunt-series feedback pair gives a 50 ohm input and about 16 dB of gain without inductors. Its own LDO makes a quiet 2.0 V rail (VREG) from the chip's shared 3.3 V rail, and a power-control block turns everything off from the EN pin and brings the gain back within 1 us of the enable edge.
 
 ```
 VDD33 ─┬───────────────────────┬────────────────────────────┐
@@ -14,18 +14,18 @@ EN┤ power_control ├──────►│ ldo_error_amp  ├────�
       │  FB sense         └────┬───────────┘       └────────┬─────────┘
       │                        VREF pin                     │ VREG 2.0 V
       │                                   ┌─────────────────┴──────────┐
-      └──────────────── FAST ────────────►│ lna_core                   │
+      └──────────────── FAST ────────────►│ lna_core (drawn)           │
                                 RFIN ────►│ Cin, T1 + cascode T1C, T2, │────► RFOUT
                                           │ RF with CF, replica bias,  │
-                                          │ fast-start replica, Cout   │
+                                          │ c1 clamp, fast start, Cout │
                                           └────────────────────────────┘
 ```
 
-The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode. Together they keep every collector-emitter voltage near or below 1.2 V from a 2.0 V rail, settled, under signal and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds about 12 degrees to the loop's margin with the source open (core block bench, Tian's method, all four corners).
+The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode whose base sits near 1.6 V. Together they keep every collector-emitter voltage near 1.0 V from a 2.0 V rail, settled and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds about 12 degrees to the loop's margin with the source open. A follower from a tap of the cascode-bias stack feeds the cascode collector (c1) once a strong input drives it more than about 1.1 V below the tap, so T1C never saturates and T2 never cuts off, and every Vce stays below 1.5 V up to a -20 dBm input.
 
-The replica bias is a 1:5 copy of T1 fed from VREG, so Ic1 follows the rail at every instant. While FAST is high (during the precharge and in power-down) RB1 is bypassed and a second replica, eight diode-connected devices at 1 mA, holds the T1 base on the replica voltage. It has no loop, so it cannot overshoot while the rail ramps, and its offset stayed between -1.6 and +2.9 mV over 20 fixed-seed mismatch samples of the core's wake bench at ss_cold.
+The replica bias is a 1:5 copy of T1 fed from VREG, so Ic1 follows the rail at every instant. While FAST is high (during the precharge and in power-down) RB1 is bypassed and a second replica, eight diode-connected devices at 1 mA, holds the T1 base on the replica voltage. It has no loop, so it cannot overshoot while the rail ramps.
 
-The error amplifier owns the pass gate at every moment. On wake-up its loop follows a soft-start reference, with a feed-forward during PRE, so the rail ramps through the pass device and there is no hand-over step when PRE ends. PRE ends once FB passes about 95 % of VREF and 20 ns more, or after a timeout of about 500 ns, and it can never outlive ENA.
+The error amplifier owns the pass gate at every moment. On wake-up its loop follows a soft-start reference, with a feed-forward during PRE, so the rail ramps through the pass device and there is no hand-over step when PRE ends. PRE ends once FB passes about 90 % of VREF and 20 ns more, or after a timeout of about 500 ns, and it can never outlive ENA. The soft start is held at zero until 5/11 of VDD33 passes VREF (about 2.64 V), so with EN tied to a slowly rising VDD33 the rail starts only with headroom and does not overshoot.
 
 ## 2 Pins
 
@@ -40,27 +40,41 @@ The macro has six pins.
 | RFIN  | input     | 50 ohm RF input, AC-coupled inside                           |
 | RFOUT | output    | RF output into 50 ohm, AC-coupled inside                     |
 
+VREF must be present before EN rises. With VREF late, the precharge ends at once and VREG follows VREF up, so the gain is back only 1.6 to 1.9 us after VREF arrives. EN may be tied to VDD33, and the rail then starts once VDD33 passes about 2.64 V.
+
 ## 3 Results
 
-Every figure below comes from one run of `signoff run signoff/lna.toml` on 2026-12-25, on the schematic netlists (no block is drawn yet), at the four corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The run ended SIGNOFF OPEN, with the open items of section 6. The table gives each figure at each corner.
+The table below comes from one run of `signoff run signoff/lna.toml` on 2026-12-25 (commit 0a175f8), at the four corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table calls such a run schematic, because those three blocks are not drawn. The last column is the worst corner of `make schematic` on the same commit, which runs the same benches with the core's schematic. The run ended SIGNOFF OPEN, with the open items of section 8. The table is written by `doc/results.py` from the run's spec/values.csv.
 
-| Figure                                   | Limit      | tt     | ss_cold | ss_hot | ff_hot | Bench      |
-|------------------------------------------|------------|--------|---------|--------|--------|------------|
-| S21, 0.3 to 3 GHz, worst (dB)            | ≥ 13       | 16.90  | 17.37   | 15.71  | 16.63  | sparam     |
-| S11, 0.3 to 3 GHz, worst (dB)            | ≤ -10      | -16.08 | -16.76  | -14.57 | -15.11 | sparam     |
-| Noise figure, 0.3 to 3 GHz, worst (dB)   | ≤ 4.0      | 1.94   | 1.61    | 2.48   | 2.22   | noise      |
-| Supply rejection, 1 to 100 MHz (dB)      | ≥ 26       | 53.8   | 53.6    | 51.6   | 53.2   | ripple     |
-| Gain at 1 GHz after wake-up (dB)         | ≥ 13       | 16.97  | 17.45   | 15.86  | 16.73  | wake       |
-| Wake-up to within 0.5 dB (ns)            | ≤ 1000     | 468    | 583     | 639    | 380    | wake       |
-| Largest HBT Vce, whole wake run (V)      | ≤ 1.5      | 1.00   | 1.06    | 0.94   | 0.97   | wake       |
-| VREG after wake-up (V)                   | 1.95–2.05  | 2.000  | 2.001   | 2.002  | 1.999  | wake       |
-| Active power (mW)                        | ≤ 32, tt   | 22.7   |         |        |        | wake       |
-| Power-down current (uA)                  | ≤ 2, ff_hot|        |         |        | 0.011  | power_down |
-| Pair's loop margin, worst case (deg)     | ≥ 45       | 74.3   | 72.8    | 76.5   | 75.3   | stability  |
-| Regulator's loop margin (deg)            | ≥ 45       | 88.7   | 88.6    | 90.8   | 88.5   | stability  |
-| Stability factor mu, 0.1 to 10 GHz, min  |            | 1.53   | 1.47    | 1.47   | 1.60   | sparam     |
+<!-- results table, written by doc/results.py -->
+| Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Schematic, worst |
+|---|---|---|---|---|---|---|---|
+| Gain at 1 GHz after wake-up, typical corner | ≥ 13 | dB | 16.23 |  |  |  | 16.28 |
+| Gain at 1 GHz after wake-up | ≥ 13 | dB | 16.23 | 16.7 | 15.03 | 15.47 | 15.08 |
+| S21, 0.3 to 3 GHz | ≥ 13 | dB | 15.96 | 16.43 | 14.68 | 15.29 | 15.05 |
+| S11, 0.3 to 3 GHz | ≤ -10 | dB | -12.84 | -13.04 | -12.54 | -12.41 | -12.88 |
+| Noise figure from .noise, 0.3 to 3 GHz | ≤ 4 | dB | 2.062 | 1.759 | 2.819 | 2.376 | 2.562 |
+| Output ripple below ripple on the 3.3 V pin, 1 to 100 MHz | ≥ 26 | dB | 52.09 | 51.69 | 53.76 | 52.58 | 51.63 |
+| Enable edge to gain at 1 GHz within 0.5 dB of final | ≤ 1000 | ns | 387.5 | 521.5 | 588.5 | 293.5 | 589.5 |
+| Largest HBT collector-emitter voltage, settled and during wake-up and power-down | ≤ 1.5 | V | 1.009 | 1.046 | 0.9518 | 0.9736 | 1.044 |
+| Power-down current from the 3.3 V pin | ≤ 2 | uA |  |  |  | 0.01174 | 0.01174 |
+| Active power from the 3.3 V pin | ≤ 32 | mW | 22.72 |  |  |  | 22.69 |
+| Regulated rail after wake-up | 1.95 to 2.05 | V | 2 | 2.001 | 2.004 | 1.999 | 2.004 |
+| Phase margin of the feedback pair's loop, source open and 50 ohm | ≥ 45 | deg | 74.37 | 71.71 | 77.49 | 79.57 | 65.4 |
+| Phase margin of the regulator loop | ≥ 45 | deg | 89.99 | 90.61 | 90.15 | 90.1 | 90.03 |
+| Model gain at 1 GHz against the transistors | ≤ 0.5 | dB | not run |  |  |  |  |
+| Input IP3 at 1 GHz, from the model (stretch) | ≥ -10 | dBm | not run |  |  |  |  |
+| S21, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≥ 13 | dB | 15.43 |  |  |  | 15.72 |
+| S11, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≤ -10 | dB | -12.34 |  |  |  | -12.66 |
+| Largest settled HBT collector-emitter voltage, mismatch (20 samples, worst) | ≤ 1.5 | V | 1.22 |  |  |  | 1.11 |
+| Largest HBT collector-emitter voltage through wake-up and power-down with a -20 dBm input at 1 GHz | ≤ 1.5 | V | 1.305 | 1.398 | 1.205 | 1.208 | 1.395 |
+| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and cold (10 samples, worst) | ≤ 1.5 | V |  | 1.321 |  |  | 1.216 |
+| Largest VREG through a 10 us VDD33 ramp with EN tied to VDD33 | ≤ 2.05 | V |  |  |  | 2.009 | 2.009 |
+<!-- end of results table -->
 
-The fixed-seed mismatch rows of the same run held too. Over 20 samples at tt, S21 was 16.38 dB or more, S11 -15.51 dB or less and the settled Vce 1.20 V or less. Over 10 samples of the wake bench at ss_cold, Vce stayed at or below 1.23 V. The model's rows (gain agreement and IIP3) are not built yet. The curves below come from the same run, written by `make plots`.
+Rows of the project's own close the table: the -20 dBm wake run, the wake run with mismatch at ss_cold, and the power-up with EN tied to VDD33 (ff_hot at 3.0 and 3.6 V). The mismatch rows run 20 fixed-seed samples at tt. Outside CI, the sparam and noise benches were also run at ss_hot with 20 samples on the same commit. On the extracted core S11 was -9.75 dB or less (one sample above -10 dB), S21 13.34 dB or more and the noise figure 3.00 dB or less. On the schematic core S11 was -14.61 dB or less and S21 14.64 dB or more. The difference comes from the extracted netlist, which holds the replica's four instances as one device with one mismatch draw (section 8).
+
+The wake-up time is set by the soft-start ramp. The rail starts to move about 60 ns after the EN edge, and then approaches its final value slowly, so at ss_hot PRE ends (FB near 90 % of VREF) about 590 ns after the edge. When FAST falls, VREG steps up by about 0.1 V and the gain is within 0.5 dB of final some 10 ns later.
 
 ![S-parameters over the four corners](doc/sparam.png)
 
@@ -68,45 +82,72 @@ The fixed-seed mismatch rows of the same run held too. Over 20 samples at tt, S2
 
 ![Gain per carrier cycle and VREG through wake-up and power-down](doc/wake.png)
 
-## 4 Blocks
+The crossing corners (fast and cold, fast and hot at 3.0 V, slow and cold at 3.6 V, and passives against transistors) and the stress runs (slowest and fastest rail ramps, EN toggled during the precharge, VREF stepping after PRE) are outside CI and recorded in `doc/crossings.md`, failures included. There S11 of the macro misses the specification's limit at fast and cold (ff, -40 C, 3.6 V), at -9.32 dB, because the loop gain rises as the temperature falls and RF moves with the resistor corner. Three attempts to narrow that spread are recorded in `doc/failures.md`, section 6.
+
+## 4 Linearity and largest input
+
+The wake bench was stepped from a -30 dBm tone upward at ss_cold and at fast and cold, in the record of `doc/crossings.md`. LARGE_SIGNAL_TEXT
+
+## 5 Layout
+
+The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `signoff run signoff/lna_core.toml` on the same commit ended SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match (netgen: circuits match uniquely, 34 devices after parallel units are merged), and S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 14.57 dB or more at every corner on the extracted netlist.
+
+![Drawn core, 348.3 by 286.9 um](doc/layout.png)
+
+The drawn figures are the following.
+
+| Figure                                  | Value                      |
+|-----------------------------------------|----------------------------|
+| Core size                               | 348.3 by 286.9 um, 99,927 um2 |
+| MIM in the core                         | 54,646 um2 in 17 units, about 82 pF |
+| MIM in the macro                        | 166,237 um2, of which 100,000 um2 is the regulator's bank |
+| Farthest N+ area from a substrate tie   | 16.5 um (LU.b allows 20 um) |
+| Smallest space beside a wide line       | 0.39 um on Metal1 (0.22 um needed), 0.46 um on Metal2 (0.24 um needed), none within reach on Metal3 to TopMetal2 |
+
+The last two rows come from `make rules` (`layout/rules.py`), which measures LU.b and the wide-metal spacing on the drawn GDS. It counts a substrate tie only where the p+ active carries a contact. T1's four instances and the replica's four form one common-centroid block, with the fast-start diodes beside them, and RC1's units are interleaved with the replica's reference resistors at the same width and orientation. The bottom plates of Cin sit on RFIN and those of Cout on RFOUT, so the base carries only the top plates. Every net of the core is labelled in its top cell, because the benches probe and cut inner nets by name. No MIM unit exceeds 5,625 um2 or 8 pF.
+
+## 6 Blocks
 
 Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. `cells/lna_top.sp` holds the wiring and the estimated wire loads between blocks. It is included by the benches and never listed as a cell.
 
 | Block            | Ports                                   | Draws at tt            |
 |------------------|-----------------------------------------|------------------------|
-| lna_core         | VREG RFIN RFOUT FAST VSS                | 6.7 mA from VREG       |
-| ldo_error_amp    | VDD33 INP INN OUT ENA PRE VSS           | about 0.2 mA           |
+| lna_core         | VREG RFIN RFOUT FAST VSS                | 6.6 mA from VREG       |
+| ldo_error_amp    | VDD33 INP INN OUT ENA PRE VSS           | about 0.23 mA          |
 | ldo_output_stage | VDD33 GATE VREG FB ENA PRE VSS          | 38 uA in the divider   |
 | power_control    | VDD33 EN FB VREF ENA PRE FAST VSS       | about 12 uA            |
 
 Block benches used while designing are in `benches/blocks`, each run with `signoff sim benches/blocks/BLOCK.toml BENCH --corner CORNER`. They drive one block from bench fixtures, measure with ngspice's own `meas` and `let` lines, and are not part of sign-off, so none of their figures appears in section 3 and their measures have no tests of their own.
 
-## 5 Verification
+## 7 Verification
 
-The sign-off tool `signoff`, installed on the design machines, is required. It runs the benches of `signoff/lna.toml` at every corner and holds each figure to the specification's limits, which the configuration includes from the locked `signoff/lna.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The sign-off tool `signoff`, installed on the design machines, is required. It runs the benches of `signoff/lna.toml` and `signoff/lna_core.toml` at every corner and holds each figure to the specification's limits, which each configuration includes from its locked limits file. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 The benches are plain ngspice decks through `lna_top`. RFIN sees a 50 ohm source and RFOUT a 50 ohm load, each with 100 fF of pad capacitance, and EN is driven through 100 ohm with 1 ns edges.
 
-| Bench      | Method                                                                 |
-|------------|------------------------------------------------------------------------|
-| sparam     | operating point, then two-port S-parameters 0.1 to 10 GHz              |
-| noise      | .noise with the source resistor held at 290 K                          |
-| ripple     | AC on VDD33 with EN high                                               |
-| stability  | Tian's method, the pair's loop cut at CF with the source at 50 ohm and open, the regulator's loop cut at FB |
-| wake       | transient with a -40 dBm tone at 1 GHz, EN high from 100 to 1400 ns    |
-| power_down | transient, VDD33 ramps with EN low, then a 150 ns EN pulse             |
+| Bench       | Method                                                                 |
+|-------------|------------------------------------------------------------------------|
+| sparam      | operating point, then two-port S-parameters 0.1 to 10 GHz              |
+| noise       | .noise with the source resistor held at 290 K                          |
+| ripple      | AC on VDD33 with EN high                                               |
+| stability   | Tian's method, the pair's loop cut at the feedback capacitor's base side (found by its nets) with the source at 50 ohm and open, the regulator's loop cut at FB |
+| wake        | transient with a -40 dBm tone at 1 GHz, EN high from 100 to 1400 ns    |
+| wake_strong | the wake bench with a -20 dBm tone                                     |
+| power_down  | transient, VDD33 ramps with EN low, then a 150 ns EN pulse             |
+| power_up    | transient, VDD33 ramps over 10 us with EN tied to it                   |
+| core_sparam | S-parameters of lna_core alone from a regulated rail, FAST low         |
 
-The figures are computed by `benches/post.py` and `benches/stability.py` on top of `benches/measure.py`, whose tests in `tests/` use signals and loops with known answers.
+The figures are computed by `benches/post.py` and `benches/stability.py` on top of `benches/measure.py`, whose tests in `tests/` use signals and loops with known answers. Two planted faults, each a patch applied to a copy, must be caught: RFIN and RFOUT swapped in the core's instance line (caught by the s21 row) and a via left out of the layout script between T2's base and c1 (caught by LVS).
 
 Two commands set up and run everything on a fresh machine.
 
 | Command      | What it does                                                        |
 |--------------|---------------------------------------------------------------------|
-| `make`       | installs the Python packages, runs the six benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
-| `make check` | the test command: installs the Python packages, runs the tests, then `signoff run signoff/lna.toml` whole, and prints the open items; CI runs it through `.ci/run` |
+| `make`       | installs the Python packages, draws the core, runs the eight macro benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
+| `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations, and prints the open items; CI runs it through `.ci/run` |
 
-The whole of `.ci/run` took 7 min 0 s on 8 cores in the last clean-clone run, almost all of it in the sign-off run.
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) and `make plots` (the curves of section 3 and the layout plot, from the last sign-off run). CI_TIME_TEXT
 
-## 6 Open items
+## 8 Open items
 
-Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off run. Now that is the behavioural model with its gain agreement and IIP3 rows, the drawn core with its own rule script and its analog configuration, the planted faults, the outside-CI runs at the crossing corners, the large-signal record, and two budgets of the regulator (its crossover window and its own rejection) that no specification row checks. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
+Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. Now that is the behavioural model with its gain agreement and IIP3 rows and the planted fault that must move a model figure, S11 at the fast and cold crossing, two budgets of the regulator (its crossover window and its own rejection) that no specification row checks, and a row marked 'tool:' for the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
