@@ -76,6 +76,8 @@ Rows of the project's own close the table: the -20 dBm wake run, the wake run wi
 
 The wake-up time is set by the soft-start ramp. The rail starts to move about 60 ns after the EN edge, and then approaches its final value slowly, so at ss_hot PRE ends (FB near 90 % of VREF) about 590 ns after the edge. When FAST falls, VREG steps up by about 0.1 V and the gain is within 0.5 dB of final some 10 ns later.
 
+The curves below come from the same sign-off run, drawn by `make plots` (`doc/plots.py`).
+
 ![S-parameters over the four corners](doc/sparam.png)
 
 ![Noise figure over the four corners](doc/noise.png)
