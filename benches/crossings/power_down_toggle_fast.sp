@@ -1,0 +1,34 @@
+* power_down_toggle_fast: idle current after EN toggles on a 100 ns ramp
+*-------------------------------------------------------------------------------
+* power_down_toggle_fast.sp
+* Burst aborted twice during a fast supply ramp
+*-------------------------------------------------------------------------------
+.include $ROOT/cells/lna_top.sp
+
+*--- fixture -------------------------------------------------------------------
+* EN follows the ramp while high. It rises at 60 ns, falls in the precharge at
+* 200 ns, rises at 300 ns and falls for good at 450 ns. The aborted burst at
+* 4 us then repeats the standard bench.
+VDD    vdd      0  pwl(0 0 100n {vdd})
+VREFS  vref     0  {vref}
+VEN    en_drive 0  pwl(0 0 60n 0 61n {0.61*vdd} 100n {vdd} 200n {vdd} 201n 0
++                      300n 0 301n {vdd} 450n {vdd} 451n 0
++                      4u 0 4.001u {vdd} 4.151u {vdd} 4.152u 0)
+REN    en_drive en 100
+RS     rfin     0  50
+CPADI  rfin     0  100f
+RL     rfout    0  50
+CPADO  rfout    0  100f
+XDUT   vdd vref en rfin rfout 0 lna_top
+
+.options method=gear reltol=1e-4
+
+.control
+save v(en) v(vdd) v(vref) i(vdd) v(xdut.vreg) v(xdut.pre)
+save v(xdut.xcore.c1) v(xdut.xcore.e1c) v(xdut.xcore.cb) v(xdut.xcore.cbl)
+save v(xdut.xcore.c2) v(xdut.xcore.ve2) v(xdut.xcore.repc) v(xdut.xcore.hold)
+
+tran 1n 8.5u 0 5n
+write power_down_stress.raw
+.endc
+.end
