@@ -165,22 +165,27 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+def run(argv, benches, program):
+    """Prints the figures of the bench named in argv, read from $SIGNOFF_DIR."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: {program} {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir:
-        print("post.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{program}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](run_dir)
+        figures = benches[argv[1]](run_dir)
     except (measure.MeasureError, OSError) as error:
-        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        print(f"{program} {argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return run(argv, BENCHES, "post.py")
 
 
 if __name__ == "__main__":

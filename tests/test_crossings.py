@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "crossings"))
 import crossing_post  # noqa: E402
 import record  # noqa: E402
 import run  # noqa: E402
+from synthetic import write_raw  # noqa: E402
 
 CORE = """.subckt lna_core VREG RFIN RFOUT FAST VSS
 XQ1 c1 base VSS VSS npn13G2 Nx=5
@@ -30,18 +31,6 @@ CARRIER_HZ = 1e9
 # ------------------------------------------------------------------------------
 # Synthetic runs
 # ------------------------------------------------------------------------------
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    table = np.column_stack([np.asarray(vectors[name], dtype=float) for name in names])
-    header = ["Title: synthetic", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    header += ["Binary:"]
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(header) + "\n").encode("ascii"))
-        handle.write(table.astype("<f8").tobytes())
-
 
 def edge(time, start, stop, level):
     return np.where((time >= start) & (time < stop), level, 0.0)

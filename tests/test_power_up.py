@@ -12,6 +12,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import post  # noqa: E402
+from synthetic import write_raw  # noqa: E402
 
 CORE = """.subckt lna_core VREG RFIN RFOUT FAST VSS
 XQ1 c1 base VSS VSS npn13G2 Nx=5
@@ -27,18 +28,6 @@ STOP_S = 14e-6
 # ------------------------------------------------------------------------------
 # Synthetic runs
 # ------------------------------------------------------------------------------
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    table = np.column_stack([np.asarray(vectors[name], dtype=float) for name in names])
-    header = ["Title: synthetic", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    header += ["Binary:"]
-    with open(path, "wb") as handle:
-        handle.write(("\n".join(header) + "\n").encode("ascii"))
-        handle.write(table.astype("<f8").tobytes())
-
 
 def bump(time, centre, height, width=100e-9):
     return height * np.exp(-(((time - centre) / width) ** 2))

@@ -184,21 +184,7 @@ BENCHES = {
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: crossing_post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("crossing_post.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[1]](run_dir)
-    except (measure.MeasureError, OSError) as error:
-        print(f"crossing_post.py {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run(argv, BENCHES, "crossing_post.py")
 
 
 if __name__ == "__main__":
