@@ -327,3 +327,19 @@ def test_record_shows_a_vce_just_past_the_limit(tmp_path):
     text = record.render(record.load_results(str(tmp_path)))
     assert "| ss_cold | -24 | 1.50003 | 15.0 | 1.500 | 2.000 | **no** |" in text
     assert "| ss_cold | -27 dBm | Vce reached 1.50003 V at -24 dBm |" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_levels_stop_at_the_first_step_past_the_limit(monkeypatch, order):
+    vce = {("ss_cold", -30): 1.2, ("ss_cold", -27): 1.6, ("ss_cold", -24): 1.4,
+           ("ff_cold", -30): 1.3, ("ff_cold", -27): 1.45, ("ff_cold", -24): 1.55}
+
+    def fake(part, entry):
+        level = int(entry["at"].split("=")[1])
+        return dict(entry, figures={"vce_max_v": vce[(entry["corner"], level)]})
+
+    monkeypatch.setattr(run, "simulate", fake)
+    monkeypatch.setattr(run, "LEVELS_DBM", [-30, -27, -24][::order])
+    kept = run.run_levels("large_signal")
+    assert [(o["corner"], o["level_dbm"]) for o in kept] == [
+        ("ss_cold", -30), ("ss_cold", -27), ("ff_cold", -30), ("ff_cold", -27), ("ff_cold", -24)]

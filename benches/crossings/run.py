@@ -28,7 +28,8 @@ OUT_DIR = "build/crossings"
 MACRO_CONFIG = os.path.join(CROSSINGS_DIR, "cross_macro.toml")
 CORE_CONFIG = os.path.join(CROSSINGS_DIR, "cross_core.toml")
 MIRRORS = {MACRO_CONFIG: "signoff/lna.toml", CORE_CONFIG: "signoff/lna_core.toml"}
-WORKERS = 2
+# two runs at a time unless CROSSINGS_WORKERS says otherwise
+WORKERS = int(os.environ.get("CROSSINGS_WORKERS", "2"))
 
 # ------------------------------------------------------------------------------
 # Cases
@@ -195,21 +196,29 @@ def run_all(part, entries):
 
 
 def run_levels(part):
-    """Each corner steps the tone up until a Vce passes the limit."""
-    def sweep(corner):
-        outcomes = []
-        for level in LEVELS_DBM:
-            outcome = simulate(part, case(MACRO_CONFIG, "wake_level", corner,
-                                          f"pin_dbm={level}"))
-            outcome["level_dbm"] = level
-            outcomes.append(outcome)
+    """Each corner's steps up to the first whose Vce passes the limit.
+
+    Every level runs at once, so the sweep takes as long as its slowest step,
+    and the steps above the first failing one are dropped from the record.
+    """
+    def step(corner, level):
+        outcome = simulate(part, case(MACRO_CONFIG, "wake_level", corner, f"pin_dbm={level}"))
+        outcome["level_dbm"] = level
+        return outcome
+
+    pairs = [(corner, level) for corner in LEVEL_CORNERS for level in LEVELS_DBM]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        steps = list(pool.map(lambda pair: step(*pair), pairs))
+
+    kept = []
+    for corner in LEVEL_CORNERS:
+        for outcome in sorted((o for o in steps if o["corner"] == corner),
+                              key=lambda o: o["level_dbm"]):
+            kept.append(outcome)
             vce = outcome["figures"].get("vce_max_v")
             if outcome.get("error") or vce is None or vce > VCE_LIMIT_V:
                 break
-        return outcomes
-
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        return [outcome for outcomes in pool.map(sweep, LEVEL_CORNERS) for outcome in outcomes]
+    return kept
 
 
 # ------------------------------------------------------------------------------

@@ -40,7 +40,7 @@ The macro has six pins.
 | RFIN  | input     | 50 ohm RF input, AC-coupled inside                           |
 | RFOUT | output    | RF output into 50 ohm, AC-coupled inside                     |
 
-VREF must be present before EN rises. With VREF late, the precharge ends at once and VREG follows VREF up, so the gain is back only 1.6 to 1.9 us after VREF arrives. EN may be tied to VDD33, and the rail then starts once VDD33 passes about 2.64 V.
+VREF must be present before EN rises. With VREF late, the precharge ends at once and VREG follows VREF up at the loop's pace. In the stress run at ss_cold with VREF rising from 200 to 300 ns after the EN edge, the gain was back within 0.5 dB only 1080 ns after the edge (`doc/crossings.md`). EN may be tied to VDD33, and the rail then starts once VDD33 passes about 2.64 V.
 
 ## 3 Results
 
@@ -148,7 +148,7 @@ Two commands set up and run everything on a fresh machine.
 | `make`       | installs the Python packages, draws the core, runs the eight macro benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) and `make plots` (the curves of section 3 and the layout plot, from the last sign-off run). CI_TIME_TEXT
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) and `make plots` (the curves of section 3 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 776 s in `make check` on 8 cores that other runs shared, on commit 0ab7d20, almost all of it in the macro's sign-off run.
 
 ## 8 Open items
 
