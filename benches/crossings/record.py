@@ -215,7 +215,7 @@ def limit_table():
 
 def run_line(results):
     line = (f"Run on {results['date']} by `{results['command']}`, "
-            f"in {results['minutes']:g} min on two cores.")
+            f"in {results['minutes']:g} min with {results.get('workers', 2)} runs at a time.")
     notes = sorted({outcome.get("netlists") or "not recorded by the run"
                     for outcome in results["cases"]})
     line += f" Netlists, from the run folders: {'; '.join(notes)}."

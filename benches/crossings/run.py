@@ -255,6 +255,7 @@ def run_part(part):
         "command": f"make crossings PART={part}",
         "date": date.strftime("%Y-%m-%d %H:%M UTC"),
         "minutes": round((time.monotonic() - started) / 60, 1),
+        "workers": WORKERS,
         "cases": outcomes,
     }
     os.makedirs(RESULTS_DIR, exist_ok=True)

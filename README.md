@@ -21,7 +21,7 @@ EN┤ power_control ├──────►│ ldo_error_amp  ├────�
                                           └────────────────────────────┘
 ```
 
-The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode whose base sits near 1.6 V. Together they keep every collector-emitter voltage near 1.0 V from a 2.0 V rail, settled and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds about 12 degrees to the loop's margin with the source open. A follower from a tap of the cascode-bias stack feeds the cascode collector (c1) once a strong input drives it more than about 1.1 V below the tap, so T1C never saturates and T2 never cuts off, and every Vce stays below 1.5 V up to a -20 dBm input.
+The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode whose base sits near 1.6 V. Together they keep every collector-emitter voltage near 1.0 V from a 2.0 V rail, settled and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds to the loop's margin with the source open (the placement sweep in `doc/design_review.rst`). A follower from a tap of the cascode-bias stack feeds the cascode collector (c1) once a strong input drives it more than about 1.1 V below the tap, so T1C never saturates and T2 never cuts off, and every Vce stays below 1.5 V up to a -20 dBm input.
 
 The replica bias is a 1:5 copy of T1 fed from VREG, so Ic1 follows the rail at every instant. While FAST is high (during the precharge and in power-down) RB1 is bypassed and a second replica, eight diode-connected devices at 1 mA, holds the T1 base on the replica voltage. It has no loop, so it cannot overshoot while the rail ramps.
 
@@ -88,7 +88,14 @@ The crossing corners (fast and cold, fast and hot at 3.0 V, slow and cold at 3.6
 
 ## 4 Linearity and largest input
 
-The wake bench was stepped from a -30 dBm tone upward at ss_cold and at fast and cold, in the record of `doc/crossings.md`. LARGE_SIGNAL_TEXT
+The wake bench was stepped from a -30 dBm tone upward in 3 dB steps at ss_cold and at fast and cold (ff, -40 C, 3.6 V), on the extracted core, in the large-signal part of `doc/crossings.md` (run on 2026-12-25 at 16:08 UTC). Every Vce stays at or below 1.5 V up to the input below, which is the largest input the macro takes.
+
+| Corner  | Largest input, every Vce ≤ 1.5 V | Vce there | Gain there (compression) | Next step            |
+|---------|----------------------------------|-----------|--------------------------|----------------------|
+| ss_cold | -9 dBm                           | 1.499 V   | 3.5 dB (13.1 dB)         | 1.504 V at -6 dBm    |
+| ff_cold | -15 dBm                          | 1.473 V   | 11.2 dB (6.0 dB)         | 1.540 V at -12 dBm   |
+
+The gain is 1 dB compressed near -24 dBm at both corners. IIP3 and the compression point from the behavioural model are not built yet.
 
 ## 5 Layout
 
@@ -114,7 +121,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 
 | Block            | Ports                                   | Draws at tt            |
 |------------------|-----------------------------------------|------------------------|
-| lna_core         | VREG RFIN RFOUT FAST VSS                | 6.6 mA from VREG       |
+| lna_core         | VREG RFIN RFOUT FAST VSS                | about 6.6 mA from VREG |
 | ldo_error_amp    | VDD33 INP INN OUT ENA PRE VSS           | about 0.23 mA          |
 | ldo_output_stage | VDD33 GATE VREG FB ENA PRE VSS          | 38 uA in the divider   |
 | power_control    | VDD33 EN FB VREF ENA PRE FAST VSS       | about 12 uA            |

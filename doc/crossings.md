@@ -39,7 +39,7 @@ Each figure is held to the limit below. A limit of the specification is its row 
 
 Each block runs its short benches from the design bench set once at every crossing, those that finish in a few seconds, together with the drawn core's own S-parameter bench. The core block benches feed the core from an ideal 2.0 V rail, and the regulator and power-control benches drive their blocks from bench fixtures, as the block benches do at the sign-off corners. The drawn core alone is fed at the edge of the VREG range that goes with the crossing's supply. The three longer block benches (core_wake, ldo_start and control_seq, 20 s to a minute each) are not run here, because the macro's wake and power-down runs cover the same transients. The results are the following.
 
-Run on 2026-12-25 15:16 UTC by `make crossings PART=blocks`, in 2.1 min on two cores. Netlists, from the run folders: extracted lna_core; schematic ldo_error_amp, ldo_output_stage; schematic power_control.
+Run on 2026-12-25 15:16 UTC by `make crossings PART=blocks`, in 2.1 min with 2 runs at a time. Netlists, from the run folders: extracted lna_core; schematic ldo_error_amp, ldo_output_stage; schematic power_control.
 
 | Case | Corner | Figure | Value | Limit | Meets |
 |---|---|---|---|---|---|
@@ -128,7 +128,7 @@ Run on 2026-12-25 15:16 UTC by `make crossings PART=blocks`, in 2.1 min on two c
 
 The macro's loop, S-parameter, noise and supply-ripple benches run unchanged at every crossing, with the sign-off post scripts. Each is an operating point and an AC analysis and takes seconds. The results are the following.
 
-Run on 2026-12-25 15:18 UTC by `make crossings PART=small_signal`, in 0.9 min on two cores. Netlists, from the run folders: extracted lna_core and schematic ldo_error_amp, ldo_output_stage, power_control.
+Run on 2026-12-25 15:18 UTC by `make crossings PART=small_signal`, in 0.9 min with 2 runs at a time. Netlists, from the run folders: extracted lna_core and schematic ldo_error_amp, ldo_output_stage, power_control.
 
 | Case | Corner | Figure | Value | Limit | Meets |
 |---|---|---|---|---|---|
@@ -177,7 +177,7 @@ Run on 2026-12-25 15:18 UTC by `make crossings PART=small_signal`, in 0.9 min on
 
 The macro's wake and power-down benches run unchanged at every crossing, with the sign-off post script. The results are the following.
 
-Run on 2026-12-25 15:19 UTC by `make crossings PART=macro`, in 9.6 min on two cores. Netlists, from the run folders: extracted lna_core and schematic ldo_error_amp, ldo_output_stage, power_control.
+Run on 2026-12-25 15:19 UTC by `make crossings PART=macro`, in 9.6 min with 2 runs at a time. Netlists, from the run folders: extracted lna_core and schematic ldo_error_amp, ldo_output_stage, power_control.
 
 | Case | Corner | Figure | Value | Limit | Meets |
 |---|---|---|---|---|---|
@@ -230,7 +230,7 @@ The wake and power-down benches run at ss_cold with the fastest and slowest VDD3
 
 The results are the following.
 
-Run on 2026-12-25 15:29 UTC by `make crossings PART=stress`, in 16.1 min on two cores. Netlists, from the run folders: extracted lna_core and schematic ldo_error_amp, ldo_output_stage, power_control.
+Run on 2026-12-25 15:29 UTC by `make crossings PART=stress`, in 16.1 min with 2 runs at a time. Netlists, from the run folders: extracted lna_core and schematic ldo_error_amp, ldo_output_stage, power_control.
 
 | Case | Corner | Figure | Value | Limit | Meets |
 |---|---|---|---|---|---|
@@ -292,33 +292,33 @@ Run on 2026-12-25 15:29 UTC by `make crossings PART=stress`, in 16.1 min on two 
 
 The wake bench runs at ss_cold and at ff_cold with the 1 GHz tone stepped up from -30 dBm in 3 dB steps, until a Vce passes 1.5 V or the tone reaches -6 dBm. Each step gives the largest Vce over the whole run and the gain after wake-up, whose drop from the -30 dBm step is the compression. The steps are the following.
 
-Run on 2026-12-25 13:44 UTC by `make crossings PART=large_signal`, in 65.2 min on two cores. Netlists, from the run folders: schematic ldo_error_amp, ldo_output_stage, lna_core, power_control. Its figures were read again from the runs' own logs at full precision on 2026-12-25 14:54 UTC (`benches/crossings/run.py --reread`).
+Run on 2026-12-25 16:08 UTC by `CROSSINGS_WORKERS=7 make crossings PART=large_signal`, in 35.6 min with 7 runs at a time. Netlists, from the run folders: extracted lna_core and schematic ldo_error_amp, ldo_output_stage, power_control.
 
 | Corner | Input (dBm) | Largest Vce (V) | Gain (dB) | Compression (dB) | VREG (V) | Vce ≤ 1.5 V |
 |---|---|---|---|---|---|---|
-| ss_cold | -30 | 1.25274 | 16.7 | 0 | 2.001 | yes |
-| ss_cold | -27 | 1.32605 | 16.3 | 0.377 | 2.001 | yes |
-| ss_cold | -24 | 1.37674 | 15.5 | 1.138 | 2.000 | yes |
-| ss_cold | -21 | 1.40947 | 14.5 | 2.175 | 2.000 | yes |
-| ss_cold | -18 | 1.36949 | 12.7 | 3.932 | 2.000 | yes |
-| ss_cold | -15 | 1.45650 | 10.1 | 6.595 | 1.999 | yes |
-| ss_cold | -12 | 1.49126 | 6.911 | 9.762 | 1.998 | yes |
-| ss_cold | -9 | 1.50003 | 3.493 | 13.2 | 1.998 | **no** |
-| ss_cold | -6 | 1.50461 | 0.0689 | 16.6 | 1.998 | **no** |
-| ff_cold | -30 | 1.28320 | 17.2 | 0 | 1.999 | yes |
-| ff_cold | -27 | 1.34327 | 16.9 | 0.371 | 1.999 | yes |
-| ff_cold | -24 | 1.38649 | 16.2 | 1.080 | 1.999 | yes |
-| ff_cold | -21 | 1.41484 | 15.2 | 2.002 | 1.999 | yes |
-| ff_cold | -18 | 1.40738 | 13.8 | 3.478 | 1.999 | yes |
-| ff_cold | -15 | 1.49525 | 11.2 | 6.004 | 1.999 | yes |
-| ff_cold | -12 | 1.54227 | 8.268 | 8.981 | 1.999 | **no** |
+| ss_cold | -30 | 1.24616 | 16.6 | 0 | 2.001 | yes |
+| ss_cold | -27 | 1.32119 | 16.3 | 0.363 | 2.001 | yes |
+| ss_cold | -24 | 1.37458 | 15.5 | 1.124 | 2.000 | yes |
+| ss_cold | -21 | 1.40483 | 14.5 | 2.165 | 1.999 | yes |
+| ss_cold | -18 | 1.37248 | 12.7 | 3.904 | 2.000 | yes |
+| ss_cold | -15 | 1.44871 | 10.1 | 6.542 | 1.999 | yes |
+| ss_cold | -12 | 1.49003 | 6.942 | 9.692 | 1.998 | yes |
+| ss_cold | -9 | 1.49927 | 3.512 | 13.1 | 1.998 | yes |
+| ss_cold | -6 | 1.50432 | 0.0882 | 16.5 | 1.998 | **no** |
+| ff_cold | -30 | 1.26500 | 17.2 | 0 | 1.999 | yes |
+| ff_cold | -27 | 1.33180 | 16.9 | 0.348 | 1.999 | yes |
+| ff_cold | -24 | 1.38697 | 16.2 | 1.056 | 1.999 | yes |
+| ff_cold | -21 | 1.40768 | 15.2 | 1.988 | 1.999 | yes |
+| ff_cold | -18 | 1.40766 | 13.8 | 3.463 | 1.999 | yes |
+| ff_cold | -15 | 1.47348 | 11.2 | 5.977 | 1.999 | yes |
+| ff_cold | -12 | 1.54035 | 8.270 | 8.944 | 1.999 | **no** |
 
 The largest input at which every Vce stays at or below 1.5 V is the following.
 
 | Corner | Largest input with every Vce ≤ 1.5 V | Sweep ended because |
 |---|---|---|
-| ss_cold | -12 dBm | Vce reached 1.50003 V at -9 dBm |
-| ff_cold | -15 dBm | Vce reached 1.54227 V at -12 dBm |
+| ss_cold | -9 dBm | Vce reached 1.50432 V at -6 dBm |
+| ff_cold | -15 dBm | Vce reached 1.54035 V at -12 dBm |
 
 ## 8 Misses
 
@@ -328,6 +328,5 @@ Every figure that misses its limit, and every run that failed, is listed below.
 - core block, S-parameters, ff_cold: S11, worst 0.3 to 3 GHz -9.292 dB against ≤ -10
 - macro S-parameters, ff_cold: S11, worst 0.3 to 3 GHz -9.324 dB against ≤ -10
 - wake, VREF low at EN rise, ss_cold: Wake-up to within 0.5 dB 1080 ns against ≤ 1000
-- large signal, ss_cold, -9 dBm: largest HBT Vce 1.50003 V against ≤ 1.5
-- large signal, ss_cold, -6 dBm: largest HBT Vce 1.50461 V against ≤ 1.5
-- large signal, ff_cold, -12 dBm: largest HBT Vce 1.54227 V against ≤ 1.5
+- large signal, ss_cold, -6 dBm: largest HBT Vce 1.50432 V against ≤ 1.5
+- large signal, ff_cold, -12 dBm: largest HBT Vce 1.54035 V against ≤ 1.5
