@@ -44,7 +44,7 @@ VREF must be present before EN rises. With VREF late, the precharge ends at once
 
 ## 3 Results
 
-The table below comes from one run of `signoff run signoff/lna.toml` on 2026-12-25 (commit 0a175f8), at the four corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table calls such a run schematic, because those three blocks are not drawn. The last column is the worst corner of `make schematic` on the same commit, which runs the same benches with the core's schematic. The run ended SIGNOFF OPEN, with the open items of section 8. The table is written by `doc/results.py` from the run's spec/values.csv.
+The table below comes from one run of `signoff run signoff/lna.toml` on 2026-12-25 (commit 0a175f8), at the four corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The last column is the worst corner of `make schematic` on the same commit, which runs the same benches with the core's schematic. The run ended SIGNOFF OPEN, with the open items of section 8. The table is written by `python3 doc/results.py build/signoff/lna build/signoff/lna_schematic` from the two runs' spec/values.csv.
 
 <!-- results table, written by doc/results.py -->
 | Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Schematic, worst |
