@@ -155,7 +155,7 @@ Two commands set up and run everything on a fresh machine.
 | `make`       | installs the Python packages, draws the core, runs the eight macro benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) and `make plots` (the curves of section 3 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 776 s in `make check` on 8 cores that other runs shared, on commit 0ab7d20, almost all of it in the macro's sign-off run.
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) and `make plots` (the curves of section 3 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 585 s in `make check` on 8 cores, on commit ad53688, almost all of it in the macro's sign-off run.
 
 ## 8 Open items
 
