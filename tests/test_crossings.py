@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "crossings"))
 import crossing_post  # noqa: E402
 import record  # noqa: E402
 import run  # noqa: E402
-from synthetic import write_raw  # noqa: E402
+from synthetic import signoff_dir, write_raw  # noqa: E402
 
 CORE = """.subckt lna_core VREG RFIN RFOUT FAST VSS
 XQ1 c1 base VSS VSS npn13G2 Nx=5
@@ -58,10 +58,7 @@ def wake_vectors(time, source_dbm, gain_db, supply, enable, settle_at, vce=1.0,
 
 @pytest.fixture
 def run_dir(tmp_path, monkeypatch):
-    (tmp_path / "cells.spice").write_text(CORE)
-    monkeypatch.chdir(ROOT)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
+    return signoff_dir(tmp_path, monkeypatch, CORE)
 
 
 def level_run(run_dir, level_dbm, gain_db, vce=1.0):

@@ -12,7 +12,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import post  # noqa: E402
-from synthetic import write_raw  # noqa: E402
+from synthetic import signoff_dir, write_raw  # noqa: E402
 
 CORE = """.subckt lna_core VREG RFIN RFOUT FAST VSS
 XQ1 c1 base VSS VSS npn13G2 Nx=5
@@ -56,10 +56,7 @@ def ramp_vectors(bumps, stop=STOP_S, vce=(1.1, 1.3)):
 
 @pytest.fixture
 def run_dir(tmp_path, monkeypatch):
-    (tmp_path / "cells.spice").write_text(CORE)
-    monkeypatch.chdir(ROOT)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
+    return signoff_dir(tmp_path, monkeypatch, CORE)
 
 
 # ------------------------------------------------------------------------------
