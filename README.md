@@ -117,7 +117,7 @@ The last two rows come from `make rules` (`layout/rules.py`), which measures LU.
 
 ## 6 Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. `cells/lna_top.sp` holds the wiring and the estimated wire loads between blocks. It is included by the benches and never listed as a cell.
+Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. `cells/lna_top.sp` holds the wiring and the estimated wire loads between blocks. It is included by the benches and never listed as a cell. The currents below are rounded from the block benches at tt on the schematics (the core's from core_sparam), not from the sign-off run.
 
 | Block            | Ports                                   | Draws at tt            |
 |------------------|-----------------------------------------|------------------------|
