@@ -7,7 +7,7 @@ CONFIG  := signoff/lna.toml
 CONFIGS := signoff/lna_core.toml signoff/lna.toml
 CORNER  ?= tt
 PYTHON  ?= python3
-BENCHES := sparam noise ripple stability wake wake_strong power_down power_up
+BENCHES := sparam noise ripple stability model wake wake_strong power_down power_up
 
 .PHONY: all setup $(BENCHES) test layout rules signoff check pending plots schematic crossings clean
 

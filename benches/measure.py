@@ -396,6 +396,46 @@ def cycle_gain_db(time, output, carrier_hz, source_amplitude, start, stop, sampl
     return np.array(centres), np.array(gains)
 
 
+def tone_phasor(time, signal, frequency_hz, start, stop, samples=64):
+    """Complex amplitude of one tone over the whole periods in a window.
+
+    The signal is resampled onto a uniform grid, so that a simulator's
+    uneven steps do not leak into the bin. A cos(wt + p) reads A exp(jp).
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time not rising")
+    period = 1.0 / frequency_hz
+    periods = math.floor((stop - start) / period + 1e-9)
+    if periods < 1 or start < time[0] or start + periods * period > time[-1] * (1 + 1e-12):
+        raise MeasureError("window holds no whole period of the run")
+
+    grid = start + np.arange(periods * samples) * period / samples
+    values = np.interp(grid, time, signal)
+    return complex(2 * np.mean(values * np.exp(-2j * np.pi * frequency_hz * grid)))
+
+
+def compression_point_dbm(levels_dbm, gains_db, drop_db=1.0):
+    """Input level where the gain first falls drop_db below its value at the
+    lowest level, interpolated between the two levels either side."""
+    levels_dbm = np.asarray(levels_dbm, dtype=float)
+    gains_db = np.asarray(gains_db, dtype=float)
+    if levels_dbm.size != gains_db.size or levels_dbm.size < 2:
+        raise MeasureError("one gain per level, two levels at least")
+    if not np.all(np.isfinite(gains_db)) or np.unique(levels_dbm).size != levels_dbm.size:
+        raise MeasureError("gain not finite or a level repeated")
+    order = np.argsort(levels_dbm)
+    levels_dbm, gains_db = levels_dbm[order], gains_db[order]
+    drop = gains_db[0] - gains_db
+    beyond = np.nonzero(drop >= drop_db)[0]
+    if beyond.size == 0:
+        raise MeasureError(f"gain never falls {drop_db} dB over the levels")
+    index = beyond[0]
+    share = (drop_db - drop[index - 1]) / (drop[index] - drop[index - 1])
+    return float(levels_dbm[index - 1] + share * (levels_dbm[index] - levels_dbm[index - 1]))
+
+
 def settling_time(centres, gains, final, tolerance, edge, period):
     """Time from the edge to the end of the last cycle outside the band.
 

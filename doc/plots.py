@@ -5,6 +5,8 @@
 """Writes the datasheet's PNG curves from the run folders that
 `signoff run signoff/lna.toml` leaves in build/signoff/lna/spec."""
 
+import json
+import math
 import os
 import sys
 
@@ -17,6 +19,9 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import measure  # noqa: E402
 import post  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import lna_model  # noqa: E402
 
 RUNS = "build/signoff/lna/spec"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -85,7 +90,56 @@ def wake_plot():
     figure.savefig(os.path.join(OUT, "wake.png"), dpi=80)
 
 
+def model_record(corner):
+    with open(run_file("model", corner, "model.json")) as handle:
+        return json.load(handle)
+
+
+def ripple_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for index, corner in enumerate(CORNERS):
+        data = measure.read_wrdata(run_file("ripple", corner, "ripple.txt"))
+        frequency = np.real(data["frequency"])
+        rejection = -measure.db20(data["v(rfout)"] / data["v(vdd)"])
+        line, = axis.semilogx(frequency / 1e6, rejection, label=corner)
+        ripple = model_record(corner)["ripple"]
+        axis.semilogx(np.array(ripple["frequency_hz"]) / 1e6, ripple["model_rejection_db"],
+                      linestyle=":", color=line.get_color(),
+                      label="model" if index == 0 else None)
+    axis.axhline(26.0, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("VDD33 to RFOUT rejection (dB)")
+    axis.set_title("Supply rejection, extracted core (solid) and model (dotted)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "ripple.png"), dpi=80)
+
+
+def cascade_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    mixer_nf = np.linspace(4, 20, 33)
+    for corner in CORNERS:
+        record = model_record(corner)
+        at_test = record["at_test"]
+        lna = (at_test["noise_factor"], at_test["available_gain"])
+        cascade = [10 * math.log10(lna_model.friis([lna, (10 ** (nf / 10), 1.0)]))
+                   for nf in mixer_nf]
+        axis.plot(mixer_nf, cascade, label=corner)
+    assumed = model_record(CORNERS[0])["mixer"]["nf_db"]
+    axis.axvline(assumed, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("mixer noise figure (dB)")
+    axis.set_ylabel("cascaded NF at 1 GHz (dB)")
+    axis.set_title("LNA and mixer by Friis, model, four corners")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "cascade.png"), dpi=80)
+
+
 if __name__ == "__main__":
     sparam_plot()
     noise_plot()
     wake_plot()
+    ripple_plot()
+    cascade_plot()

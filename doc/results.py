@@ -5,9 +5,13 @@
 """Writes the results table of README.md, between its two marker lines, from
 the spec/values.csv that a sign-off run leaves, and from the configuration's
 rows for the limits. Run as `python3 doc/results.py RUN_FOLDER [SCHEMATIC_FOLDER]`;
-the second folder adds the worst figure of a run on the schematic core."""
+the second folder adds the worst figure of a run on the schematic core. The
+model table comes from the model bench's model.json at each corner of the
+same run, and from the two-tone runs' results file."""
 
 import csv
+import json
+import math
 import os
 import re
 import sys
@@ -18,6 +22,13 @@ README = "README.md"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 BEGIN = "<!-- results table, written by doc/results.py -->"
 END = "<!-- end of results table -->"
+MODEL_BEGIN = "<!-- model table, written by doc/results.py -->"
+MODEL_END = "<!-- end of model table -->"
+TWO_TONE = "benches/linearity/results/two_tone.json"
+
+# where each bench's figures come from
+SOURCES = {"model": "model"}
+EXTRACTED = "extracted"
 
 
 class ResultsError(Exception):
@@ -81,8 +92,8 @@ def limit_text(low, high):
 
 def table(rows, values, schematic=None):
     extra = " Schematic, worst |" if schematic is not None else ""
-    lines = ["| Figure | Limit | Unit | " + " | ".join(CORNERS) + " |" + extra,
-             "|---|---|---|" + "---|" * (len(CORNERS) + bool(extra))]
+    lines = ["| Figure | Limit | Unit | From | " + " | ".join(CORNERS) + " |" + extra,
+             "|---|---|---|---|" + "---|" * (len(CORNERS) + bool(extra))]
     for row in rows:
         low, high = row.get("min"), row.get("max")
         measured = values.get(row["name"], {})
@@ -100,17 +111,97 @@ def table(rows, values, schematic=None):
         if schematic is not None:
             found = [value for corner in schematic.get(row["name"], {}).values() for value in corner]
             cells.append(f"{worst(found, low, high):.4g}" if found else "")
-        lines.append(f"| {about} | {limit_text(low, high)} | {row.get('unit', '')} | "
+        source = SOURCES.get(row["figure"].split(".")[0], EXTRACTED)
+        lines.append(f"| {about} | {limit_text(low, high)} | {row.get('unit', '')} | {source} | "
                      + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
-def replace_between(text, block):
-    if BEGIN not in text or END not in text:
-        raise ResultsError(f"{README} lacks the marker lines")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return f"{head}{BEGIN}\n{block}\n{END}{tail}"
+# ------------------------------------------------------------------------------
+# Model table
+# ------------------------------------------------------------------------------
+
+# figure of model.json, what it is, unit, source
+MODEL_ROWS = [
+    ("gain_db", "Gain at 1 GHz", "dB", "model"),
+    ("macro_gain_db", "Gain at 1 GHz, whole macro", "dB", EXTRACTED),
+    ("iip3_dbm", "IIP3 at 1 GHz, cubic", "dBm", "model"),
+    ("two_tone", "IIP3 at 1 GHz, two tones on the whole macro", "dBm", EXTRACTED),
+    ("p1db_dbm", "Input 1 dB compression at 1 GHz, cubic", "dBm", "model"),
+    ("pair_p1db_dbm", "Input 1 dB compression at 1 GHz, pair alone, single tone", "dBm",
+     EXTRACTED),
+    ("nf_db", "Noise figure at 1 GHz", "dB", "model"),
+    ("nf_max_db", "Noise figure, worst of 0.3 to 3 GHz", "dB", "model"),
+    ("macro_nf_max_db", "Noise figure, worst of 0.3 to 3 GHz, whole macro", "dB", EXTRACTED),
+    ("cascade_nf_db", "Noise figure at 1 GHz with the mixer", "dB", "model"),
+    ("rejection_db", "Supply rejection, worst of 1 to 100 MHz", "dB", "model"),
+    ("macro_rejection_db", "Supply rejection, worst of 1 to 100 MHz, whole macro", "dB",
+     EXTRACTED),
+]
+
+
+def read_model_records(run_folder):
+    """model.json of each corner that the run holds, by corner."""
+    records = {}
+    for corner in CORNERS:
+        path = os.path.join(run_folder, "spec", "model", corner, "model.json")
+        if not os.path.exists(path):
+            continue
+        try:
+            with open(path) as handle:
+                record = json.load(handle)
+            figures = record["figures"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ResultsError(f"{path}: {error}") from None
+        if not isinstance(figures, dict):
+            raise ResultsError(f"{path}: figures is not a table")
+        records[corner] = record
+    if not records:
+        raise ResultsError(f"{run_folder} holds no model.json")
+    return records
+
+
+def read_two_tone(path):
+    """IIP3 of the two-tone runs by corner, and the corners whose check missed."""
+    with open(path) as handle:
+        content = json.load(handle)
+    iip3, missed = {}, set()
+    try:
+        for corner, result in content["corners"].items():
+            iip3[corner] = float(result["iip3_dbm"])
+            if not result["slopes_ok"]:
+                missed.add(corner)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ResultsError(f"{path}: {error}") from None
+    return iip3, missed
+
+
+def model_table(records, two_tone=None):
+    iip3, missed = two_tone if two_tone is not None else ({}, set())
+    lines = ["| Figure | Unit | From | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|" + "---|" * len(CORNERS)]
+    for name, about, unit, source in MODEL_ROWS:
+        cells = []
+        for corner in CORNERS:
+            if name == "two_tone":
+                value = iip3.get(corner)
+                mark = " (slope check missed)" if corner in missed else ""
+            else:
+                value = records.get(corner, {}).get("figures", {}).get(name)
+                mark = ""
+            if value is not None and not math.isfinite(value):
+                raise ResultsError(f"{name} at {corner} is not finite")
+            cells.append("" if value is None else f"{value:.4g}{mark}")
+        lines.append(f"| {about} | {unit} | {source} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def replace_between(text, block, begin=BEGIN, end=END):
+    if begin not in text or end not in text:
+        raise ResultsError(f"{README} lacks the marker lines {begin}")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return f"{head}{begin}\n{block}\n{end}{tail}"
 
 
 def main(argv):
@@ -123,11 +214,14 @@ def main(argv):
         if len(argv) == 3:
             schematic = read_values(os.path.join(argv[2], "spec", "values.csv"))
         block = table(read_rows(CONFIG), values, schematic)
+        models = model_table(read_model_records(argv[1]), read_two_tone(TWO_TONE))
         with open(README) as handle:
             text = handle.read()
+        text = replace_between(text, block)
+        text = replace_between(text, models, MODEL_BEGIN, MODEL_END)
         with open(README, "w") as handle:
-            handle.write(replace_between(text, block))
-    except (ResultsError, OSError, tomllib.TOMLDecodeError) as error:
+            handle.write(text)
+    except (ResultsError, OSError, tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
         print(f"results.py: {error}", file=sys.stderr)
         return 1
     return 0

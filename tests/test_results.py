@@ -3,6 +3,7 @@
 # Datasheet table generator on small known runs
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import sys
 
@@ -12,10 +13,12 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 import results  # noqa: E402
 
 ROWS = [
-    {"name": "gain", "about": "Gain", "min": 13, "unit": "dB"},
-    {"name": "vce", "about": "Vce", "max": 1.5, "unit": "V"},
-    {"name": "rail", "about": "Rail", "min": 1.95, "max": 2.05, "unit": "V"},
-    {"name": "model", "about": "Model", "max": 0.5, "unit": "dB"},
+    {"name": "gain", "figure": "sparam.s21_min_db", "about": "Gain", "min": 13, "unit": "dB"},
+    {"name": "vce", "figure": "wake.vce_max_v", "about": "Vce", "max": 1.5, "unit": "V"},
+    {"name": "rail", "figure": "wake.vreg_v", "about": "Rail", "min": 1.95, "max": 2.05,
+     "unit": "V"},
+    {"name": "model", "figure": "model.gain_error_db", "about": "Model", "max": 0.5,
+     "unit": "dB"},
 ]
 
 
@@ -32,10 +35,10 @@ def test_worst_of_each_kind_in_either_order(tmp_path, order):
                ("rail", "tt", 2.01), ("rail", "tt", 1.96)][::order]
     values = results.read_values(write_values(tmp_path / "values.csv", records))
     text = results.table(ROWS, values)
-    assert "| Gain | ≥ 13 | dB | 14 |" in text
-    assert "| Vce | ≤ 1.5 | V | 1.4 |" in text
-    assert "| Rail | 1.95 to 2.05 | V | 1.96 |" in text
-    assert "| Model | ≤ 0.5 | dB | not run |" in text
+    assert "| Gain | ≥ 13 | dB | extracted | 14 |" in text
+    assert "| Vce | ≤ 1.5 | V | extracted | 1.4 |" in text
+    assert "| Rail | 1.95 to 2.05 | V | extracted | 1.96 |" in text
+    assert "| Model | ≤ 0.5 | dB | model | not run |" in text
 
 
 def test_samples_and_vdd_points_fall_under_their_corner(tmp_path):
@@ -43,14 +46,15 @@ def test_samples_and_vdd_points_fall_under_their_corner(tmp_path):
                ("vce", "ff_hot vdd=3.0", 0.9), ("vce", "ff_hot vdd=3.6", 1.0)]
     values = results.read_values(write_values(tmp_path / "values.csv", records))
     assert values["vce"] == {"ss_cold": [1.3, 1.1], "ff_hot": [0.9, 1.0]}
-    assert "| Vce | ≤ 1.5 | V |  | 1.3 |  | 1 |" in results.table(ROWS, values)
+    assert "| Vce | ≤ 1.5 | V | extracted |  | 1.3 |  | 1 |" in results.table(ROWS, values)
 
 
 def test_schematic_column_takes_worst_over_corners(tmp_path):
     values = results.read_values(write_values(tmp_path / "a.csv", [("gain", "tt", 15.0)]))
     schematic = results.read_values(write_values(
         tmp_path / "b.csv", [("gain", "tt", 16.0), ("gain", "ss_hot", 14.5)]))
-    assert "| Gain | ≥ 13 | dB | 15 |  |  |  | 14.5 |" in results.table(ROWS, values, schematic)
+    assert "| Gain | ≥ 13 | dB | extracted | 15 |  |  |  | 14.5 |" in \
+        results.table(ROWS, values, schematic)
 
 
 def test_garbled_values_fail(tmp_path):
@@ -68,3 +72,43 @@ def test_missing_run_or_markers_fail(tmp_path, monkeypatch):
     assert results.main(["results.py", str(tmp_path / "nowhere")]) == 1
     with pytest.raises(results.ResultsError):
         results.replace_between("no markers here", "table")
+
+
+# ------------------------------------------------------------------------------
+# Model table
+# ------------------------------------------------------------------------------
+
+def write_model(folder, corner, figures):
+    path = folder / "spec" / "model" / corner
+    path.mkdir(parents=True)
+    (path / "model.json").write_text(json.dumps({"figures": figures}))
+
+
+def test_model_table_places_each_corner_and_marks_a_missed_slope(tmp_path):
+    write_model(tmp_path, "tt", {"iip3_dbm": -16.3, "p1db_dbm": -25.9})
+    write_model(tmp_path, "ss_hot", {"iip3_dbm": -18.9, "p1db_dbm": -28.5})
+    two_tone = tmp_path / "two_tone.json"
+    two_tone.write_text(json.dumps({"corners": {
+        "tt": {"iip3_dbm": -15.1, "slopes_ok": True},
+        "ss_cold": {"iip3_dbm": -9.0, "slopes_ok": False}}}))
+    text = results.model_table(results.read_model_records(str(tmp_path)),
+                               results.read_two_tone(str(two_tone)))
+    assert "| IIP3 at 1 GHz, cubic | dBm | model | -16.3 |  | -18.9 |  |" in text
+    assert "| dBm | extracted | -15.1 | -9 (slope check missed) |  |  |" in text
+
+
+def test_model_table_fails_on_missing_or_garbled_records(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.read_model_records(str(tmp_path))
+    path = tmp_path / "spec" / "model" / "tt"
+    path.mkdir(parents=True)
+    (path / "model.json").write_text("{\"figures\": ")
+    with pytest.raises(results.ResultsError):
+        results.read_model_records(str(tmp_path))
+    (path / "model.json").write_text(json.dumps({"corner": "tt"}))
+    with pytest.raises(results.ResultsError):
+        results.read_model_records(str(tmp_path))
+    garbled = tmp_path / "two_tone.json"
+    garbled.write_text(json.dumps({"corners": {"tt": {"iip3_dbm": "high"}}}))
+    with pytest.raises(results.ResultsError):
+        results.read_two_tone(str(garbled))
