@@ -9,7 +9,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := sparam noise ripple stability model wake wake_strong power_down power_up
 
-.PHONY: all setup $(BENCHES) test layout rules signoff check pending plots schematic crossings clean
+.PHONY: all setup $(BENCHES) test layout rules signoff check pending plots schematic crossings two_tone clean
 
 # main benches at one corner, on the extracted core, figures printed
 all: setup layout $(BENCHES)
@@ -51,6 +51,11 @@ clean:
 # crossing corners and stress runs, outside CI, recorded in doc/crossings.md
 crossings:
 	$(PYTHON) benches/crossings/run.py $(PART)
+
+# two-tone IIP3 at 1 GHz at tt and ss_cold, outside CI, recorded in
+# benches/linearity/results/two_tone.json
+two_tone: layout
+	$(PYTHON) benches/linearity/run.py
 
 # datasheet curves from the last sign-off run, and the layout
 plots: layout

@@ -445,14 +445,21 @@ def figures(model, fit, transistors):
 
     band = (transistors["noise_hz"] >= BAND_HZ[0]) & (transistors["noise_hz"] <= BAND_HZ[1])
     macro_rejection = -20 * np.log10(np.abs(transistors["ripple_v"]))
+
+    # A pair that stays within 1 dB up to the top level says so, because
+    # its compression point is then a bound and not a figure.
+    levels = TONE_DBM + COMPRESSION_DBM
+    try:
+        compression = {"pair_p1db_dbm": measure.compression_point_dbm(
+            levels, 20 * np.log10(np.abs(fit["gains"])))}
+    except measure.MeasureError:
+        compression = {"pair_p1db_above_dbm": max(levels)}
     return {
         "gain_error_db": abs(model_gain - macro_gain),
         "gain_db": model_gain,
         "macro_gain_db": macro_gain,
         "iip3_dbm": model.cubic.iip3_dbm(),
         "p1db_dbm": model.cubic.p1db_dbm(),
-        "pair_p1db_dbm": measure.compression_point_dbm(
-            TONE_DBM + COMPRESSION_DBM, 20 * np.log10(np.abs(fit["gains"]))),
         "nf_db": float(model.noise_figure_db([TEST_HZ])[0]),
         "nf_max_db": float(np.max(model.noise_figure_db(transistors["noise_hz"][band]))),
         "macro_nf_max_db": float(np.max(10 * np.log10(transistors["noise_factor"][band]))),
@@ -462,6 +469,7 @@ def figures(model, fit, transistors):
         "noise_fit_error_db": float(noise_error),
         "tone_gain_error_db": abs(20 * math.log10(small_signal / pair_s21)),
         "vreg_v": fit["vreg_v"],
+        **compression,
     }
 
 

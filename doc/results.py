@@ -26,8 +26,9 @@ MODEL_BEGIN = "<!-- model table, written by doc/results.py -->"
 MODEL_END = "<!-- end of model table -->"
 TWO_TONE = "benches/linearity/results/two_tone.json"
 
-# where each bench's figures come from
+# where each bench's figures come from, and figures that differ from their bench
 SOURCES = {"model": "model"}
+FIGURE_SOURCES = {"model.gain_error_db": "model against extracted"}
 EXTRACTED = "extracted"
 
 
@@ -111,7 +112,8 @@ def table(rows, values, schematic=None):
         if schematic is not None:
             found = [value for corner in schematic.get(row["name"], {}).values() for value in corner]
             cells.append(f"{worst(found, low, high):.4g}" if found else "")
-        source = SOURCES.get(row["figure"].split(".")[0], EXTRACTED)
+        source = FIGURE_SOURCES.get(row["figure"],
+                                    SOURCES.get(row["figure"].split(".")[0], EXTRACTED))
         lines.append(f"| {about} | {limit_text(low, high)} | {row.get('unit', '')} | {source} | "
                      + " | ".join(cells) + " |")
     return "\n".join(lines)
@@ -162,16 +164,19 @@ def read_model_records(run_folder):
 
 
 def read_two_tone(path):
-    """IIP3 of the two-tone runs by corner, and the corners whose check missed."""
+    """IIP3 of the two-tone runs by corner, and the corners whose checks missed."""
     with open(path) as handle:
         content = json.load(handle)
     iip3, missed = {}, set()
     try:
-        for corner, result in content["corners"].items():
-            iip3[corner] = float(result["iip3_dbm"])
-            if not result["slopes_ok"]:
+        for result in content["corners"]:
+            corner = result["corner"]
+            if result["status"] != "pass":
                 missed.add(corner)
-    except (KeyError, TypeError, ValueError) as error:
+            value = result.get("figures", {}).get("iip3_dbm")
+            if value is not None:
+                iip3[corner] = float(value)
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ResultsError(f"{path}: {error}") from None
     return iip3, missed
 
@@ -185,10 +190,17 @@ def model_table(records, two_tone=None):
         for corner in CORNERS:
             if name == "two_tone":
                 value = iip3.get(corner)
-                mark = " (slope check missed)" if corner in missed else ""
+                mark = " (a check missed)" if corner in missed else ""
+                if value is None and corner in missed:
+                    cells.append("failed to run")
+                    continue
             else:
-                value = records.get(corner, {}).get("figures", {}).get(name)
+                figures = records.get(corner, {}).get("figures", {})
+                value = figures.get(name)
                 mark = ""
+                if value is None and name == "pair_p1db_dbm" and "pair_p1db_above_dbm" in figures:
+                    cells.append(f"above {figures['pair_p1db_above_dbm']:.4g}")
+                    continue
             if value is not None and not math.isfinite(value):
                 raise ResultsError(f"{name} at {corner} is not finite")
             cells.append("" if value is None else f"{value:.4g}{mark}")

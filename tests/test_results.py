@@ -38,7 +38,7 @@ def test_worst_of_each_kind_in_either_order(tmp_path, order):
     assert "| Gain | ≥ 13 | dB | extracted | 14 |" in text
     assert "| Vce | ≤ 1.5 | V | extracted | 1.4 |" in text
     assert "| Rail | 1.95 to 2.05 | V | extracted | 1.96 |" in text
-    assert "| Model | ≤ 0.5 | dB | model | not run |" in text
+    assert "| Model | ≤ 0.5 | dB | model against extracted | not run |" in text
 
 
 def test_samples_and_vdd_points_fall_under_their_corner(tmp_path):
@@ -88,13 +88,14 @@ def test_model_table_places_each_corner_and_marks_a_missed_slope(tmp_path):
     write_model(tmp_path, "tt", {"iip3_dbm": -16.3, "p1db_dbm": -25.9})
     write_model(tmp_path, "ss_hot", {"iip3_dbm": -18.9, "p1db_dbm": -28.5})
     two_tone = tmp_path / "two_tone.json"
-    two_tone.write_text(json.dumps({"corners": {
-        "tt": {"iip3_dbm": -15.1, "slopes_ok": True},
-        "ss_cold": {"iip3_dbm": -9.0, "slopes_ok": False}}}))
+    two_tone.write_text(json.dumps({"corners": [
+        {"corner": "tt", "status": "pass", "figures": {"iip3_dbm": -15.1}},
+        {"corner": "ss_cold", "status": "fail", "figures": {"iip3_dbm": -9.0}},
+        {"corner": "ss_hot", "status": "error"}]}))
     text = results.model_table(results.read_model_records(str(tmp_path)),
                                results.read_two_tone(str(two_tone)))
     assert "| IIP3 at 1 GHz, cubic | dBm | model | -16.3 |  | -18.9 |  |" in text
-    assert "| dBm | extracted | -15.1 | -9 (slope check missed) |  |  |" in text
+    assert "| dBm | extracted | -15.1 | -9 (a check missed) | failed to run |  |" in text
 
 
 def test_model_table_fails_on_missing_or_garbled_records(tmp_path):
@@ -109,6 +110,14 @@ def test_model_table_fails_on_missing_or_garbled_records(tmp_path):
     with pytest.raises(results.ResultsError):
         results.read_model_records(str(tmp_path))
     garbled = tmp_path / "two_tone.json"
-    garbled.write_text(json.dumps({"corners": {"tt": {"iip3_dbm": "high"}}}))
+    garbled.write_text(json.dumps({"corners": [
+        {"corner": "tt", "status": "pass", "figures": {"iip3_dbm": "high"}}]}))
     with pytest.raises(results.ResultsError):
         results.read_two_tone(str(garbled))
+
+
+def test_model_table_gives_a_bound_where_the_pair_never_compressed(tmp_path):
+    write_model(tmp_path, "tt", {"pair_p1db_above_dbm": -17.0})
+    write_model(tmp_path, "ff_hot", {"pair_p1db_dbm": -29.7})
+    text = results.model_table(results.read_model_records(str(tmp_path)))
+    assert "pair alone, single tone | dBm | extracted | above -17 |  |  | -29.7 |" in text

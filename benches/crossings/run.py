@@ -225,9 +225,9 @@ def run_levels(part):
 # Checks before a run
 # ------------------------------------------------------------------------------
 
-def check_mirrors():
-    """The crossing configurations must simulate the views that sign-off does."""
-    for own, signoff_config in MIRRORS.items():
+def check_mirrors(mirrors=MIRRORS):
+    """Each configuration must simulate the views that its sign-off one does."""
+    for own, signoff_config in mirrors.items():
         with open(own, "rb") as handle:
             ours = tomllib.load(handle)
         with open(signoff_config, "rb") as handle:

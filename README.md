@@ -44,35 +44,35 @@ VREF must be present before EN rises. With VREF late, the precharge ends at once
 
 ## 3 Results
 
-The table below comes from one run of `signoff run signoff/lna.toml` on 2026-12-25 (commit 0a175f8), at the four corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The last column is the worst corner of `make schematic` on the same commit, which runs the same benches with the core's schematic. The run ended SIGNOFF OPEN, with the open items of section 8. The table is written by `python3 doc/results.py build/signoff/lna build/signoff/lna_schematic` from the two runs' spec/values.csv.
+The table below comes from one run of `signoff run signoff/lna.toml` on 2026-12-25 (commit 74f2177), at the four corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The last column is the worst corner of `make schematic` on the same commit, which runs the same benches with the core's schematic. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The run ended SIGNOFF PASS, and the items still open are in section 9. The table is written by `python3 doc/results.py build/signoff/lna build/signoff/lna_schematic` from the two runs' spec/values.csv.
 
 <!-- results table, written by doc/results.py -->
-| Figure | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Schematic, worst |
-|---|---|---|---|---|---|---|---|
-| Gain at 1 GHz after wake-up, typical corner | ≥ 13 | dB | 16.23 |  |  |  | 16.28 |
-| Gain at 1 GHz after wake-up | ≥ 13 | dB | 16.23 | 16.7 | 15.03 | 15.47 | 15.08 |
-| S21, 0.3 to 3 GHz | ≥ 13 | dB | 15.96 | 16.43 | 14.68 | 15.29 | 15.05 |
-| S11, 0.3 to 3 GHz | ≤ -10 | dB | -12.84 | -13.04 | -12.54 | -12.41 | -12.88 |
-| Noise figure from .noise, 0.3 to 3 GHz | ≤ 4 | dB | 2.062 | 1.759 | 2.819 | 2.376 | 2.562 |
-| Output ripple below ripple on the 3.3 V pin, 1 to 100 MHz | ≥ 26 | dB | 52.09 | 51.69 | 53.76 | 52.58 | 51.63 |
-| Enable edge to gain at 1 GHz within 0.5 dB of final | ≤ 1000 | ns | 387.5 | 521.5 | 588.5 | 293.5 | 589.5 |
-| Largest HBT collector-emitter voltage, settled and during wake-up and power-down | ≤ 1.5 | V | 1.009 | 1.046 | 0.9518 | 0.9736 | 1.044 |
-| Power-down current from the 3.3 V pin | ≤ 2 | uA |  |  |  | 0.01174 | 0.01174 |
-| Active power from the 3.3 V pin | ≤ 32 | mW | 22.72 |  |  |  | 22.69 |
-| Regulated rail after wake-up | 1.95 to 2.05 | V | 2 | 2.001 | 2.004 | 1.999 | 2.004 |
-| Phase margin of the feedback pair's loop, source open and 50 ohm | ≥ 45 | deg | 74.37 | 71.71 | 77.49 | 79.57 | 65.4 |
-| Phase margin of the regulator loop | ≥ 45 | deg | 89.99 | 90.61 | 90.15 | 90.1 | 90.03 |
-| Model gain at 1 GHz against the transistors | ≤ 0.5 | dB | not run |  |  |  |  |
-| Input IP3 at 1 GHz, from the model (stretch) | ≥ -10 | dBm | not run |  |  |  |  |
-| S21, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≥ 13 | dB | 15.43 |  |  |  | 15.72 |
-| S11, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≤ -10 | dB | -12.34 |  |  |  | -12.66 |
-| Largest settled HBT collector-emitter voltage, mismatch (20 samples, worst) | ≤ 1.5 | V | 1.22 |  |  |  | 1.11 |
-| Largest HBT collector-emitter voltage through wake-up and power-down with a -20 dBm input at 1 GHz | ≤ 1.5 | V | 1.305 | 1.398 | 1.205 | 1.208 | 1.395 |
-| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and cold (10 samples, worst) | ≤ 1.5 | V |  | 1.321 |  |  | 1.216 |
-| Largest VREG through a 10 us VDD33 ramp with EN tied to VDD33 | ≤ 2.05 | V |  |  |  | 2.009 | 2.009 |
+| Figure | Limit | Unit | From | tt | ss_cold | ss_hot | ff_hot | Schematic, worst |
+|---|---|---|---|---|---|---|---|---|
+| Gain at 1 GHz after wake-up, typical corner | ≥ 13 | dB | extracted | 16.23 |  |  |  | 16.28 |
+| Gain at 1 GHz after wake-up | ≥ 13 | dB | extracted | 16.23 | 16.7 | 15.03 | 15.47 | 15.08 |
+| S21, 0.3 to 3 GHz | ≥ 13 | dB | extracted | 15.96 | 16.43 | 14.68 | 15.29 | 15.05 |
+| S11, 0.3 to 3 GHz | ≤ -10 | dB | extracted | -12.84 | -13.04 | -12.54 | -12.41 | -12.88 |
+| Noise figure from .noise, 0.3 to 3 GHz | ≤ 4 | dB | extracted | 2.062 | 1.759 | 2.819 | 2.376 | 2.562 |
+| Output ripple below ripple on the 3.3 V pin, 1 to 100 MHz | ≥ 26 | dB | extracted | 52.09 | 51.69 | 53.76 | 52.58 | 51.63 |
+| Enable edge to gain at 1 GHz within 0.5 dB of final | ≤ 1000 | ns | extracted | 387.5 | 521.5 | 588.5 | 293.5 | 589.5 |
+| Largest HBT collector-emitter voltage, settled and during wake-up and power-down | ≤ 1.5 | V | extracted | 1.009 | 1.046 | 0.9518 | 0.9736 | 1.044 |
+| Power-down current from the 3.3 V pin | ≤ 2 | uA | extracted |  |  |  | 0.01174 | 0.01174 |
+| Active power from the 3.3 V pin | ≤ 32 | mW | extracted | 22.72 |  |  |  | 22.69 |
+| Regulated rail after wake-up | 1.95 to 2.05 | V | extracted | 2 | 2.001 | 2.004 | 1.999 | 2.004 |
+| Phase margin of the feedback pair's loop, source open and 50 ohm | ≥ 45 | deg | extracted | 74.37 | 71.71 | 77.49 | 79.57 | 65.4 |
+| Phase margin of the regulator loop | ≥ 45 | deg | extracted | 89.99 | 90.61 | 90.15 | 90.1 | 90.03 |
+| Model gain at 1 GHz against the transistors | ≤ 0.5 | dB | model against extracted | 0.001767 | 0.001784 | 0.001724 | 0.001831 | 0.001837 |
+| Input IP3 at 1 GHz, from the model (stretch) | ≥ -10 | dBm | model | -9.751 | -8.692 | -18.91 | -21.9 | -22.05 |
+| S21, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≥ 13 | dB | extracted | 15.43 |  |  |  | 15.72 |
+| S11, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≤ -10 | dB | extracted | -12.34 |  |  |  | -12.66 |
+| Largest settled HBT collector-emitter voltage, mismatch (20 samples, worst) | ≤ 1.5 | V | extracted | 1.22 |  |  |  | 1.11 |
+| Largest HBT collector-emitter voltage through wake-up and power-down with a -20 dBm input at 1 GHz | ≤ 1.5 | V | extracted | 1.305 | 1.398 | 1.205 | 1.208 | 1.395 |
+| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and cold (10 samples, worst) | ≤ 1.5 | V | extracted |  | 1.321 |  |  | 1.216 |
+| Largest VREG through a 10 us VDD33 ramp with EN tied to VDD33 | ≤ 2.05 | V | extracted |  |  |  | 2.009 | 2.009 |
 <!-- end of results table -->
 
-Rows of the project's own close the table: the -20 dBm wake run, the wake run with mismatch at ss_cold, and the power-up with EN tied to VDD33 (ff_hot at 3.0 and 3.6 V). The mismatch rows run 20 fixed-seed samples at tt. Outside CI, the sparam and noise benches were also run at ss_hot with 20 samples on the same commit. On the extracted core S11 was -9.75 dB or less (one sample above -10 dB), S21 13.34 dB or more and the noise figure 3.00 dB or less. On the schematic core S11 was -14.61 dB or less and S21 14.64 dB or more. The difference comes from the extracted netlist, which holds the replica's four instances as one device with one mismatch draw (section 8).
+Rows of the project's own close the table: the -20 dBm wake run, the wake run with mismatch at ss_cold, and the power-up with EN tied to VDD33 (ff_hot at 3.0 and 3.6 V). The mismatch rows run 20 fixed-seed samples at tt. Outside CI, the sparam and noise benches were also run at ss_hot with 20 samples on commit 0a175f8, whose circuits are those of the table's run. On the extracted core S11 was -9.75 dB or less (one sample above -10 dB), S21 13.34 dB or more and the noise figure 3.00 dB or less. On the schematic core S11 was -14.61 dB or less and S21 14.64 dB or more. The difference comes from the extracted netlist, which holds the replica's four instances as one device with one mismatch draw (section 9).
 
 The wake-up time is set by the soft-start ramp. The rail starts to move about 60 ns after the EN edge, and then approaches its final value slowly, so at ss_hot PRE ends (FB near 90 % of VREF) about 590 ns after the edge. When FAST falls, VREG steps up by about 0.1 V and the gain is within 0.5 dB of final some 10 ns later.
 
@@ -84,9 +84,51 @@ The curves below come from the same sign-off run, drawn by `make plots` (`doc/pl
 
 ![Gain per carrier cycle and VREG through wake-up and power-down](doc/wake.png)
 
+![Supply rejection over the four corners, with the model's](doc/ripple.png)
+
 The crossing corners (fast and cold, fast and hot at 3.0 V, slow and cold at 3.6 V, and passives against transistors) and the stress runs (slowest and fastest rail ramps, EN toggled during the precharge, VREF stepping after PRE) are outside CI and recorded in `doc/crossings.md`, failures included. There S11 of the macro misses the specification's limit at fast and cold (ff, -40 C, 3.6 V), at -9.32 dB, because the loop gain rises as the temperature falls and RF moves with the resistor corner. Three attempts to narrow that spread are recorded in `doc/failures.md`, section 6.
 
-## 4 Linearity and largest input
+## 4 Behavioural model
+
+The model in `model/lna_model.py` describes the macro as a noisy two-port with a cubic and a supply-ripple path, with scikit-rf for the two-port algebra. Its parameters come from block simulations that the model bench (`benches/model.py`) runs at each corner on the extracted core, and nothing is carried over between runs. The blocks are chained as in the macro. The pair's DC current at 2.0 V loads the regulator, and the regulator's output voltage is the pair's rail.
+
+| Part         | Block simulation                                                             | In the model                                                  |
+|--------------|------------------------------------------------------------------------------|---------------------------------------------------------------|
+| Two-port     | S-parameters of the pair alone, 0.1 to 10 GHz                                 | the table, with the 100 fF pads in cascade at both ports      |
+| Noise        | .noise of the pair with six sources (25, 50 and 100 ohm, 50 ohm with 4 nH or 4 pF in series, 25 ohm with 2 nH), source and load noiseless | Fmin, Rn and Yopt at each frequency, F = Fmin + Rn/Gs \|Ys - Yopt\|², the input pad moving Yopt |
+| Nonlinearity | single tone at 1 GHz on the pair, -50 to -32 dBm                             | G(A) = G0 (1 + k A²), fitted together with a fifth-order term |
+| Supply path  | the regulator alone with the pair's DC current, and the pair alone on its rail | VREG over VDD33, divided between the regulator's output impedance and the pair, times RFOUT over VREG |
+
+IIP3 is the available input power per tone at which the cubic's third-order product would equal the fundamental, and the compression point is where |1 + k A²| falls by 1 dB. The cascaded noise figure assumes a mixer with a noise figure of 10 dB (single sideband, for the LNA's output impedance) and a conversion gain of 6 dB, and adds it by Friis with the macro's available gain from 50 ohm. The mixer's gain does not enter a two-stage noise figure. It sets only the chain's gain.
+
+In the same run the bench simulates the whole macro, with the pads and ports of the sparam, ripple and noise benches, and prints the model's gain error at 1 GHz against it. The specification holds that error to 0.5 dB at every corner (the model_agreement row of section 3). The table below comes from the same sign-off run as section 3, from the model bench's record at each corner, except the two-tone row (section 5).
+
+<!-- model table, written by doc/results.py -->
+| Figure | Unit | From | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| Gain at 1 GHz | dB | model | 16.26 | 16.72 | 15.1 | 15.6 |
+| Gain at 1 GHz, whole macro | dB | extracted | 16.25 | 16.72 | 15.1 | 15.6 |
+| IIP3 at 1 GHz, cubic | dBm | model | -9.751 | -8.692 | -18.91 | -21.9 |
+| IIP3 at 1 GHz, two tones on the whole macro | dBm | extracted | -11.11 | -8.862 |  |  |
+| Input 1 dB compression at 1 GHz, cubic | dBm | model | -19.36 | -18.29 | -28.55 | -31.53 |
+| Input 1 dB compression at 1 GHz, pair alone, single tone | dBm | extracted | -26.76 | -24.86 | -28.6 | -29.71 |
+| Noise figure at 1 GHz | dB | model | 1.681 | 1.431 | 2.274 | 1.885 |
+| Noise figure, worst of 0.3 to 3 GHz | dB | model | 1.89 | 1.626 | 2.578 | 2.158 |
+| Noise figure, worst of 0.3 to 3 GHz, whole macro | dB | extracted | 1.89 | 1.626 | 2.578 | 2.158 |
+| Noise figure at 1 GHz with the mixer | dB | model | 2.078 | 1.792 | 2.7 | 2.345 |
+| Supply rejection, worst of 1 to 100 MHz | dB | model | 53.21 | 52.86 | 54.75 | 53.65 |
+| Supply rejection, worst of 1 to 100 MHz, whole macro | dB | extracted | 52.09 | 51.69 | 53.76 | 52.58 |
+<!-- end of model table -->
+
+The model's gain is within 0.002 dB of the whole macro at every corner, because the macro's RF path is the pair between its pads, and the pair's rail in its block run is the regulator block's own output (1.998 V at every corner). The model's noise figure matches the macro's within 0.001 dB. Both leave out the load's noise, as a cascade needs, while the sign-off noise bench of section 3 counts the 50 ohm load at the bench temperature and reads 0.13 to 0.24 dB higher. The model's supply rejection reads 1.0 to 1.2 dB above the macro's. The regulator's block run drives ENA and PRE from sources where the macro has the control block, and the difference was not traced further.
+
+The cubic describes the pair near small signal only. At tt and ss_cold the pair's gain falls by only 0.18 and 0.04 dB up to -32 dBm and then steeply, more like a clip than a cubic, so the cubic's compression point lies 6.6 to 7.4 dB above the pair's own single-tone figure there. At ss_hot the two agree within 0.1 dB, and at ff_hot the cubic is 1.8 dB low. The pair's own compression point is the one to design with. The two-tone run on the transistors (section 5) gives an IIP3 1.36 dB below the cubic's at tt and 0.17 dB below at ss_cold. The stretch row for IIP3 (-10 dBm) is met by the model at tt and ss_cold and missed at ss_hot and ff_hot, and the two-tone run at tt reads -11.11 dBm.
+
+The curves below sweep the mixer's noise figure for the macro at each corner, from the same run. The dashed line is the 10 dB that the table assumes.
+
+![Cascaded noise figure against the mixer's](doc/cascade.png)
+
+## 5 Linearity and largest input
 
 The wake bench was stepped from a -30 dBm tone upward in 3 dB steps at ss_cold and at fast and cold (ff, -40 C, 3.6 V), on the extracted core, in the large-signal part of `doc/crossings.md` (run on 2026-12-25 at 16:08 UTC). Every Vce stays at or below 1.5 V up to the input below, which is the largest input the macro takes.
 
@@ -95,9 +137,18 @@ The wake bench was stepped from a -30 dBm tone upward in 3 dB steps at ss_cold a
 | ss_cold | -9 dBm                           | 1.499 V   | 3.5 dB (13.1 dB)         | 1.504 V at -6 dBm    |
 | ff_cold | -15 dBm                          | 1.473 V   | 11.2 dB (6.0 dB)         | 1.540 V at -12 dBm   |
 
-The gain is 1 dB compressed near -24 dBm at both corners. IIP3 and the compression point from the behavioural model are not built yet.
+The gain is 1 dB compressed near -24 dBm at both corners in these runs, which start from power-down and measure each carrier cycle.
 
-## 5 Layout
+The two-tone run (`make two_tone`, `benches/linearity`) drives the whole macro, with the extracted core, with two equal tones at 1.000 and 1.010 GHz and reads the fundamentals and the third-order products at 0.990 and 1.020 GHz on exact DFT bins. Each run settles for 150 ns and then reads two 100 ns beat periods, with `reltol=1e-6`. The products rise 3 dB per dB only below about -49 dBm per tone, because fifth-order products are within 18 dB of the third-order ones near -40 dBm, so the run uses -58 and -52 dBm per tone. A third run with the first tone alone gives the numerical floor in the product bins. The run at 18:00 UTC on 2026-12-25 used commit 74f2177's circuits and benches, with the two-tone files themselves not yet committed, and took about 4 minutes a corner. Its record is `benches/linearity/results/two_tone.json`, written by `benches/linearity/run.py`.
+
+| Corner  | IIP3, worse side | IM3 slope | Fundamental slope | Products above the floor | Cubic of the model |
+|---------|------------------|-----------|-------------------|--------------------------|--------------------|
+| tt      | -11.11 dBm       | 3.053     | 0.9998            | 41.3 dB                  | -9.75 dBm          |
+| ss_cold | -8.86 dBm        | 3.028     | 0.9999            | 35.5 dB                  | -8.69 dBm          |
+
+Both corners pass the run's own checks (third-order slope within 3 ± 0.3, fundamental within 1 ± 0.1 and products at least 20 dB above the floor). The slow and hot and the fast and hot corners were not run with two tones.
+
+## 6 Layout
 
 The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `signoff run signoff/lna_core.toml` on the same commit ended SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match (netgen: circuits match uniquely, 34 devices after parallel units are merged), and S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 14.57 dB or more at every corner on the extracted netlist.
 
@@ -115,7 +166,7 @@ The drawn figures are the following.
 
 The last two rows come from `make rules` (`layout/rules.py`), which measures LU.b and the wide-metal spacing on the drawn GDS. It counts a substrate tie only where the p+ active carries a contact. T1's four instances and the replica's four form one common-centroid block, with the fast-start diodes beside them, and RC1's units are interleaved with the replica's reference resistors at the same width and orientation. The bottom plates of Cin sit on RFIN and those of Cout on RFOUT, so the base carries only the top plates. Every net of the core is labelled in its top cell, because the benches probe and cut inner nets by name. No MIM unit exceeds 5,625 um2 or 8 pF.
 
-## 6 Blocks
+## 7 Blocks
 
 Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device. `cells/lna_top.sp` holds the wiring and the estimated wire loads between blocks. It is included by the benches and never listed as a cell. The currents below are rounded from the block benches at tt on the schematics (the core's from core_sparam), not from the sign-off run.
 
@@ -128,7 +179,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 
 Block benches used while designing are in `benches/blocks`, each run with `signoff sim benches/blocks/BLOCK.toml BENCH --corner CORNER`. They drive one block from bench fixtures, measure with ngspice's own `meas` and `let` lines, and are not part of sign-off, so none of their figures appears in section 3 and their measures have no tests of their own.
 
-## 7 Verification
+## 8 Verification
 
 The sign-off tool `signoff`, installed on the design machines, is required. It runs the benches of `signoff/lna.toml` and `signoff/lna_core.toml` at every corner and holds each figure to the specification's limits, which each configuration includes from its locked limits file. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
@@ -144,19 +195,30 @@ The benches are plain ngspice decks through `lna_top`. RFIN sees a 50 ohm source
 | wake_strong | the wake bench with a -20 dBm tone                                     |
 | power_down  | transient, VDD33 ramps with EN low, then a 150 ns EN pulse             |
 | power_up    | transient, VDD33 ramps over 10 us with EN tied to it                   |
+| model       | the pair and the regulator alone, the model built from them, and the whole macro (section 4) |
 | core_sparam | S-parameters of lna_core alone from a regulated rail, FAST low         |
 
-The figures are computed by `benches/post.py` and `benches/stability.py` on top of `benches/measure.py`, whose tests in `tests/` use signals and loops with known answers. Two planted faults, each a patch applied to a copy, must be caught: RFIN and RFOUT swapped in the core's instance line (caught by the s21 row) and a via left out of the layout script between T2's base and c1 (caught by LVS).
+The figures are computed by `benches/post.py`, `benches/stability.py` and `benches/model.py` on top of `benches/measure.py`, and by the model in `model/lna_model.py`. Their tests in `tests/` use signals, loops and two-ports with known answers: a matched attenuator and a series resistor with known gain and noise figure, a cubic with a known intercept, and Friis with unequal stages in both orders. Three planted faults, each a patch applied to a copy, must be caught:
+
+| Fault                                                                 | Caught by             |
+|-----------------------------------------------------------------------|-----------------------|
+| RFIN and RFOUT swapped in the core's instance line of the top level    | the s21 row           |
+| RF written with its width and length swapped (3.2 by 1 um), layout rebuilt from it | the s11 row |
+| the via between T2's base and c1 left out of the layout script         | LVS of lna_core       |
+
+The second circuit fault moves the model as well. In a copy with it applied (circuits as at commit 74f2177), the model bench at tt read a gain of 8.00 dB against 16.26 dB, a cubic IIP3 of +5.2 dBm against -9.75 dBm and a noise figure at 1 GHz of 2.66 dB against 1.68 dB, and the pair no longer compressed by 1 dB up to -17 dBm. That run was outside CI. In the sign-off run the fault gave S11 of -2.27 to -1.64 dB over the four corners.
+
+The macro has no clocked or synthesised logic. The power control (EN level shift, precharge latch and timeout) is a transistor-level block, simulated with the other blocks in every macro bench at every corner, so no Icarus bench or OpenROAD flow applies to it and none is run.
 
 Two commands set up and run everything on a fresh machine.
 
 | Command      | What it does                                                        |
 |--------------|---------------------------------------------------------------------|
-| `make`       | installs the Python packages, draws the core, runs the eight macro benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
+| `make`       | installs the Python packages, draws the core, runs the nine macro benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) and `make plots` (the curves of section 3 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 585 s in `make check` on 8 cores, on commit ad53688, almost all of it in the macro's sign-off run.
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) `make two_tone` (the two-tone IIP3 of section 5, recorded in `benches/linearity/results/two_tone.json`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 585 s in `make check` on 8 cores, on commit ad53688, almost all of it in the macro's sign-off run.
 
-## 8 Open items
+## 9 Open items
 
-Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. Now that is the behavioural model with its gain agreement and IIP3 rows and the planted fault that must move a model figure, S11 at the fast and cold crossing, two budgets of the regulator (its crossover window and its own rejection) that no specification row checks, and a row marked 'tool:' for the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
+Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. Now that is S11 at the fast and cold crossing, the stress run with VREF arriving after EN, two budgets of the regulator (its crossover window and its own rejection) that no specification row checks, and a row marked 'tool:' for the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The stretch row for IIP3 is printed by every sign-off run and gates nothing. It is missed at ss_hot and ff_hot by the model, and at tt by the two-tone run (section 5). Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.

@@ -78,6 +78,12 @@ ngspice 45 reads a resistor's `temp=16.85` as about 317 K of noise. The noise be
 ### 5.2 Loop-gain output names
 In the stability bench, ngspice read `$source.txt` in a file name as a variable named `source.txt` and wrote nothing. The bench now writes each source case as its own block of commands.
 
+### 5.3 No operating point with a series-capacitor noise source
+The model bench's noise source with 4 pF in series left the node between that capacitor and Cin with no DC path, and the operating point failed. A noiseless 1 Gohm resistor now bridges the series capacitor, about 10^7 times its reactance in the band.
+
+### 5.4 Cubic fitted into the clipping region
+The first single-tone levels of the model bench reached -26 dBm. At ss_cold the pair's gain is flat to within 0.05 dB up to -32 dBm and then falls 0.66 dB by -26 dBm, so the fifth-order term of the fit took the compression and the cubic term came out expanding, with no 1 dB point. The cubic is now fitted from -50 to -32 dBm, and the higher levels serve only the pair's own compression point, measured on the transistors.
+
 ## 6. Limits missed after three attempts
 
 ### 6.1 S11 at fast and cold
