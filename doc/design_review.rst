@@ -30,22 +30,22 @@ The table below lists every finding, its severity, the fix and the test or run t
      - T1's base-collector capacitance, multiplied by 1 + A1 at the input, takes S11 at 3 GHz to -9 to -10 dB at ss_cold once extraction is added.
      - serious
      - Common-base cascode T1C on T1. The input capacitance is budgeted for layout.
-     - Row s11 at every corner (met on the schematic). The extracted core is not drawn yet, so the extracted case is pending.
+     - Row s11 at every corner on the extracted core, -12.41 dB at worst (ff_hot). The crossing ff_cold misses, as DR10 records.
    * - DR2
      - A -30 dBm tone drives T1 past 1.5 V at ss_cold and compresses the measured gain.
      - serious
      - Cascode holds T1 near 0.7 V. The wake tone is -40 dBm.
-     - Row hbt_vce (wake bench, every corner). The -30 dBm run at ss_cold with VREG 2 % high was made on the core's block bench (1.30 V); the macro-level record that sets the datasheet's largest input is not made yet.
+     - Row hbt_vce (wake bench, every corner) and the project's row hbt_vce_strong at -20 dBm. The large-signal steps on the macro set the datasheet's largest input, -9 dBm at ss_cold and -15 dBm at ff_cold (README, section 5).
    * - DR3
      - The replica cannot charge Cin and CF in time, so Ic1 arrives after 1.5 us and Vce1 peaks at 1.61 V.
      - serious
      - While FAST is high, RB1 is bypassed and a second replica at 1 mA holds the base. PRE ends only after FB trips and a 20 ns delay.
-     - Rows wake_up and hbt_vce at every corner. The slowest and fastest rail ramps at ss_cold were run on the core's block bench only.
+     - Rows wake_up and hbt_vce at every corner. The 100 ns and 10 us rail ramps with EN toggled were run on the macro at ss_cold (doc/crossings.md).
    * - DR4
      - A bias that leads the rail overstresses T2 on wake-up and on power-down.
      - serious
      - The replica is fed from VREG, FAST holds the base on it in power-down too, and the cascode base is decoupled to both rails so that it follows a rail ramp.
-     - Row hbt_vce, whose wake bench includes EN falling, at every corner. Runs with EN toggled before the rail settles and with VREF stepping after PRE are not made yet.
+     - Row hbt_vce, whose wake bench includes EN falling, at every corner. The runs with EN toggled before the rail settles and with VREF stepping after PRE are in doc/crossings.md.
    * - DR5
      - PRE never ends if EN falls during the precharge, and the precharge keeps drawing current.
      - serious
@@ -55,12 +55,12 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The gain budget disagreed with the headroom and power tables.
      - minor
      - One set of values (RC1 282 ohm, RE 124 ohm, RC2 186 ohm, RF 1.1 kohm) gives about 17 dB at tt.
-     - Row s21 at every corner. The model's iip3 is not built yet.
+     - Row s21 at every corner, and the model's stretch row iip3: -9.75 dBm at tt and -21.9 dBm at ff_hot, with -11.11 dBm from the two-tone run at tt (README, section 5).
    * - DR7
      - Above 2 MHz the VREG pole costs too much phase, and below 1.5 MHz the loop settles too slowly.
      - minor
-     - The loop is compensated for a crossover inside the window with a 300 ohm load. In the macro it crosses at 1.35 MHz at tt and 0.75 MHz at ss_hot, below the window, because the amplifier's bias current follows VDD33 less its threshold. The wake-up row still holds with 360 ns to spare at ss_hot. A supply-independent bias for the amplifier is the next step.
-     - Rows regulator_stability (88.5 degrees or more) and wake_up (639 ns or less) at every corner.
+     - The loop is compensated for a crossover inside the window with a 300 ohm load. In the macro it crosses at 0.69 to 1.24 MHz over the corners, below the window, because the amplifier's bias current follows VDD33 less its threshold. The wake-up row still holds with 410 ns to spare at ss_hot. A supply-independent bias for the amplifier is the next step.
+     - Rows regulator_stability (89.99 degrees or more) and wake_up (588.5 ns or less) at every corner. The crossover window stands in signoff/pending.
    * - DR8
      - The pair's loop gain crosses unity more than once, and a search that takes the first crossing reports the harmless one.
      - minor
