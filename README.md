@@ -217,7 +217,7 @@ Two commands set up and run everything on a fresh machine.
 | `make`       | installs the Python packages, draws the core, runs the nine macro benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) `make two_tone` (the two-tone IIP3 of section 5, recorded in `benches/linearity/results/two_tone.json`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 585 s in `make check` on 8 cores, on commit ad53688, almost all of it in the macro's sign-off run.
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) `make two_tone` (the two-tone IIP3 of section 5, recorded in `benches/linearity/results/two_tone.json`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 625 s in `make check` on 8 cores, on commit 624353b, almost all of it in the macro's sign-off run. Its figures were those of the table in section 3.
 
 ## 9 Open items
 
