@@ -123,30 +123,19 @@ XCORE  vreg   rfin   rfout  fast  0  lna_core
 .end
 """
 
-PAIR_SP_PORTS = """VP1    rfin   0  dc 0 ac 1 portnum 1 z0 50
-VP2    rfout  0  dc 0 ac 1 portnum 2 z0 50"""
-
-PAIR_SP = """op
+PAIR_OP = """op
 let pair_current = -i(vreg)
 echo "model_pair_current_a = $&pair_current"
-sp {sweep}
-wrdata pair_sp.txt s_1_1 s_2_1 s_1_2 s_2_2"""
-
-PAIR_TERMINATED = """RSRC   rfin   0  50
-RLOAD  rfout  0  50"""
+"""
 
 PAIR_SUPPLY = """ac {sweep}
 wrdata pair_supply.txt v(rfout) i(vreg)"""
 
 # source noise is added at 290 K in the model, so the source is noiseless
 PAIR_NOISE_PORTS = """VSRC   src    0  dc 0 ac 1
-RSRC   src    {node}  {ohm} noisy=0
+RSRC   src    n1  {ohm} noisy=0
 {series}
 RLOAD  rfout  0  50 noisy=0"""
-
-PAIR_NOISE = """noise v(rfout) vsrc {sweep}
-setplot noise1
-wrdata {name}.txt inoise_spectrum"""
 
 PAIR_TONE_PORTS = """VSRC   src    0  dc 0 sin(0 {amplitude} {frequency})
 RSRC   src    rfin  50
@@ -178,15 +167,6 @@ XDUT   vdd vref en rfin rfout 0 lna_top
 .end
 """
 
-MACRO_SP_PORTS = """VP1    rfin     0  dc 0 ac 1 portnum 1 z0 50
-VP2    rfout    0  dc 0 ac 1 portnum 2 z0 50"""
-
-MACRO_SP = """sp {sweep}
-wrdata macro_sp.txt s_1_1 s_2_1 s_1_2 s_2_2"""
-
-MACRO_TERMINATED = """RS     rfin     0  50
-RL     rfout    0  50"""
-
 MACRO_RIPPLE = """ac {sweep}
 wrdata macro_ripple.txt v(rfout)"""
 
@@ -194,9 +174,19 @@ MACRO_NOISE_PORTS = """VS     source   0  dc 0 ac 1
 RS     source   rfin 50 noisy=0
 RL     rfout    0  50 noisy=0"""
 
-MACRO_NOISE = """noise v(rfout) vs {sweep}
+# ports and analyses that the pair's decks and the macro's share
+SP_PORTS = """VP1    rfin     0  dc 0 ac 1 portnum 1 z0 50
+VP2    rfout    0  dc 0 ac 1 portnum 2 z0 50"""
+
+SP = """sp {sweep}
+wrdata {name}.txt s_1_1 s_2_1 s_1_2 s_2_2"""
+
+TERMINATED = """RS     rfin     0  50
+RL     rfout    0  50"""
+
+NOISE = """noise v(rfout) {source} {sweep}
 setplot noise1
-wrdata macro_noise.txt inoise_spectrum"""
+wrdata {name}.txt inoise_spectrum"""
 
 
 class BenchError(Exception):
@@ -310,20 +300,19 @@ def regulator(context, load_a):
 
 
 def pair_current(context, vreg_v):
-    deck = pair_deck(context, "op", vreg_v, PAIR_SP_PORTS,
-                     "op\nlet pair_current = -i(vreg)\necho \"model_pair_current_a = $&pair_current\"")
+    deck = pair_deck(context, "op", vreg_v, SP_PORTS, PAIR_OP)
     log = simulate(context["run_dir"], "model_pair_op", deck, [])
     return logged_value(log, "model_pair_current_a")
 
 
 def pair_two_port(context, vreg_v):
-    deck = pair_deck(context, "sp", vreg_v, PAIR_SP_PORTS, PAIR_SP.format(sweep=SP_SWEEP))
+    deck = pair_deck(context, "sp", vreg_v, SP_PORTS, SP.format(sweep=SP_SWEEP, name="pair_sp"))
     simulate(context["run_dir"], "model_pair_sp", deck, ["pair_sp.txt"])
     return network(os.path.join(context["run_dir"], "pair_sp.txt"))
 
 
 def pair_supply(context, vreg_v):
-    deck = pair_deck(context, "supply", vreg_v, PAIR_TERMINATED,
+    deck = pair_deck(context, "supply", vreg_v, TERMINATED,
                      PAIR_SUPPLY.format(sweep=RIPPLE_SWEEP), supply_ac=" ac 1")
     simulate(context["run_dir"], "model_pair_supply", deck, ["pair_supply.txt"])
     data = measure.read_wrdata(os.path.join(context["run_dir"], "pair_supply.txt"))
@@ -334,9 +323,9 @@ def pair_supply(context, vreg_v):
 def pair_noise(context, vreg_v):
     factors, admittances, frequency = [], [], None
     for name, ohm, series in NOISE_SOURCES:
-        ports = PAIR_NOISE_PORTS.format(node="n1", ohm=ohm, series=series_line(series))
+        ports = PAIR_NOISE_PORTS.format(ohm=ohm, series=series_line(series))
         deck = pair_deck(context, name, vreg_v, ports,
-                         PAIR_NOISE.format(sweep=NOISE_SWEEP, name=f"pair_noise_{name}"))
+                         NOISE.format(source="vsrc", sweep=NOISE_SWEEP, name=f"pair_noise_{name}"))
         simulate(context["run_dir"], f"model_pair_noise_{name}", deck, [f"pair_noise_{name}.txt"])
         data = measure.read_wrdata(os.path.join(context["run_dir"], f"pair_noise_{name}.txt"))
         this_frequency = np.real(measure.column(data, "frequency"))
@@ -378,14 +367,15 @@ def macro_deck(context, name, ports, analysis, supply_ac=""):
 def macro(context):
     run_dir = context["run_dir"]
     simulate(run_dir, "model_macro_sp",
-             macro_deck(context, "sp", MACRO_SP_PORTS, MACRO_SP.format(sweep=SP_SWEEP)),
+             macro_deck(context, "sp", SP_PORTS, SP.format(sweep=SP_SWEEP, name="macro_sp")),
              ["macro_sp.txt"])
     simulate(run_dir, "model_macro_ripple",
-             macro_deck(context, "ripple", MACRO_TERMINATED,
+             macro_deck(context, "ripple", TERMINATED,
                         MACRO_RIPPLE.format(sweep=RIPPLE_SWEEP), supply_ac=" ac 1"),
              ["macro_ripple.txt"])
     simulate(run_dir, "model_macro_noise",
-             macro_deck(context, "noise", MACRO_NOISE_PORTS, MACRO_NOISE.format(sweep=NOISE_SWEEP)),
+             macro_deck(context, "noise", MACRO_NOISE_PORTS,
+                        NOISE.format(source="vs", sweep=NOISE_SWEEP, name="macro_noise")),
              ["macro_noise.txt"])
     ripple = measure.read_wrdata(os.path.join(run_dir, "macro_ripple.txt"))
     noise = measure.read_wrdata(os.path.join(run_dir, "macro_noise.txt"))
