@@ -221,4 +221,4 @@ Longer runs are make targets outside CI: `make schematic` (every macro bench on 
 
 ## 9 Open items
 
-Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. Now that is S11 at the fast and cold crossing, the stress run with VREF arriving after EN, two budgets of the regulator (its crossover window and its own rejection) that no specification row checks, and a row marked 'tool:' for the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The stretch row for IIP3 is printed by every sign-off run and gates nothing. It is missed at ss_hot and ff_hot by the model, and at tt by the two-tone run (section 5). Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
+Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. Now that is S11 at the fast and cold crossing, the stress run with VREF arriving after EN, two budgets of the regulator (its crossover window and its own rejection) that no specification row checks, and a row marked 'tool:' for the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The stretch row for IIP3 is printed by every sign-off run and gates nothing, and it stands in the list as well. It is missed at ss_hot and ff_hot by the model, and at tt by the two-tone run (section 5). Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
