@@ -454,6 +454,20 @@ def settling_time(centres, gains, final, tolerance, edge, period):
     return last + period / 2 - edge
 
 
+def settled_error_pct(time, values, final_start, final_stop, after):
+    """Largest deviation from the final mean after a time, in percent of it."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    final = window_mean(time, values, final_start, final_stop)
+    if not np.isfinite(final) or final <= 0:
+        raise MeasureError("final value not positive")
+    if after >= final_stop:
+        raise MeasureError("nothing to judge after the wake window")
+    grid = np.union1d(time[(time > after) & (time < final_stop)], [after, final_stop])
+    samples = np.interp(grid, time, values)
+    return float(np.max(np.abs(samples - final)) / final * 100)
+
+
 def window_mean(time, values, start, stop):
     """Time average of a waveform over a window, trapezoidal."""
     time = np.asarray(time, dtype=float)

@@ -28,6 +28,9 @@ SETTLE_DB = 0.5
 FINAL_WINDOW_S = 200e-9
 SETTLED_WINDOW_S = 2e-6
 EDGE_GUARD_S = 10e-9
+WAKE_WINDOW_S = 1e-6
+# The PTAT cell's emitter node carries its current over RPTAT
+BIAS_NODE = "v(xdut.xcore.ne)"
 
 
 def source_amplitude(dbm, ohm=SOURCE_OHM):
@@ -57,10 +60,12 @@ def sparam(run_dir):
     s22 = measure.column(data, "s_2_2")
 
     operating = measure.read_raw(os.path.join(run_dir, "op.raw"))
+    mu = measure.edwards_sinsky_mu(s11, s12, s21, s22)
     return {
         "s21_min_db": float(np.min(measure.db20(measure.band(frequency, s21, *BAND)))),
         "s11_max_db": float(np.max(measure.db20(measure.band(frequency, s11, *BAND)))),
-        "mu_min": float(np.min(measure.edwards_sinsky_mu(s11, s12, s21, s22))),
+        "mu_min": float(np.min(mu)),
+        "mu_min_mhz": float(frequency[np.argmin(mu)]) / 1e6,
         "vce_max_v": measure.vce_max(macro_hbts(run_dir), operating),
     }
 
@@ -101,18 +106,21 @@ def wake(run_dir, raw_name="wake.raw", source_dbm=SOURCE_DBM):
 
     supply_current = -measure.column(vectors, "i(vdd)")
     power = measure.window_mean(time, supply * supply_current, start, fall)
+    bias_error = measure.settled_error_pct(time, measure.column(vectors, BIAS_NODE),
+                                           start, fall, rise + WAKE_WINDOW_S)
     return {
         "gain_db": final,
         "t_wake_ns": settle * 1e9,
         "vce_max_v": measure.vce_max(macro_hbts(run_dir), vectors),
         "vreg_v": measure.window_mean(time, measure.column(vectors, "v(xdut.vreg)"), start, fall),
         "p_active_mw": power * 1e3,
+        "bias_error_pct": bias_error,
     }
 
 
 def wake_strong(run_dir):
     figures = wake(run_dir, "wake_strong.raw", STRONG_DBM)
-    return {name: figures[name] for name in ("gain_db", "vce_max_v", "vreg_v")}
+    return {name: figures[name] for name in ("gain_db", "vce_max_v", "vreg_v", "bias_error_pct")}
 
 
 def power_down(run_dir):

@@ -22,7 +22,8 @@ XDUT   vdd vref en rfin rfout 0 lna_top
 .control
 * every HBT terminal of the core; the post script fails on any it misses
 save v(en) v(vdd) i(vdd) v(xdut.vreg)
-save v(xdut.xcore.c1) v(xdut.xcore.e1c) v(xdut.xcore.cb) v(xdut.xcore.cbl)
+save v(xdut.xcore.c1) v(xdut.xcore.e1c) v(xdut.xcore.cb) v(xdut.xcore.na)
+save v(xdut.xcore.pg) v(xdut.xcore.ne)
 save v(xdut.xcore.c2) v(xdut.xcore.ve2) v(xdut.xcore.repc) v(xdut.xcore.hold)
 
 * A 5 ns step limit stalled in the HBT self-heating as the regulator started.

@@ -7,9 +7,12 @@
 * start. These are the settled values that the wake bench reaches at tt.
 .nodeset v(xdut.pre)=0 v(xdut.fast)=0
 .nodeset v(xdut.vreg)=2.0 v(xdut.fb)=1.2
-.nodeset v(xdut.xcore.base)=0.80 v(xdut.xcore.repc)=0.80 v(xdut.xcore.e1c)=0.73
-.nodeset v(xdut.xcore.c1)=1.28 v(xdut.xcore.cb)=1.59 v(xdut.xcore.c2)=1.35
-.nodeset v(xdut.xcore.ve2)=0.43 v(xdut.xcore.clb)=1.91
+.nodeset v(xdut.xcore.base)=0.80 v(xdut.xcore.repc)=0.80 v(xdut.xcore.e1c)=0.59
+.nodeset v(xdut.xcore.c1)=1.26 v(xdut.xcore.cb)=1.44 v(xdut.xcore.c2)=1.38
+.nodeset v(xdut.xcore.ve2)=0.42 v(xdut.xcore.clb)=1.76
+.nodeset v(xdut.xcore.na)=0.77 v(xdut.xcore.pg)=0.94 v(xdut.xcore.ne)=0.075
+.nodeset v(xdut.xcore.nsd)=1.07 v(xdut.xcore.ok)=1.99 v(xdut.xcore.su)=0
+.nodeset v(xdut.xout.dgate)=0.67
 
 * A teraohm from every node to ground keeps the first Newton steps finite
 * where HBT self-heating starts from zero current. Without it some mismatch

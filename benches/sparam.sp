@@ -1,7 +1,7 @@
 * sparam: operating point and two-port S-parameters of the macro
 *-------------------------------------------------------------------------------
 * sparam.sp
-* Operating point and S-parameters, 0.1 to 10 GHz
+* Operating point and S-parameters, 1 MHz to 30 GHz
 *-------------------------------------------------------------------------------
 .include $ROOT/cells/lna_top.sp
 
@@ -27,7 +27,7 @@ option numdgt=10
 
 op
 write op.raw
-sp dec 40 0.1g 10g
+sp dec 40 1meg 30g
 wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

@@ -3,7 +3,6 @@
 * Pass device, feedback divider, rail bank and pull-down
 *-------------------------------------------------------------------------------
 .subckt ldo_output_stage VDD33 GATE VREG FB ENA PRE VSS
-* PRE has no use here. The rail ramp is set by the error amplifier's soft start.
 
 *--- enable inverter ------------------------------------------------------------
 * minimum inverter, drives one gate
@@ -41,7 +40,7 @@ XRL6  RL5   RL6   VSS   rppd w=1u l=20u
 XSWD  RL6   ENA   VSS   VSS   sg13_hv_nmos w=20u l=0.45u ng=2
 
 *--- rail bank ------------------------------------------------------------------
-* 150 pF in forty 50 um square units
+* 146 pF in thirty-nine 50 um square units
 XCB01  VREG  VSS  cap_cmim w=50u l=50u
 XCB02  VREG  VSS  cap_cmim w=50u l=50u
 XCB03  VREG  VSS  cap_cmim w=50u l=50u
@@ -81,7 +80,28 @@ XCB36  VREG  VSS  cap_cmim w=50u l=50u
 XCB37  VREG  VSS  cap_cmim w=50u l=50u
 XCB38  VREG  VSS  cap_cmim w=50u l=50u
 XCB39  VREG  VSS  cap_cmim w=50u l=50u
-XCB40  VREG  VSS  cap_cmim w=50u l=50u
+
+*--- rail damper ----------------------------------------------------------------
+* Above the loop's crossover the rail is only the bank, and the pair's current
+* on it closes a loop through RC1 that lowered mu below 1 near 9 MHz. MDMP
+* is a 0.3 mA transconductor whose gate follows VREG above 1.5 MHz, so the rail
+* sees about 250 ohm of real load from 2 to 30 MHz. It is held off while PRE
+* ramps the rail and in power-down, since the coupled ramp would turn it fully
+* on. A slower ramp with EN tied high still lifts its gate, so RDD caps its
+* current at about twice the bias, which holds the overshoot below 2.03 V.
+* 3.75 pF, one unit taken from the bank
+XCDC   VREG  dgate cap_cmim w=50u l=50u
+* 93 kohm, 15 uA into the reference diode
+XRDR   VREG  dref  VSS   rhigh w=0.5u l=36u
+XMDR   dref  dref  VSS   VSS   sg13_hv_nmos w=20u l=0.5u ng=2
+* 25 kohm, 1.5 MHz with XCDC
+XRDB   dref  dgate VSS   rhigh w=0.5u l=9.6u
+* 1:20 to the reference
+* 3 kohm, 0.9 V at the bias
+XRDD   VREG  ddrain VSS   rppd  w=1u l=11.5u
+XMDMP  ddrain dgate VSS   VSS   sg13_hv_nmos w=400u l=0.5u ng=40
+XMDP   dgate PRE   VSS   VSS   sg13_hv_nmos w=2u l=0.45u
+XMDE   dgate ENB   VSS   VSS   sg13_hv_nmos w=2u l=0.45u
 
 *--- power-down -----------------------------------------------------------------
 * discharges the bank in about 0.2 us

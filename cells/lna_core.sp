@@ -1,6 +1,6 @@
 *-------------------------------------------------------------------------------
 * lna_core.sp
-* Feedback pair with replica bias and fast start
+* Feedback pair with constant-gm replica bias and fast start
 *-------------------------------------------------------------------------------
 
 .subckt lna_core VREG RFIN RFOUT FAST VSS
@@ -24,29 +24,29 @@ XQ1B1  e1c    base   VSS   VSS   npn13G2  Nx=5
 XQ1B2  e1c    base   VSS   VSS   npn13G2  Nx=5
 * cascode at Nx=4 keeps the collector node light
 XQ1C   c1     cb     e1c   VSS   npn13G2  Nx=4
-* two units of 560 ohm, 0.7 V drop at 2.5 mA
+* two units of 560 ohm, a PTAT drop of 0.59 V at -40 C to 0.89 V at 85 C
 XRC1A  VREG   c1     VSS   rppd  w=2u l=4.1u
 XRC1B  VREG   c1     VSS   rppd  w=2u l=4.1u
 
-*--- cascode bias ---------------------------------------------------------------
-* 0.8 kohm and 2.9 kohm, 0.11 mA through the stack, tapped at clb for the clamp
-XRCB1A VREG   clb    VSS   rppd  w=1u l=3u
-XRCB1B clb    cb     VSS   rppd  w=1u l=11u
-* diode tracks the Vbe of T1C
-XQCB   cb     cb     cbl   VSS   npn13G2  Nx=1
-* 7.5 kohm puts the cascode base near 1.6 V, so T1 keeps about 0.75 V
-XRCB2  cbl    VSS    VSS   rppd  w=1u l=29u
-* The decoupling is split between the rails in the ratio of the stack, so the
-* cascode base follows a rail ramp at once and T1C stays below 1.2 V.
-* 3 pF each
+*--- cascode and clamp bias -----------------------------------------------------
+* Both taps drop a PTAT current across the type of RC1 from VREG, just as c1
+* does, so they sit a fixed step above c1 at every corner. 0.2 mA through
+* 2.6 kohm puts cb 0.18 V above c1 and keeps T1 at 0.47 V or more.
+XRCBA  VREG   clb    VSS   rppd  w=1u l=4u
+XRCBB  clb    cb     VSS   rppd  w=1u l=5.6u
+* 3 pF each, split between the rails so the base follows a rail ramp at once
 XCCBL  cb     VSS    cap_cmim  w=45u l=45u
 XCCBH  VREG   cb     cap_cmim  w=45u l=45u
+* 0.2 mA sink mirrored from the PTAT cell, long channels for matching
+XMNSD  nsd    nsd    VSS   VSS   sg13_hv_nmos  w=40u l=2u ng=8
+XMNSS  cb     nsd    VSS   VSS   sg13_hv_nmos  w=40u l=2u ng=8
 
 *--- c1 clamp -------------------------------------------------------------------
 * A strong input drives T1 to peaks that saturate T1C and cut T2 off, so that
 * T1C and T2 see nearly all of VREG once the swing turns. The follower feeds
-* c1 once it falls about 1.1 V below clb, which keeps T1C out of saturation
-* and T2 on. It is off by 0.6 V when settled.
+* c1 once it falls below clb by a Vbe. Its knee must stay high enough to keep
+* T2 conducting when hot, so settled it is only 0.09 V of Vbe short of 25 uA
+* at 85 C, against 0.45 V at -40 C.
 XQCL   VREG   clb    c1    VSS   npn13G2  Nx=1
 
 *--- second stage ---------------------------------------------------------------
@@ -63,9 +63,9 @@ XCOUT2 c2     RFOUT  cap_cmim  w=70.5u l=70.5u
 XCOUT3 c2     RFOUT  cap_cmim  w=70.5u l=70.5u
 
 *--- feedback -------------------------------------------------------------------
-* 0.9 kohm puts the input near 41 ohm at tt and 55 ohm at ss_hot, which
-* centres S11 over the corners once the bottom plates load the base
-XRF    ve2    fb     VSS   rppd  w=1u l=3.2u
+* 1.08 kohm puts the input between 41 ohm (ff_cold) and 56 ohm (ss_hot), which
+* centres S11 on RF's own corner spread
+XRF    ve2    fb     VSS   rppd  w=1u l=3.9u
 * 4 pF, a short against RF down to 0.3 GHz, bottom plate on fb
 XCF    base   fb     cap_cmim  w=52u l=52u
 * The phantom zero sits across RF. Across RE it adds a loop pole instead.
@@ -73,11 +73,8 @@ XCF    base   fb     cap_cmim  w=52u l=52u
 XCPH   ve2    fb     cap_cmim  w=1.42u l=1.42u
 
 *--- replica bias ---------------------------------------------------------------
-* four units of 9.3 kohm, 0.5 mA at the T1 current density
-XRREFA VREG   repc   VSS   rppd  w=2u l=72u
-XRREFB VREG   repc   VSS   rppd  w=2u l=72u
-XRREFC VREG   repc   VSS   rppd  w=2u l=72u
-XRREFD VREG   repc   VSS   rppd  w=2u l=72u
+* 0.5 mA from the PTAT mirror, 20 units
+XMPO   repc   pg     VREG  VREG  sg13_hv_pmos  w=200u l=1u ng=20
 * 1:5 to T1, four instances for matching
 XQREP1 repc   repb   VSS   VSS   npn13G2  Nx=1
 XQREP2 repc   repb   VSS   VSS   npn13G2  Nx=1
@@ -91,6 +88,41 @@ XCREP2 repc   VSS    cap_cmim  w=56.6u l=56.6u
 * 2 kohm bias feed, 96 ns with Cin and CF
 XRB1   repc   base   VSS   rppd  w=1u l=7.5u
 
+*--- constant-gm bias -----------------------------------------------------------
+* Delta-Vbe over a resistor of RC1's type, so gm1*RC1 is the ratio
+* 100*ln(16)*RC1/RPTAT = 27.7 at every corner and temperature. QA runs at four
+* times the current of QB in a quarter of its area.
+* 25 uA per 10 um finger of the PMOS mirror, l=1u for output resistance
+XMPB   pg     pg     VREG  VREG  sg13_hv_pmos  w=10u l=1u ng=1
+XMPA   na     pg     VREG  VREG  sg13_hv_pmos  w=40u l=1u ng=4
+XMPS   nsd    pg     VREG  VREG  sg13_hv_pmos  w=80u l=1u ng=8
+* Every npn13G2 instance draws its own area mismatch, so QA is two instances
+* and QB eight, in one common-centroid group
+XQA1   na     na     VSS   VSS   npn13G2  Nx=1
+XQA2   na     na     VSS   VSS   npn13G2  Nx=1
+XQB1   pg     na     ne    VSS   npn13G2  Nx=1
+XQB2   pg     na     ne    VSS   npn13G2  Nx=1
+XQB3   pg     na     ne    VSS   npn13G2  Nx=1
+XQB4   pg     na     ne    VSS   npn13G2  Nx=1
+XQB5   pg     na     ne    VSS   npn13G2  Nx=1
+XQB6   pg     na     ne    VSS   npn13G2  Nx=1
+XQB7   pg     na     ne    VSS   npn13G2  Nx=1
+XQB8   pg     na     ne    VSS   npn13G2  Nx=1
+* RPTAT is five RC1 units in series, 2.8 kohm for 72 mV
+XRP1   ne     np1    VSS   rppd  w=2u l=4.1u
+XRP2   np1    np2    VSS   rppd  w=2u l=4.1u
+XRP3   np2    np3    VSS   rppd  w=2u l=4.1u
+XRP4   np3    np4    VSS   rppd  w=2u l=4.1u
+XRP5   np4    VSS    VSS   rppd  w=2u l=4.1u
+* The cell also rests at zero current. Until one mirror unit outruns the 2 uA
+* sink on ok, su stays high and MSU pulls pg down. The start-up is all
+* MOS so that no HBT sees the rail while the cell is off.
+XMPK   ok     pg     VREG  VREG  sg13_hv_pmos  w=10u l=1u ng=1
+XMNK   ok     VREG   VSS   VSS   sg13_hv_nmos  w=0.5u l=20u
+XMSUP  su     ok     VREG  VREG  sg13_hv_pmos  w=1u l=0.5u
+XMSUN  su     ok     VSS   VSS   sg13_hv_nmos  w=1u l=0.5u
+XMSU   pg     su     VSS   VSS   sg13_hv_nmos  w=1u l=1u
+
 *--- precharge buffer -----------------------------------------------------------
 * The buffer is a second replica with twice the current at the same density and
 * no base resistor. It holds the base through a 26 ohm diode with no loop that
@@ -98,10 +130,11 @@ XRB1   repc   base   VSS   rppd  w=1u l=7.5u
 * inverter for the feed switch, small as it drives one gate
 XMINVN fast_n FAST   VSS   VSS   sg13_hv_nmos  w=1u l=0.5u
 XMINVP fast_n FAST   VREG  VREG  sg13_hv_pmos  w=2u l=0.5u
-* 75 mV drop at 1 mA leaves the held base 1 mV low
-XMFEED feed   fast_n VREG  VREG  sg13_hv_pmos  w=120u l=0.5u ng=12
-* 1.17 kohm, half of the replica reference
-XRFAST feed   hold   VSS   rppd  w=16u l=72u
+* 1 mA from the PTAT mirror, 40 units, so the held base follows the replica
+* over temperature
+XMPF   feed   pg     VREG  VREG  sg13_hv_pmos  w=400u l=1u ng=40
+* 75 mV drop at 1 mA
+XMFEED hold   fast_n feed  VREG  sg13_hv_pmos  w=120u l=0.5u ng=12
 * 1 mA in eight instances, 125 uA each as in the replica
 XQFST1 hold   hold   VSS   VSS   npn13G2  Nx=1
 XQFST2 hold   hold   VSS   VSS   npn13G2  Nx=1

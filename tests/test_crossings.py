@@ -53,6 +53,7 @@ def wake_vectors(time, source_dbm, gain_db, supply, enable, settle_at, vce=1.0,
         "v(xdut.xcore.c1)": vce * np.ones_like(time),
         "v(xdut.xcore.c2)": 1.9 * np.ones_like(time),
         "v(xdut.xcore.ve2)": 0.9 * np.ones_like(time),
+        "v(xdut.xcore.ne)": 0.075 * np.ones_like(time),
     }
 
 

@@ -314,3 +314,35 @@ def test_window_mean_of_ramp():
     assert measure.window_mean(time, time, 0.2, 0.6) == pytest.approx(0.4)
     with pytest.raises(MeasureError):
         measure.window_mean(time, time, 0.6, 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Bias start-up
+# ------------------------------------------------------------------------------
+
+def test_settled_error_of_an_exponential_start():
+    # 75 mV final, 100 ns time constant from 0 at 100 ns: at 400 ns it is
+    # exp(-3) = 4.98 % short of final, and later samples are closer
+    time = np.linspace(0, 1.5e-6, 15001)
+    ne = 0.075 * (1 - np.exp(-np.clip(time - 100e-9, 0, None) / 100e-9))
+    error = measure.settled_error_pct(time, ne, 1.2e-6, 1.4e-6, 400e-9)
+    assert error == pytest.approx(100 * math.exp(-3), rel=2e-3)
+
+
+def test_settled_error_takes_the_largest_deviation_either_side():
+    time = np.linspace(0, 1e-6, 1001)
+    ne = np.full_like(time, 0.075)
+    ne[(time > 0.3e-6) & (time < 0.31e-6)] = 0.090
+    ne[(time > 0.5e-6) & (time < 0.51e-6)] = 0.0675
+    assert measure.settled_error_pct(time, ne, 0.8e-6, 1e-6, 0.2e-6) == pytest.approx(20.0)
+    ne[(time > 0.3e-6) & (time < 0.31e-6)] = 0.0825
+    ne[(time > 0.5e-6) & (time < 0.51e-6)] = 0.060
+    assert measure.settled_error_pct(time, ne, 0.8e-6, 1e-6, 0.2e-6) == pytest.approx(20.0)
+
+
+def test_settled_error_of_a_dead_cell_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.settled_error_pct(time, np.zeros_like(time), 0.8e-6, 1e-6, 0.2e-6)
+    with pytest.raises(MeasureError):
+        measure.settled_error_pct(time, np.full_like(time, 0.075), 0.8e-6, 1e-6, 1e-6)

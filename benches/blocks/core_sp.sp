@@ -22,13 +22,15 @@ XCORE  vreg   rfin   rfout  fast  0  lna_core
 op
 
 *--- settled headroom ----------------------------------------------------------
-let vce = vector(6)
+let vce = vector(8)
 let vce[0] = v(xcore.e1c)
 let vce[1] = v(xcore.c1) - v(xcore.e1c)
 let vce[2] = v(xcore.c2) - v(xcore.ve2)
 let vce[3] = v(xcore.repc)
-let vce[4] = v(xcore.cb) - v(xcore.cbl)
+let vce[4] = v(vreg) - v(xcore.c1)
 let vce[5] = v(xcore.hold)
+let vce[6] = v(xcore.na)
+let vce[7] = v(xcore.pg) - v(xcore.ne)
 let vce_max = vecmax(vce)
 let ivreg_ma = -i(vreg)*1e3
 echo "vce_max_v = $&vce_max"

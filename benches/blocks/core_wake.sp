@@ -26,7 +26,8 @@ XCORE  vreg   rfin   rfout  fast  0  lna_core
 
 .options method=gear reltol=1e-4
 .save v(src) v(rfout) v(vreg) v(xcore.base) v(xcore.e1c) v(xcore.c1) v(xcore.cb)
-+ v(xcore.cbl) v(xcore.ve2) v(xcore.c2) v(xcore.repc) v(xcore.hold)
++ v(xcore.ve2) v(xcore.c2) v(xcore.repc) v(xcore.hold) v(xcore.na) v(xcore.pg)
++ v(xcore.ne) v(xcore.su)
 .tran 10p 1700n 0 10p
 
 .control
@@ -37,10 +38,12 @@ let vce_q1   = v(xcore.e1c)
 let vce_q1c  = v(xcore.c1) - v(xcore.e1c)
 let vce_q2   = v(xcore.c2) - v(xcore.ve2)
 let vce_rep  = v(xcore.repc)
-let vce_cb   = v(xcore.cb) - v(xcore.cbl)
 let vce_fast = v(xcore.hold)
+let vce_cl   = v(vreg) - v(xcore.c1)
+let vce_qa   = v(xcore.na)
+let vce_qb   = v(xcore.pg) - v(xcore.ne)
 let vce_all  = vecmax(vce_q1)
-foreach name vce_q1c vce_q2 vce_rep vce_cb vce_fast
+foreach name vce_q1c vce_q2 vce_rep vce_fast vce_cl vce_qa vce_qb
   let peak = vecmax($name)
   if peak > vce_all
     let vce_all = peak

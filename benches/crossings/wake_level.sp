@@ -24,7 +24,8 @@ XDUT   vdd vref en rfin rfout 0 lna_top
 
 .control
 save v(source) v(en) v(vdd) i(vdd) v(rfout) v(xdut.vreg)
-save v(xdut.xcore.c1) v(xdut.xcore.e1c) v(xdut.xcore.cb) v(xdut.xcore.cbl)
+save v(xdut.xcore.c1) v(xdut.xcore.e1c) v(xdut.xcore.cb) v(xdut.xcore.na)
+save v(xdut.xcore.pg) v(xdut.xcore.ne)
 save v(xdut.xcore.c2) v(xdut.xcore.ve2) v(xdut.xcore.repc) v(xdut.xcore.hold)
 
 tran 20p 1800n 0 20p

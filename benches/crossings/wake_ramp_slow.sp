@@ -26,7 +26,8 @@ XDUT   vdd vref en rfin rfout 0 lna_top
 
 .control
 save v(source) v(en) v(vdd) v(vref) i(vdd) v(rfout) v(xdut.vreg) v(xdut.pre)
-save v(xdut.xcore.c1) v(xdut.xcore.e1c) v(xdut.xcore.cb) v(xdut.xcore.cbl)
+save v(xdut.xcore.c1) v(xdut.xcore.e1c) v(xdut.xcore.cb) v(xdut.xcore.na)
+save v(xdut.xcore.pg) v(xdut.xcore.ne)
 save v(xdut.xcore.c2) v(xdut.xcore.ve2) v(xdut.xcore.repc) v(xdut.xcore.hold)
 
 * A 50 ps step limit (20 points a carrier cycle) keeps this 11.8 us run near
