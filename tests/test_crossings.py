@@ -63,9 +63,9 @@ def run_dir(tmp_path, monkeypatch):
 
 
 def level_run(run_dir, level_dbm, gain_db, vce=1.0):
-    time = np.arange(0, 800e-9, STEP_S)
+    time = np.arange(0, 1800e-9, STEP_S)
     supply = 3.0 * np.ones_like(time)
-    enable = edge(time, 100e-9, 700e-9, 3.0)
+    enable = edge(time, 100e-9, 1400e-9, 3.0)
     write_raw(run_dir / "wake_level.raw",
               wake_vectors(time, level_dbm, gain_db, supply, enable, 300e-9, vce, gain_db - 6))
 
