@@ -1,10 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_crossings.py
-# Crossing post scripts and record on known inputs
+# Crossing post scripts on known inputs
 # ------------------------------------------------------------------------------
 
-import json
-import math
 import os
 import sys
 
@@ -14,8 +12,6 @@ import pytest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches", "crossings"))
 import crossing_post  # noqa: E402
-import record  # noqa: E402
-import run  # noqa: E402
 from synthetic import signoff_dir, write_raw  # noqa: E402
 
 CORE = """.subckt lna_core VREG RFIN RFOUT FAST VSS
@@ -188,155 +184,3 @@ def test_stress_power_down_refuses_a_window_on_an_earlier_burst(run_dir):
     power_down_run(run_dir, 0.5, 0.5, earlier_fall=4.5e-6)
     with pytest.raises(crossing_post.measure.MeasureError):
         crossing_post.power_down_stress(str(run_dir))
-
-
-# ------------------------------------------------------------------------------
-# Runner and record
-# ------------------------------------------------------------------------------
-
-def test_signoff_line_is_parsed_for_its_own_bench_and_corner():
-    output = ("wake_level ss_cold pin_dbm=-21.0: gain_db=16.5, t_wake_ns=480, vce_max_v=1.2\n"
-              "Not a sign-off. Schematic of lna_core; runs in build/x\n")
-    figures = run.parse_figures(output, "wake_level", "ss_cold")
-    assert figures == {"gain_db": 16.5, "t_wake_ns": 480.0, "vce_max_v": 1.2}
-    assert run.parse_figures(output, "wake_level", "ff_cold") == {}
-    assert run.parse_figures(output, "wake", "ss_cold") == {}
-
-
-def test_netlists_are_read_from_the_run_folder(tmp_path):
-    (tmp_path / "netlists").mkdir()
-    for name in ("lna_core.spice", "power_control.schematic.spice",
-                 "ldo_error_amp.schematic.spice"):
-        (tmp_path / "netlists" / name).write_text("")
-    assert run.netlists_in(str(tmp_path)) == \
-        "extracted lna_core and schematic ldo_error_amp, power_control"
-
-
-def test_netlists_missing_fail(tmp_path):
-    with pytest.raises(OSError):
-        run.netlists_in(str(tmp_path))
-    (tmp_path / "netlists").mkdir()
-    with pytest.raises(OSError):
-        run.netlists_in(str(tmp_path))
-
-
-def test_full_precision_takes_the_printed_value_that_rounds(tmp_path):
-    folder = tmp_path / "spec" / "wake_level" / "ss_cold_pin_dbm_-9.0"
-    folder.mkdir(parents=True)
-    (folder / "post.log").write_text("vce_max_v = 1.7\nvce_max_v = 1.50003\ngain_db = 3.49312\n")
-    figures = run.full_precision({"vce_max_v": 1.5, "gain_db": 3.4931, "vreg_v": 1.998},
-                                 str(tmp_path))
-    assert figures == {"vce_max_v": 1.50003, "gain_db": 3.49312, "vreg_v": 1.998}
-    assert record.judge("vce_max_v", figures["vce_max_v"]) is False
-
-
-def test_full_precision_without_logs_keeps_the_summary(tmp_path):
-    assert run.full_precision({"gain_db": 16.5}, str(tmp_path)) == {"gain_db": 16.5}
-
-
-@pytest.mark.parametrize("name, value, expected", [
-    ("s21_min_db", 13.0, True), ("s21_min_db", 12.99, False),
-    ("s11_max_db", -10.0, True), ("s11_max_db", -9.9, False),
-    ("vreg_v", 1.94, False), ("vreg_v", 2.06, False), ("vreg_v", 2.0, True),
-    ("vce_max_v", 1.51, False), ("vce_max_v", math.nan, False),
-    ("p_active_mw", 99.0, None),
-])
-def test_judge_reads_each_limit_the_right_way(name, value, expected):
-    assert record.judge(name, value) is expected
-
-
-def steps(*pairs):
-    return [{"level_dbm": level, "figures": {"vce_max_v": vce}} for level, vce in pairs]
-
-
-@pytest.mark.parametrize("outcomes", [
-    steps((-30, 1.1), (-27, 1.2), (-24, 1.45), (-21, 1.52)),
-    steps((-21, 1.52), (-24, 1.45), (-27, 1.2), (-30, 1.1)),
-])
-def test_largest_safe_level_in_either_order(outcomes):
-    assert record.largest_safe_level(outcomes)[0] == -24
-
-
-def test_largest_safe_level_stops_at_a_failed_run():
-    outcomes = steps((-30, 1.1), (-27, 1.2))
-    outcomes.append({"level_dbm": -24, "figures": {}, "error": "ngspice stopped"})
-    level, reason = record.largest_safe_level(outcomes)
-    assert level == -27 and "failed" in reason
-
-
-def test_largest_safe_level_below_the_first_step():
-    assert record.largest_safe_level(steps((-30, 1.6)))[0] is None
-
-
-def test_largest_safe_level_needs_steps():
-    with pytest.raises(ValueError):
-        record.largest_safe_level([])
-
-
-def test_record_lists_misses_and_failed_runs(tmp_path):
-    results = {
-        "part": "macro", "command": "make crossings PART=macro",
-        "date": "2000-01-01 00:00 UTC", "minutes": 1.0,
-        "cases": [
-            {"bench": "wake", "corner": "ff_cold", "at": None,
-             "figures": {"gain_db": 12.0, "t_wake_ns": 400.0, "vce_max_v": 1.1,
-                         "vreg_v": 2.0, "p_active_mw": 20.0}},
-            {"bench": "power_down", "corner": "ff_cold", "at": None, "figures": {},
-             "error": "post.py power_down: vector v(en) missing"},
-        ],
-    }
-    (tmp_path / "macro.json").write_text(json.dumps(results))
-    text = record.render(record.load_results(str(tmp_path)))
-    assert "Run on 2000-01-01 00:00 UTC by `make crossings PART=macro`" in text
-    assert "Netlists, from the run folders: not recorded by the run." in text
-    assert "| macro wake | ff_cold | Gain at 1 GHz after wake-up (dB) | 12.0 | ≥ 13 | **no** |" in text
-    assert "macro power-down, ff_cold: the run failed (post.py power_down: vector v(en) missing)" in text
-    assert "This part has not been run yet." in text
-
-
-def test_record_marks_a_missing_figure_as_a_miss(tmp_path):
-    results = {
-        "part": "blocks", "command": "make crossings PART=blocks",
-        "date": "2000-01-01 00:00 UTC", "minutes": 1.0,
-        "cases": [{"bench": "core_noise", "corner": "ff_cold", "at": None,
-                   "figures": {"other": 1.0}}],
-    }
-    (tmp_path / "blocks.json").write_text(json.dumps(results))
-    text = record.render(record.load_results(str(tmp_path)))
-    assert "| core block, noise | ff_cold | Noise figure, worst 0.3 to 3 GHz (dB) | missing | ≤ 4 | **no** |" in text
-
-
-def test_unknown_part_is_refused():
-    assert run.main(["run.py", "nonsense"]) == 2
-
-
-def test_record_shows_a_vce_just_past_the_limit(tmp_path):
-    results = {
-        "part": "large_signal", "command": "make crossings PART=large_signal",
-        "date": "2000-01-01 00:00 UTC", "minutes": 1.0,
-        "cases": [{"bench": "wake_level", "corner": "ss_cold", "at": f"pin_dbm={level}",
-                   "level_dbm": level, "figures": {"vce_max_v": vce, "gain_db": gain,
-                                                   "vreg_v": 2.0}}
-                  for level, vce, gain in ((-27, 1.3, 16.0), (-30, 1.2, 16.5),
-                                           (-24, 1.50003, 15.0))],
-    }
-    (tmp_path / "large_signal.json").write_text(json.dumps(results))
-    text = record.render(record.load_results(str(tmp_path)))
-    assert "| ss_cold | -24 | 1.50003 | 15.0 | 1.500 | 2.000 | **no** |" in text
-    assert "| ss_cold | -27 dBm | Vce reached 1.50003 V at -24 dBm |" in text
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_levels_stop_at_the_first_step_past_the_limit(monkeypatch, order):
-    vce = {("ss_cold", -30): 1.2, ("ss_cold", -27): 1.6, ("ss_cold", -24): 1.4,
-           ("ff_cold", -30): 1.3, ("ff_cold", -27): 1.45, ("ff_cold", -24): 1.55}
-
-    def fake(part, entry):
-        level = int(entry["at"].split("=")[1])
-        return dict(entry, figures={"vce_max_v": vce[(entry["corner"], level)]})
-
-    monkeypatch.setattr(run, "simulate", fake)
-    monkeypatch.setattr(run, "LEVELS_DBM", [-30, -27, -24][::order])
-    kept = run.run_levels("large_signal")
-    assert [(o["corner"], o["level_dbm"]) for o in kept] == [
-        ("ss_cold", -30), ("ss_cold", -27), ("ff_cold", -30), ("ff_cold", -27), ("ff_cold", -24)]

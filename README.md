@@ -86,7 +86,7 @@ The curves below come from the same sign-off run, drawn by `make plots` (`doc/pl
 
 ![Supply rejection over the four corners, with the model's](doc/ripple.png)
 
-The crossing corners (fast and cold, fast and hot at 3.0 V, slow and cold at 3.6 V, and passives against transistors) and the stress runs (slowest and fastest rail ramps, EN toggled during the precharge, VREF stepping after PRE) are outside CI and recorded in `doc/crossings.md`, failures included. There S11 of the macro misses the specification's limit at fast and cold (ff, -40 C, 3.6 V), at -9.32 dB, because the loop gain rises as the temperature falls and RF moves with the resistor corner. Three attempts to narrow that spread are recorded in `doc/failures.md`, section 6.
+The crossing corners (fast and hot at 3.0 V, slow and cold at 3.6 V, and passives against transistors), the stress runs at ss_cold (slowest and fastest rail ramps, EN toggled during the precharge, VREF stepping after PRE) and the large-signal steps are judged outside CI by `signoff run` on `benches/crossings/crossings.toml`. That configuration includes the macro's sign-off configuration, so each row of the specification and of the project that holds at every corner is held at the crossings too, and adds the stress and large-signal rows. `benches/crossings/crossings_core.toml` does the same for the drawn core alone. `make crossings` runs both and copies their tables to `doc/crossings.md`, failures included. S11 of the macro misses the specification's limit at fast and cold (ff, -40 C, 3.6 V), at -9.32 dB, because the loop gain rises as the temperature falls and RF moves with the resistor corner. Three attempts to narrow that spread are recorded in `doc/failures.md`, section 6.
 
 ## 4 Behavioural model
 
@@ -217,7 +217,7 @@ Two commands set up and run everything on a fresh machine.
 | `make`       | installs the Python packages, draws the core, runs the nine macro benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) `make two_tone` (the two-tone IIP3 of section 5, recorded in `benches/linearity/results/two_tone.json`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 625 s in `make check` on 8 cores, on commit 624353b, almost all of it in the macro's sign-off run. Its figures were those of the table in section 3.
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` (the two-tone IIP3 of section 5, recorded in `benches/linearity/results/two_tone.json`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 625 s in `make check` on 8 cores, on commit 624353b, almost all of it in the macro's sign-off run. Its figures were those of the table in section 3.
 
 ## 9 Open items
 
