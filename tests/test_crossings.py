@@ -127,10 +127,10 @@ def test_unknown_bench_is_refused(run_dir):
     (200e-9, 400e-9, 300.0),
 ])
 def test_stress_wake_counts_from_the_later_start(run_dir, ramp_end, rise, expected_ns):
-    time = np.arange(0, 1400e-9, STEP_S)
+    time = np.arange(0, 2400e-9, STEP_S)
     supply = 3.0 * np.clip(time / ramp_end, 0, 1)
     # an early burst aborted at 150 to 250 ns must not count
-    enable = edge(time, 150e-9, 250e-9, 3.0) + edge(time, rise, 1300e-9, 3.0)
+    enable = edge(time, 150e-9, 250e-9, 3.0) + edge(time, rise, 2300e-9, 3.0)
     vectors = wake_vectors(time, -40.0, 17.0, supply, enable, 700e-9, early_gain_db=10.0)
     vectors["v(xdut.pre)"] = edge(time, 160e-9, 600e-9, 2.5)
     write_raw(run_dir / "wake_stress.raw", vectors)
@@ -138,15 +138,16 @@ def test_stress_wake_counts_from_the_later_start(run_dir, ramp_end, rise, expect
     assert figures["gain_db"] == pytest.approx(17.0, abs=0.02)
     assert figures["t_wake_ns"] == pytest.approx(expected_ns, abs=1.5)
     assert figures["vreg_peak_v"] == pytest.approx(2.0)
+    assert figures["bias_error_pct"] == pytest.approx(0.0)
     # EN first falls at 250 ns, inside the precharge, which ends at 600 ns
     assert figures["pre_at_first_fall_v"] == pytest.approx(2.5)
     assert figures["t_pre_end_ns"] == pytest.approx(600.0, abs=0.1)
 
 
 def test_stress_wake_needs_a_precharge(run_dir):
-    time = np.arange(0, 1400e-9, STEP_S)
+    time = np.arange(0, 2400e-9, STEP_S)
     vectors = wake_vectors(time, -40.0, 17.0, 3.0 * np.ones_like(time),
-                           edge(time, 300e-9, 1300e-9, 3.0), 700e-9)
+                           edge(time, 300e-9, 2300e-9, 3.0), 700e-9)
     vectors["v(xdut.pre)"] = np.zeros_like(time)
     write_raw(run_dir / "wake_stress.raw", vectors)
     with pytest.raises(crossing_post.measure.MeasureError):

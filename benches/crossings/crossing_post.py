@@ -143,6 +143,9 @@ def wake_stress(run_dir):
         "vce_max_v": measure.vce_max(post.macro_hbts(run_dir), vectors),
         "vreg_v": measure.window_mean(time, rail, final_start, fall),
         "vreg_peak_v": float(np.max(rail)),
+        "bias_error_pct": measure.settled_error_pct(
+            time, measure.column(vectors, post.BIAS_NODE), final_start, fall,
+            start + post.WAKE_WINDOW_S),
         **precharge_figures(vectors, time, half, falling),
     }
 
