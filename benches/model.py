@@ -6,8 +6,8 @@
 
 The regulator and the feedback pair are simulated alone, the behavioural
 model is built from their results, and the whole macro is simulated at the
-same corner for the model's gain error at 1 GHz. Writes model.json in
-$SIGNOFF_DIR for the datasheet's curves.
+same corner for the model's cubic and its gain error at 1 GHz. Writes
+model.json in $SIGNOFF_DIR for the datasheet's curves.
 """
 
 import json
@@ -28,7 +28,7 @@ import measure  # noqa: E402
 
 TOP_FILE = "cells/lna_top.sp"
 SETTLED_FILE = "benches/settled.inc"
-NGSPICE_SECONDS = 900
+NGSPICE_SECONDS = 1800
 
 # FB over VREG at the regulator's divider
 FEEDBACK_RATIO = 0.6
@@ -64,6 +64,17 @@ COMPRESSION_DBM = [-29.0, -26.0, -23.0, -20.0, -17.0]
 TONE_STEP = "1p"
 TONE_STOP_S = 30e-9
 TONE_WINDOW_S = (15e-9, 30e-9)
+
+# The cubic comes from the macro once its bias has settled to the tone. The
+# slowest bias node is T1's base, fed through RB1 and loaded by Cin and by CF
+# times the loop gain: 157 ns at tt and 222 ns at ss_cold from its impedance,
+# and a step there falls to 1/e^5 only after 1.42 us at ss_cold. The
+# regulator recovers from a load step with 130 to 230 ns. Hence 1.5 us before
+# the window. A 10 ps step at reltol=1e-6 gave the same IIP3 within 0.01 dB
+# as a 1 ps step, and a 20 ps step did not.
+MACRO_TONE_STEP = "10p"
+MACRO_TONE_SETTLE_S = 1.5e-6
+MACRO_TONE_WINDOW_S = (MACRO_TONE_SETTLE_S, MACRO_TONE_SETTLE_S + 15e-9)
 
 # ------------------------------------------------------------------------------
 # Decks
@@ -137,7 +148,7 @@ RSRC   src    n1  {ohm} noisy=0
 {series}
 RLOAD  rfout  0  50 noisy=0"""
 
-PAIR_TONE_PORTS = """VSRC   src    0  dc 0 sin(0 {amplitude} {frequency})
+TONE_PORTS = """VSRC   src    0  dc 0 sin(0 {amplitude} {frequency})
 RSRC   src    rfin  50
 RLOAD  rfout  0  50"""
 
@@ -160,6 +171,7 @@ CPADO  rfout    0  100f
 XDUT   vdd vref en rfin rfout 0 lna_top
 
 {settled}
+{options}
 
 {control}
 {analysis}
@@ -169,6 +181,10 @@ XDUT   vdd vref en rfin rfout 0 lna_top
 
 MACRO_RIPPLE = """ac {sweep}
 wrdata macro_ripple.txt v(rfout)"""
+
+MACRO_TONE = """save v(rfout)
+tran {step} {stop} {start} {step}
+wrdata {name}.txt v(rfout)"""
 
 MACRO_NOISE_PORTS = """VS     source   0  dc 0 ac 1
 RS     source   rfin 50 noisy=0
@@ -341,27 +357,55 @@ def pair_noise(context, vreg_v):
 def pair_tones(context, vreg_v):
     amplitudes, gains = [], []
     for index, level in enumerate(TONE_DBM + COMPRESSION_DBM):
-        amplitude = math.sqrt(8 * lna_model.Z0_OHM * 10 ** (level / 10) * 1e-3)
+        amplitude = tone_amplitude(level)
         name = f"pair_tone_{index}"
-        ports = PAIR_TONE_PORTS.format(amplitude=f"{amplitude:.6g}", frequency=f"{TEST_HZ:.6g}")
+        ports = TONE_PORTS.format(amplitude=f"{amplitude:.6g}", frequency=f"{TEST_HZ:.6g}")
         analysis = PAIR_TONE.format(step=TONE_STEP, stop=f"{TONE_STOP_S:.6g}", name=name)
         deck = pair_deck(context, name, vreg_v, ports, analysis,
                          options=".options method=gear reltol=1e-5")
         simulate(context["run_dir"], f"model_{name}", deck, [f"{name}.txt"])
-        data = measure.read_wrdata(os.path.join(context["run_dir"], f"{name}.txt"))
-        output = measure.tone_phasor(np.real(measure.column(data, "time")),
-                                     np.real(measure.column(data, "v(rfout)")),
-                                     TEST_HZ, *TONE_WINDOW_S)
         amplitudes.append(amplitude)
-        gains.append(output / amplitude)
+        gains.append(read_tone(context["run_dir"], name, amplitude, *TONE_WINDOW_S))
     return np.array(amplitudes), np.array(gains)
 
 
-def macro_deck(context, name, ports, analysis, supply_ac=""):
+def macro_deck(context, name, ports, analysis, supply_ac="", options=""):
     return MACRO_DECK.format(name=name, header=context["header"], cells=context["cells"],
                              top=context["top"], settled=context["settled"],
-                             supply_ac=supply_ac, ports=ports, control=CONTROL_START,
-                             analysis=analysis)
+                             options=options, supply_ac=supply_ac, ports=ports,
+                             control=CONTROL_START, analysis=analysis)
+
+
+def tone_amplitude(level_dbm):
+    """Open-circuit peak amplitude of a 50 ohm source of this available power."""
+    return math.sqrt(8 * lna_model.Z0_OHM * 10 ** (level_dbm / 10) * 1e-3)
+
+
+def macro_tones(context):
+    """Fundamental gain of the whole macro at each cubic level, read after the
+    bias network has settled to the tone."""
+    start, stop = MACRO_TONE_WINDOW_S
+    amplitudes, gains = [], []
+    for index, level in enumerate(TONE_DBM):
+        amplitude = tone_amplitude(level)
+        name = f"macro_tone_{index}"
+        ports = TONE_PORTS.format(amplitude=f"{amplitude:.6g}", frequency=f"{TEST_HZ:.6g}")
+        analysis = MACRO_TONE.format(step=MACRO_TONE_STEP, stop=f"{stop:.6g}",
+                                     start=f"{start - 1e-9:.6g}", name=name)
+        deck = macro_deck(context, f"tone_{index}", ports, analysis,
+                          options=".options method=gear reltol=1e-6")
+        simulate(context["run_dir"], f"model_{name}", deck, [f"{name}.txt"])
+        amplitudes.append(amplitude)
+        gains.append(read_tone(context["run_dir"], name, amplitude, start, stop))
+    return np.array(amplitudes), np.array(gains)
+
+
+def read_tone(run_dir, name, amplitude, start, stop):
+    data = measure.read_wrdata(os.path.join(run_dir, f"{name}.txt"))
+    output = measure.tone_phasor(np.real(measure.column(data, "time")),
+                                 np.real(measure.column(data, "v(rfout)")),
+                                 TEST_HZ, start, stop)
+    return output / amplitude
 
 
 def macro(context):
@@ -407,17 +451,18 @@ def build_model(context):
         raise BenchError("regulator and pair supply runs on different sweeps")
     noise_hz, admittances, factors = pair_noise(context, vreg_v)
     amplitudes, gains = pair_tones(context, vreg_v)
-    cubic_levels = len(TONE_DBM)
+    macro_amplitudes, macro_gains = macro_tones(context)
 
     noise = lna_model.fit_noise_parameters(noise_hz, admittances, factors)
     model = lna_model.LnaModel(
         pair=two_port, noise=noise,
-        cubic=lna_model.fit_cubic(amplitudes[:cubic_levels], gains[:cubic_levels]),
+        cubic=lna_model.fit_cubic(macro_amplitudes, macro_gains),
         ripple_frequency_hz=ripple_hz, regulator_open_v=supply["open_v"],
         regulator_output_ohm=supply["output_ohm"], pair_supply_v=pair_supply_v,
         pair_supply_s=pair_supply_s)
     fit = {"admittances": admittances, "factors": factors, "amplitudes": amplitudes,
-           "gains": gains, "vreg_v": vreg_v, "load_a": load_a}
+           "gains": gains, "macro_amplitudes": macro_amplitudes, "macro_gains": macro_gains,
+           "vreg_v": vreg_v, "load_a": load_a}
     return model, fit
 
 
@@ -429,9 +474,7 @@ def figures(model, fit, transistors):
 
     noise_error = np.max(np.abs(10 * np.log10(
         model.noise.factor(fit["admittances"]) / fit["factors"])))
-    small_signal = 2 * abs(fit["gains"][0])
-    pair_s21 = abs(model.pair.interpolate(
-        skrf.Frequency.from_f([TEST_HZ], unit="hz"), kind="cubic").s[0, 1, 0])
+    small_signal_db = 20 * math.log10(2 * abs(fit["macro_gains"][0]))
 
     band = (transistors["noise_hz"] >= BAND_HZ[0]) & (transistors["noise_hz"] <= BAND_HZ[1])
     macro_rejection = -20 * np.log10(np.abs(transistors["ripple_v"]))
@@ -457,7 +500,7 @@ def figures(model, fit, transistors):
         "rejection_db": float(np.min(model.supply_rejection_db())),
         "macro_rejection_db": float(np.min(macro_rejection)),
         "noise_fit_error_db": float(noise_error),
-        "tone_gain_error_db": abs(20 * math.log10(small_signal / pair_s21)),
+        "tone_gain_error_db": abs(small_signal_db - macro_gain),
         "vreg_v": fit["vreg_v"],
         **compression,
     }
@@ -496,6 +539,9 @@ def record(path, model, fit, transistors, values):
         "tones": {"level_dbm": TONE_DBM + COMPRESSION_DBM,
                   "amplitude_v": fit["amplitudes"].tolist(),
                   "gain_db": (20 * np.log10(np.abs(fit["gains"]))).tolist()},
+        "macro_tones": {"level_dbm": TONE_DBM,
+                        "amplitude_v": fit["macro_amplitudes"].tolist(),
+                        "gain_db": (20 * np.log10(np.abs(fit["macro_gains"]))).tolist()},
     }
     with open(path, "w") as handle:
         json.dump(content, handle, indent=1)

@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------------------
 """The macro as a noisy two-port with a cubic and a supply-ripple path.
 
-Every parameter comes from block simulations of the same corner. The pair's
-S-parameters, noise parameters and cubic come from the pair alone on a
-regulated rail, and the ripple path from the regulator alone.
+Every parameter comes from simulations of the same corner. The pair's
+S-parameters and noise parameters come from the pair alone on a regulated
+rail, the ripple path from the regulator alone, and the cubic from the whole
+macro with its bias settled to the tone.
 """
 
 import math
@@ -199,7 +200,7 @@ class LnaModel:
 
     pair: the pair's S-parameters on a regulated rail, without pads.
     noise: the pair's noise parameters at its own input pin.
-    cubic: the pair's fundamental gain against drive at the test tone.
+    cubic: the macro's fundamental gain against drive at the test tone.
     ripple_frequency_hz, regulator_open_v, regulator_output_ohm: VREG over
         VDD33 with the load's DC current and no AC load, and the regulator's
         output impedance.

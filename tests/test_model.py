@@ -294,3 +294,80 @@ def test_compression_point_between_levels_in_either_order():
         measure.compression_point_dbm(levels, [16.0, 15.9, 15.8, 15.7])
     with pytest.raises(measure.MeasureError):
         measure.compression_point_dbm(levels, [16.0, float("nan"), 14.0, 12.0])
+
+
+# ------------------------------------------------------------------------------
+# Model bench: the cubic from the macro's settled tones
+# ------------------------------------------------------------------------------
+
+def write_tone(path, amplitude, a1, a3, start, stop, phase=0.0):
+    """v(rfout) of y = a1 x + a3 x^3 for a source EMF of this amplitude, as
+    ngspice writes it from its start time, on 10 ps steps with a few off them."""
+    time = np.union1d(np.arange(start, stop + 5e-12, 10e-12),
+                      start + np.array([3.3e-9, 7.77e-9, 12.1e-9]))
+    x = 0.5 * amplitude * np.cos(2 * np.pi * 1e9 * time + phase)
+    y = a1 * x + a3 * x ** 3
+    rows = "\n".join(f"{t:.12e} {v:.12e}" for t, v in zip(time, y))
+    path.write_text("time v(rfout)\n" + rows + "\n")
+
+
+def test_tone_amplitude_is_the_open_circuit_peak():
+    # -10 dBm available from 50 ohm is 0.1 V peak across the match, 0.2 V open
+    assert model_bench.tone_amplitude(-10.0) == pytest.approx(0.2, rel=1e-12)
+    assert model_bench.tone_amplitude(-16.0206) == pytest.approx(0.1, rel=1e-5)
+
+
+@pytest.mark.parametrize("phase", [0.0, 2.0])
+def test_tone_gain_is_output_over_the_source(tmp_path, phase):
+    start, stop = model_bench.MACRO_TONE_WINDOW_S
+    write_tone(tmp_path / "macro_tone_0.txt", 0.01, 6.4, 0.0, start - 1e-9, stop, phase)
+    gain = model_bench.read_tone(str(tmp_path), "macro_tone_0", 0.01, start, stop)
+    # Half the EMF reaches a matched input, so the gain is 3.2 and not 6.4.
+    # Linear interpolation of 10 ps steps reads it 3e-4 low, alike at every level.
+    assert abs(gain) == pytest.approx(3.2, rel=1e-3)
+    assert np.angle(gain) == pytest.approx(phase, abs=1e-3)
+
+
+def test_macro_cubic_gives_its_intercept_after_the_settling(tmp_path, monkeypatch):
+    a1, a3 = 6.4, -40.0
+    start, stop = model_bench.MACRO_TONE_WINDOW_S
+    decks = {}
+
+    def fake_simulate(run_dir, name, deck, outputs):
+        decks[name] = deck
+        index = int(name.rsplit("_", 1)[1])
+        amplitude = model_bench.tone_amplitude(model_bench.TONE_DBM[index])
+        write_tone(tmp_path / outputs[0], amplitude, a1, a3, start - 1e-9, stop)
+        return ""
+
+    monkeypatch.setattr(model_bench, "simulate", fake_simulate)
+    context = {"run_dir": str(tmp_path), "header": "* header", "cells": "* cells",
+               "top": "* top", "settled": "* settled"}
+    amplitudes, gains = model_bench.macro_tones(context)
+    cubic = lna_model.fit_cubic(amplitudes, gains)
+    # the EMF halves at the input: A^2 = 4 (4/3 |a1/a3|)
+    iip3 = 10 * math.log10(4 * 4 / 3 * abs(a1 / a3) / (8 * 50) / 1e-3)
+    assert cubic.iip3_dbm() == pytest.approx(iip3, abs=0.02)
+    assert len(decks) == len(model_bench.TONE_DBM)
+    for deck in decks.values():
+        assert "lna_top" in deck and "method=gear reltol=1e-6" in deck
+        assert "tran 10p 1.515e-06 1.499e-06 10p" in deck
+
+
+def test_settling_covers_the_slowest_bias_node():
+    # a step on T1's base fell to 1/e^5 after 1.42 us at ss_cold
+    assert model_bench.MACRO_TONE_WINDOW_S[0] >= 1.42e-6
+
+
+def test_unsettled_or_missing_tone_fails(tmp_path):
+    start, stop = model_bench.MACRO_TONE_WINDOW_S
+    with pytest.raises(measure.MeasureError):
+        model_bench.read_tone(str(tmp_path), "macro_tone_0", 0.01, start, stop)
+    # a run that ends at 30 ns has no settled window
+    write_tone(tmp_path / "macro_tone_0.txt", 0.01, 6.4, 0.0, 0.0, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        model_bench.read_tone(str(tmp_path), "macro_tone_0", 0.01, start, stop)
+    garbled = tmp_path / "macro_tone_1.txt"
+    garbled.write_text("time v(rfout)\n1.5e-6 0.01\n1.51e-6 oops\n")
+    with pytest.raises(measure.MeasureError):
+        model_bench.read_tone(str(tmp_path), "macro_tone_1", 0.01, start, stop)

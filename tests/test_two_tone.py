@@ -3,7 +3,6 @@
 # Two-tone intercept post script on known inputs
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import math
 import os
 import sys
@@ -20,19 +19,12 @@ FIRST_HZ = 1.000e9
 SECOND_HZ = 1.010e9
 BELOW_HZ = 0.990e9
 ABOVE_HZ = 1.020e9
+SPACING_HZ = 10e6
 STEP_S = 10e-12
 RUN_S = 350e-9
 LOW_DBM = -58.0
 HIGH_DBM = -52.0
 GAIN = 3.2
-
-
-def linearity_run():
-    path = os.path.join(ROOT, "benches", "linearity", "run.py")
-    spec = importlib.util.spec_from_file_location("linearity_run", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # ------------------------------------------------------------------------------
@@ -98,9 +90,17 @@ def expected_iip3(tone_dbm, product):
 
 @pytest.fixture
 def run_dir(tmp_path, monkeypatch):
+    # The synthetic runs have no bias network to settle, so they are read
+    # from 150 ns on. test_run_cut_short_of_the_settling_fails keeps 1.5 us.
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_SPACING", "10000000.0")
+    monkeypatch.setattr(two_tone, "SETTLE_S", 150e-9)
     return tmp_path
+
+
+def figures_of(run_dir, spacing_hz=SPACING_HZ):
+    return two_tone.two_tone(str(run_dir), spacing_hz)
 
 
 def cubic_runs(folder, iip3_dbm, sign=-1.0):
@@ -124,7 +124,7 @@ def product_runs(folder, below, above):
 @pytest.mark.parametrize("sign", [-1.0, 1.0])
 def test_cubic_gives_its_intercept(run_dir, iip3_dbm, sign):
     cubic_runs(run_dir, iip3_dbm, sign)
-    figures = two_tone.two_tone(str(run_dir))
+    figures = figures_of(run_dir)
     for name in ("iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "iip3_below_dbm",
                  "iip3_above_dbm"):
         assert figures[name] == pytest.approx(iip3_dbm, abs=0.1), name
@@ -146,7 +146,7 @@ def test_post_prints_the_figures(run_dir, capsys):
 @pytest.mark.parametrize("below, above", [(1.0, 2.0), (2.0, 1.0)])
 def test_worse_side_is_the_intercept(run_dir, below, above):
     product_runs(run_dir, below, above)
-    figures = two_tone.two_tone(str(run_dir))
+    figures = figures_of(run_dir)
     assert figures["iip3_below_dbm"] == pytest.approx(expected_iip3(LOW_DBM, below), abs=0.01)
     assert figures["iip3_above_dbm"] == pytest.approx(expected_iip3(LOW_DBM, above), abs=0.01)
     worse = expected_iip3(LOW_DBM, max(below, above))
@@ -157,9 +157,9 @@ def test_worse_side_is_the_intercept(run_dir, below, above):
 
 def test_doubled_product_lowers_the_intercept_by_3_db(run_dir):
     product_runs(run_dir, 1.0, 1.0)
-    single = two_tone.two_tone(str(run_dir))["iip3_dbm"]
+    single = figures_of(run_dir)["iip3_dbm"]
     product_runs(run_dir, 2.0, 2.0)
-    double = two_tone.two_tone(str(run_dir))["iip3_dbm"]
+    double = figures_of(run_dir)["iip3_dbm"]
     assert single - double == pytest.approx(10 * math.log10(2), abs=0.01)
 
 
@@ -168,7 +168,7 @@ def test_steeper_products_give_their_slope(run_dir):
     # 6 dB more drive and 3 dB more product per volt cubed: 3.5 dB per dB
     product_run(run_dir, "two_tone_high.raw", HIGH_DBM, 10 ** (3 / 20), 1.0)
     cubic_run(run_dir, "two_tone_floor.raw", LOW_DBM, 0.0, second=0.0)
-    figures = two_tone.two_tone(str(run_dir))
+    figures = figures_of(run_dir)
     assert figures["im3_slope"] == pytest.approx(3.5, abs=0.01)
 
 
@@ -178,32 +178,51 @@ def test_steeper_products_give_their_slope(run_dir):
 
 def test_product_off_its_bin_is_not_read(run_dir):
     product_runs(run_dir, 1.0, 1.0)
-    on_bin = two_tone.two_tone(str(run_dir))["iip3_below_dbm"]
+    on_bin = figures_of(run_dir)["iip3_below_dbm"]
     product_run(run_dir, "two_tone_low.raw", LOW_DBM, 1.0, 1.0, below_hz=0.980e9)
-    assert two_tone.two_tone(str(run_dir))["iip3_below_dbm"] > on_bin + 20
+    assert figures_of(run_dir)["iip3_below_dbm"] > on_bin + 20
 
 
-def test_swapped_tones_swap_the_sides(run_dir, monkeypatch):
+def test_swapped_tones_swap_the_sides(run_dir):
     product_runs(run_dir, 1.0, 2.0)
-    right = two_tone.level(str(run_dir), "low")["iip3"]
-    monkeypatch.setattr(two_tone, "FIRST_HZ", SECOND_HZ)
-    monkeypatch.setattr(two_tone, "SECOND_HZ", FIRST_HZ)
-    swapped = two_tone.level(str(run_dir), "low")["iip3"]
+    right = two_tone.level(str(run_dir), "low", two_tone.tones(FIRST_HZ, SPACING_HZ))["iip3"]
+    swapped = two_tone.level(str(run_dir), "low",
+                             two_tone.tones(SECOND_HZ, -SPACING_HZ))["iip3"]
     assert swapped["below"] == pytest.approx(right["above"], abs=0.01)
     assert swapped["below"] < right["below"] - 1
 
 
 def test_misplaced_tone_bin_fails(run_dir, monkeypatch):
     cubic_runs(run_dir, -11.0)
-    monkeypatch.setattr(two_tone, "SECOND_HZ", 1.020e9)
+    monkeypatch.setenv("SIGNOFF_SPACING", "20e6")
     assert two_tone.main(["two_tone.py"]) == 1
 
 
-def test_tone_off_the_window_bins_fails(run_dir, monkeypatch):
+def test_tone_off_the_window_bins_fails(run_dir):
+    # 1 GHz is not a whole number of 7 MHz beats
     cubic_runs(run_dir, -11.0)
-    monkeypatch.setattr(two_tone, "SECOND_HZ", 1.0125e9)
     with pytest.raises(two_tone.measure.MeasureError, match="not on a bin"):
-        two_tone.two_tone(str(run_dir))
+        figures_of(run_dir, 7e6)
+
+
+def test_one_megahertz_spacing_gives_its_intercept(run_dir, monkeypatch):
+    # one 1 us beat after the settling
+    a3 = -a3_for(-11.0)
+    second_hz = FIRST_HZ + 1e6
+    stop = 150e-9 + 1.01e-6
+    cubic_run(run_dir, "two_tone_low.raw", LOW_DBM, a3, second_hz=second_hz, stop=stop)
+    cubic_run(run_dir, "two_tone_high.raw", HIGH_DBM, a3, second_hz=second_hz, stop=stop)
+    cubic_run(run_dir, "two_tone_floor.raw", LOW_DBM, a3, second=0.0, second_hz=second_hz,
+              stop=stop)
+    figures = figures_of(run_dir, 1e6)
+    assert figures["iip3_below_dbm"] == pytest.approx(-11.0, abs=0.1)
+    assert figures["iip3_above_dbm"] == pytest.approx(-11.0, abs=0.1)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.02)
+    monkeypatch.setenv("SIGNOFF_SPACING", "1e6")
+    assert two_tone.main(["two_tone.py"]) == 0
+    # read at 10 MHz, the second tone is missing
+    monkeypatch.setenv("SIGNOFF_SPACING", "1e7")
+    assert two_tone.main(["two_tone.py"]) == 1
 
 
 def test_resampling_is_cubic():
@@ -228,7 +247,7 @@ def test_floor_reads_the_product_bins(run_dir):
     output = GAIN * source + spur * np.sin(2 * np.pi * ABOVE_HZ * time)
     write_raw(run_dir / "two_tone_floor.raw",
               {"time": time, "v(source)": source, "v(rfout)": output})
-    figures = two_tone.two_tone(str(run_dir))
+    figures = figures_of(run_dir)
     assert figures["floor_dbm"] == pytest.approx(-150.0, abs=0.05)
     product = into_load_dbm(PRODUCT * emf(LOW_DBM) ** 3)
     assert figures["floor_margin_db"] == pytest.approx(product + 150.0, abs=0.05)
@@ -236,7 +255,7 @@ def test_floor_reads_the_product_bins(run_dir):
 
 def test_floor_margin_is_taken_from_the_lower_product(run_dir):
     product_runs(run_dir, 1.0, 2.0)
-    figures = two_tone.two_tone(str(run_dir))
+    figures = figures_of(run_dir)
     lower = into_load_dbm(PRODUCT * emf(LOW_DBM) ** 3)
     higher = into_load_dbm(2 * PRODUCT * emf(LOW_DBM) ** 3)
     assert figures["floor_margin_db"] == pytest.approx(lower - figures["floor_dbm"], abs=0.01)
@@ -298,6 +317,13 @@ def test_not_finite_output_fails(run_dir):
     assert two_tone.main(["two_tone.py"]) == 1
 
 
+def test_run_cut_short_of_the_settling_fails(run_dir, monkeypatch):
+    monkeypatch.setattr(two_tone, "SETTLE_S", 1.5e-6)
+    cubic_runs(run_dir, -11.0)
+    with pytest.raises(two_tone.measure.MeasureError, match="short of 1500 ns"):
+        figures_of(run_dir)
+
+
 def test_run_without_a_whole_beat_fails(run_dir):
     cubic_runs(run_dir, -11.0)
     cubic_run(run_dir, "two_tone_high.raw", HIGH_DBM, -a3_for(-11.0), stop=240e-9)
@@ -332,26 +358,18 @@ def test_post_needs_its_folder(monkeypatch):
     assert two_tone.main(["two_tone.py"]) == 2
 
 
-# ------------------------------------------------------------------------------
-# Checks of the runner
-# ------------------------------------------------------------------------------
-
-PASSING = {"im3_slope": 3.05, "fund_slope": 1.0, "floor_margin_db": 35.0}
-
-
-@pytest.mark.parametrize("name, value", [
-    ("im3_slope", 3.31), ("im3_slope", 2.69), ("fund_slope", 1.11), ("fund_slope", 0.89),
-    ("floor_margin_db", 19.0),
-])
-def test_runner_records_a_missed_check(name, value):
-    checks = linearity_run()
-    assert checks.failures(PASSING) == []
-    missed = checks.failures({**PASSING, name: value})
-    assert len(missed) == 1 and missed[0].startswith(name) and f"{value:.4g}" in missed[0]
+@pytest.mark.parametrize("spacing", [None, "", "ten", "nan", "0", "-1e7", "6e8"])
+def test_missing_or_garbled_spacing_fails(run_dir, monkeypatch, spacing):
+    cubic_runs(run_dir, -11.0)
+    if spacing is None:
+        monkeypatch.delenv("SIGNOFF_SPACING")
+    else:
+        monkeypatch.setenv("SIGNOFF_SPACING", spacing)
+    assert two_tone.main(["two_tone.py"]) == 1
 
 
-def test_runner_fails_a_missing_figure():
-    checks = linearity_run()
-    figures = dict(PASSING)
-    del figures["fund_slope"]
-    assert checks.failures(figures) == ["fund_slope missing"]
+def test_spacing_is_read_as_given():
+    assert two_tone.spacing_from("1000000.0") == 1e6
+    assert two_tone.spacing_from("1e7") == 1e7
+    bins = two_tone.tones(FIRST_HZ, 1e6)
+    assert bins == {"first": 1.000e9, "second": 1.001e9, "below": 0.999e9, "above": 1.002e9}

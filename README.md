@@ -96,7 +96,7 @@ The model in `model/lna_model.py` describes the macro as a noisy two-port with a
 |--------------|------------------------------------------------------------------------------|---------------------------------------------------------------|
 | Two-port     | S-parameters of the pair alone, 0.1 to 10 GHz                                 | the table, with the 100 fF pads in cascade at both ports      |
 | Noise        | .noise of the pair with six sources (25, 50 and 100 ohm, 50 ohm with 4 nH or 4 pF in series, 25 ohm with 2 nH), source and load noiseless | Fmin, Rn and Yopt at each frequency, F = Fmin + Rn/Gs \|Ys - Yopt\|², the input pad moving Yopt |
-| Nonlinearity | single tone at 1 GHz on the pair, -50 to -32 dBm                             | G(A) = G0 (1 + k A²), fitted together with a fifth-order term |
+| Nonlinearity | single tone at 1 GHz on the whole macro, -50 to -32 dBm, read after 1.5 us    | G(A) = G0 (1 + k A²), fitted together with a fifth-order term |
 | Supply path  | the regulator alone with the pair's DC current, and the pair alone on its rail | VREG over VDD33, divided between the regulator's output impedance and the pair, times RFOUT over VREG |
 
 IIP3 is the available input power per tone at which the cubic's third-order product would equal the fundamental, and the compression point is where |1 + k A²| falls by 1 dB. The cascaded noise figure assumes a mixer with a noise figure of 10 dB (single sideband, for the LNA's output impedance) and a conversion gain of 6 dB, and adds it by Friis with the macro's available gain from 50 ohm. The mixer's gain does not enter a two-stage noise figure. It sets only the chain's gain.
@@ -139,14 +139,16 @@ The wake bench was stepped from a -30 dBm tone upward in 3 dB steps at ss_cold a
 
 The gain is 1 dB compressed near -24 dBm at both corners in these runs, which start from power-down and measure each carrier cycle.
 
-The two-tone run (`make two_tone`, `benches/linearity`) drives the whole macro, with the extracted core, with two equal tones at 1.000 and 1.010 GHz and reads the fundamentals and the third-order products at 0.990 and 1.020 GHz on exact DFT bins. Each run settles for 150 ns and then reads two 100 ns beat periods, with `reltol=1e-6`. The products rise 3 dB per dB only below about -49 dBm per tone, because fifth-order products are within 18 dB of the third-order ones near -40 dBm, so the run uses -58 and -52 dBm per tone. A third run with the first tone alone gives the numerical floor in the product bins. The run at 18:00 UTC on 2026-12-25 used commit 74f2177's circuits and benches, with the two-tone files themselves not yet committed, and took about 4 minutes a corner. Its record is `benches/linearity/results/two_tone.json`, written by `benches/linearity/run.py`.
+The two-tone run (`make two_tone`) is the configuration `benches/linearity/two_tone.toml`, judged by `signoff run` at every corner and at tone spacings of 1 and 10 MHz. It takes the macro's sign-off configuration whole and adds the two_tone bench and four rows of its own. The bench drives the whole macro, with the extracted core, with two equal tones at 1 GHz and 1 GHz plus the spacing, and reads the fundamentals and the third-order products one spacing below and above them on exact DFT bins, with `reltol=1e-6` and a 10 ps step. Each run settles for 1.5 us and then reads whole beat periods, 200 ns at least. The slowest bias node is T1's base, fed through RB1 and loaded by Cin and by CF times the loop gain, and a step there fell to 1/e⁵ after 1.0 us at tt and 1.42 us at ss_cold (AC and step runs on the macro with the extracted core, 2026-12-25). The model bench's single tones settle for the same 1.5 us. The products rise 3 dB per dB only below about -49 dBm per tone, because fifth-order products are within 18 dB of the third-order ones near -40 dBm, so the run uses -58 and -52 dBm per tone. A third run with the first tone alone gives the numerical floor in the product bins. The rows hold the third-order slope within 3 ± 0.3, the fundamental's within 1 ± 0.1 and the products at least 20 dB above the floor, and print IIP3 against the stretch row's -10 dBm. `make two_tone` copies the run's `spec/table.md` and `spec/values.csv` into `benches/linearity/results`, with signoff's own `report.json` as `two_tone.json`, whatever the verdict. It has not yet been run at every corner. One run of the bench alone at tt with 1 MHz spacing (`signoff sim` at 21:30 UTC on 2026-12-25, on the change's working tree over commit a737a00) read an IIP3 of -10.61 dBm on the worse side, a third-order slope of 3.06, a fundamental slope of 0.9998 and products 94 dB above the floor, and took 31 minutes.
+
+The table below is from an earlier run, at 18:00 UTC on 2026-12-25 on commit 74f2177, with 10 MHz spacing only, 150 ns of settling and a script since replaced by the configuration above. It took about 4 minutes a corner.
 
 | Corner  | IIP3, worse side | IM3 slope | Fundamental slope | Products above the floor | Cubic of the model |
 |---------|------------------|-----------|-------------------|--------------------------|--------------------|
 | tt      | -11.11 dBm       | 3.053     | 0.9998            | 41.3 dB                  | -9.75 dBm          |
 | ss_cold | -8.86 dBm        | 3.028     | 0.9999            | 35.5 dB                  | -8.69 dBm          |
 
-Both corners pass the run's own checks (third-order slope within 3 ± 0.3, fundamental within 1 ± 0.1 and products at least 20 dB above the floor). The slow and hot and the fast and hot corners were not run with two tones.
+Both corners passed the same three checks. The slow and hot and the fast and hot corners were not run with two tones.
 
 ## 6 Layout
 
@@ -217,7 +219,7 @@ Two commands set up and run everything on a fresh machine.
 | `make`       | installs the Python packages, draws the core, runs the nine macro benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) `make two_tone` (the two-tone IIP3 of section 5, recorded in `benches/linearity/results/two_tone.json`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 625 s in `make check` on 8 cores, on commit 624353b, almost all of it in the macro's sign-off run. Its figures were those of the table in section 3.
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, recorded in `doc/crossings.md`) `make two_tone` (a whole sign-off run with the two-tone rows of section 5, recorded in `benches/linearity/results`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 625 s in `make check` on 8 cores, on commit 624353b, almost all of it in the macro's sign-off run. Its figures were those of the table in section 3.
 
 ## 9 Open items
 
