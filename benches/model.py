@@ -73,6 +73,9 @@ TONE_WINDOW_S = (15e-9, 30e-9)
 # the window. A 10 ps step at reltol=1e-6 gave the same IIP3 within 0.01 dB
 # as a 1 ps step, and a 20 ps step did not.
 MACRO_TONE_STEP = "10p"
+# Each settled run takes some 7 minutes, so the macro gets three of the cubic's
+# levels, 9 dB apart, which still span the same range.
+MACRO_TONE_DBM = [-50.0, -41.0, -32.0]
 MACRO_TONE_SETTLE_S = 1.5e-6
 MACRO_TONE_WINDOW_S = (MACRO_TONE_SETTLE_S, MACRO_TONE_SETTLE_S + 15e-9)
 
@@ -386,7 +389,7 @@ def macro_tones(context):
     bias network has settled to the tone."""
     start, stop = MACRO_TONE_WINDOW_S
     amplitudes, gains = [], []
-    for index, level in enumerate(TONE_DBM):
+    for index, level in enumerate(MACRO_TONE_DBM):
         amplitude = tone_amplitude(level)
         name = f"macro_tone_{index}"
         ports = TONE_PORTS.format(amplitude=f"{amplitude:.6g}", frequency=f"{TEST_HZ:.6g}")
@@ -539,7 +542,7 @@ def record(path, model, fit, transistors, values):
         "tones": {"level_dbm": TONE_DBM + COMPRESSION_DBM,
                   "amplitude_v": fit["amplitudes"].tolist(),
                   "gain_db": (20 * np.log10(np.abs(fit["gains"]))).tolist()},
-        "macro_tones": {"level_dbm": TONE_DBM,
+        "macro_tones": {"level_dbm": MACRO_TONE_DBM,
                         "amplitude_v": fit["macro_amplitudes"].tolist(),
                         "gain_db": (20 * np.log10(np.abs(fit["macro_gains"]))).tolist()},
     }

@@ -336,7 +336,7 @@ def test_macro_cubic_gives_its_intercept_after_the_settling(tmp_path, monkeypatc
     def fake_simulate(run_dir, name, deck, outputs):
         decks[name] = deck
         index = int(name.rsplit("_", 1)[1])
-        amplitude = model_bench.tone_amplitude(model_bench.TONE_DBM[index])
+        amplitude = model_bench.tone_amplitude(model_bench.MACRO_TONE_DBM[index])
         write_tone(tmp_path / outputs[0], amplitude, a1, a3, start - 1e-9, stop)
         return ""
 
@@ -348,7 +348,7 @@ def test_macro_cubic_gives_its_intercept_after_the_settling(tmp_path, monkeypatc
     # the EMF halves at the input: A^2 = 4 (4/3 |a1/a3|)
     iip3 = 10 * math.log10(4 * 4 / 3 * abs(a1 / a3) / (8 * 50) / 1e-3)
     assert cubic.iip3_dbm() == pytest.approx(iip3, abs=0.02)
-    assert len(decks) == len(model_bench.TONE_DBM)
+    assert len(decks) == len(model_bench.MACRO_TONE_DBM)
     for deck in decks.values():
         assert "lna_top" in deck and "method=gear reltol=1e-6" in deck
         assert "tran 10p 1.515e-06 1.499e-06 10p" in deck
