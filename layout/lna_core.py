@@ -19,9 +19,12 @@
 #                the wiring follows the netlist's terminal order
 #   band         VSS rail (Metal3 over a ptap1 strip); precharge buffer (zone
 #                A); the npn arrays under a ptap1 strip (zone B); T2 with RE,
-#                RC2, RF, the phantom capacitor and the c1 clamp (zone D); the
-#                resistor bank (zone C); VREG rail (Metal3)
-#   output row   the COUT units
+#                RC2, RF, the phantom capacitor and the c1 clamp (zone D); RC1
+#                interleaved with RPTAT, the cascode bias and its NMOS sink
+#                (zone C); VREG rail (Metal3)
+#   output row   the COUT units, and right of them the constant-gm cell (zone
+#                E): the PMOS mirror in one row on the VREG rail, a channel of
+#                Metal3 tracks, the start-up and the QA/QB common-centroid group
 #   ring         ptap1 under a Metal3 VSS ring around everything
 # Layers: Metal1 device wiring, Metal2 tracks in the arrays, Metal3 verticals
 # and rails, Metal4 long tracks between zones, Metal5 and TopMetal1 the MIM
@@ -120,23 +123,36 @@ PLACEMENT = {
     "XQREP2": ("npn", ("cc", 1, 2)), "XQ1A2": ("npn", ("cc", 1, 3)),
     "XQ1B1": ("npn", ("cc", 2, 0)), "XQREP3": ("npn", ("cc", 2, 1)),
     "XQREP4": ("npn", ("cc", 2, 2)), "XQ1B2": ("npn", ("cc", 2, 3)),
-    # cascode over its bias diode
-    "XQ1C": ("npn", ("casc", 1, 0)), "XQCB": ("npn", ("casc", 2, 0)),
+    # the cascode, alone in its column
+    "XQ1C": ("npn", ("casc", 1, 0)),
     # zone D
     "XQ2": ("npn", ("t2", 1, 0)),
     "XRE": ("rppd", "under T2"), "XRC2": ("rppd", "over T2"), "XRF": ("rppd", "left of T2"),
-    # resistor bank (zone C): horizontal rows from the top; RC1 interleaved with RREF
-    "XRREFA": ("rppd", ("bank", 0)), "XRC1A": ("rppd", ("bank", 1)), "XRREFB": ("rppd", ("bank", 2)),
-    "XRREFC": ("rppd", ("bank", 3)), "XRC1B": ("rppd", ("bank", 4)), "XRREFD": ("rppd", ("bank", 5)),
-    "XRCB1A": ("rppd", ("bank low", 0)), "XRCB1B": ("rppd", ("bank low", 1)), "XRCB2": ("rppd", ("bank low", 2)),
-    "XRBREP": ("rppd", ("bank low", 3)),
+    # zone C: one row of upright units, RC1 between the RPTAT units (position from the left)
+    "XRP1": ("rppd", ("row", 0)), "XRP2": ("rppd", ("row", 1)), "XRC1A": ("rppd", ("row", 2)),
+    "XRP3": ("rppd", ("row", 3)), "XRC1B": ("rppd", ("row", 4)), "XRP4": ("rppd", ("row", 5)),
+    "XRP5": ("rppd", ("row", 6)),
+    # zone C, lower part: the cascode tap string, and RBREP ending under the repc strap
+    "XRCBA": ("rppd", ("low", 0)), "XRCBB": ("rppd", ("low", 1)), "XRBREP": ("rppd", ("low", 2)),
+    # zone C, right of the row: the cascode sink pair
+    "XMNSD": ("nmosHV", ("sink", 0)), "XMNSS": ("nmosHV", ("sink", 1)),
     # the c1 clamp, in zone D left of T2
     "XQCL": ("npn", ("clamp", 2, 0)),
     # under the common-centroid array
     "XRB1": ("rppd", "under cc"), "XMBYP": ("nmosHV", "under cc"),
     # precharge buffer (zone A)
-    "XRFAST": ("rppd", "zone A"), "XMFEED": ("pmosHV", "zone A"),
-    "XMINVP": ("pmosHV", "zone A"), "XMINVN": ("nmosHV", "zone A"),
+    "XMFEED": ("pmosHV", "zone A"), "XMINVP": ("pmosHV", "zone A"), "XMINVN": ("nmosHV", "zone A"),
+    # zone E: the mirror row from the left, sharing one n-well
+    "XMPF": ("pmosHV", ("mirror", 0)), "XMPO": ("pmosHV", ("mirror", 1)), "XMPA": ("pmosHV", ("mirror", 2)),
+    "XMPB": ("pmosHV", ("mirror", 3)), "XMPS": ("pmosHV", ("mirror", 4)), "XMPK": ("pmosHV", ("mirror", 5)),
+    "XMSUP": ("pmosHV", ("mirror", 6)),
+    # zone E: start-up from the left
+    "XMSU": ("nmosHV", ("start", 0)), "XMSUN": ("nmosHV", ("start", 1)), "XMNK": ("nmosHV", ("start", 2)),
+    # zone E: QA in the middle column of two rows of five QB
+    "XQB1": ("npn", ("ptat", 1, 0)), "XQB2": ("npn", ("ptat", 1, 1)), "XQA1": ("npn", ("ptat", 1, 2)),
+    "XQB3": ("npn", ("ptat", 1, 3)), "XQB4": ("npn", ("ptat", 1, 4)),
+    "XQB5": ("npn", ("ptat", 2, 0)), "XQB6": ("npn", ("ptat", 2, 1)), "XQA2": ("npn", ("ptat", 2, 2)),
+    "XQB7": ("npn", ("ptat", 2, 3)), "XQB8": ("npn", ("ptat", 2, 4)),
 }
 
 MODELS = {"cap": "cap_cmim", "npn": "npn13G2", "rppd": "rppd", "nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
@@ -159,12 +175,17 @@ EXPECT = {
     "XQ1A1": "e1c base VSS VSS", "XQ1A2": "e1c base VSS VSS", "XQ1B1": "e1c base VSS VSS", "XQ1B2": "e1c base VSS VSS",
     "XQREP1": "repc repb VSS VSS", "XQREP2": "repc repb VSS VSS", "XQREP3": "repc repb VSS VSS", "XQREP4": "repc repb VSS VSS",
     **{f"XQFST{k}": "hold hold VSS VSS" for k in range(1, 9)},
-    "XQ1C": "c1 cb e1c VSS", "XQCB": "cb cb cbl VSS", "XQCL": "VREG clb c1 VSS", "XQ2": "c2 c1 ve2 VSS",
-    "XRC1A": "VREG c1", "XRC1B": "VREG c1", "XRREFA": "VREG repc", "XRREFB": "VREG repc", "XRREFC": "VREG repc",
-    "XRREFD": "VREG repc", "XRCB1A": "VREG clb", "XRCB1B": "clb cb", "XRCB2": "cbl VSS", "XRBREP": "repc repb",
-    "XRB1": "repc base", "XRE": "ve2 VSS", "XRC2": "VREG c2", "XRF": "ve2 fb", "XRFAST": "feed hold",
-    "XMINVN": "fast_n FAST VSS VSS", "XMINVP": "fast_n FAST VREG VREG", "XMFEED": "feed fast_n VREG VREG",
+    "XQ1C": "c1 cb e1c VSS", "XQCL": "VREG clb c1 VSS", "XQ2": "c2 c1 ve2 VSS",
+    "XQA1": "na na VSS VSS", "XQA2": "na na VSS VSS", **{f"XQB{k}": "pg na ne VSS" for k in range(1, 9)},
+    "XRC1A": "VREG c1", "XRC1B": "VREG c1", "XRP1": "ne np1", "XRP2": "np1 np2", "XRP3": "np2 np3",
+    "XRP4": "np3 np4", "XRP5": "np4 VSS", "XRCBA": "VREG clb", "XRCBB": "clb cb", "XRBREP": "repc repb",
+    "XRB1": "repc base", "XRE": "ve2 VSS", "XRC2": "VREG c2", "XRF": "ve2 fb",
+    "XMINVN": "fast_n FAST VSS VSS", "XMINVP": "fast_n FAST VREG VREG", "XMFEED": "hold fast_n feed VREG",
     "XMBYP": "hold FAST base VSS", "XCPH": "ve2 fb",
+    "XMNSD": "nsd nsd VSS VSS", "XMNSS": "cb nsd VSS VSS",
+    "XMPF": "feed pg VREG VREG", "XMPO": "repc pg VREG VREG", "XMPA": "na pg VREG VREG", "XMPB": "pg pg VREG VREG",
+    "XMPS": "nsd pg VREG VREG", "XMPK": "ok pg VREG VREG", "XMSUP": "su ok VREG VREG",
+    "XMSU": "pg su VSS VSS", "XMSUN": "su ok VSS VSS", "XMNK": "ok VREG VSS VSS",
 }
 for name, wanted in EXPECT.items():
     if name not in NETLIST:
@@ -383,11 +404,17 @@ def cap(name, x, y):
     return device
 
 
-def mos(name, x, y, top_is="s"):
+def mos(name, x, y, top_is="s", top=None):
     """HV MOS in R0 with its active's lower-left corner at (x, y). The PCell leaves gates and the
     source and drain strips apart: this joins the gates with a poly bar under the active (contact on
-    the left, .gate), and the strips into two combs, .top above the active and .bottom below it."""
+    the left, .gate), and the strips into two combs, .top above the active and .bottom below it.
+    top names the net wanted on the upper comb, in place of top_is."""
     kind = PLACEMENT[name][0]
+    if top is not None:
+        d, _, s, _ = nets(name)
+        if top not in (d, s):
+            fail(f"{name} has no drain or source on {top}")
+        top_is = "d" if d == top else "s"
     w, l, ng = um(name, "w"), um(name, "l"), count(name, "ng", 1)
     cell = pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
     trans = place(cell, x, y)
@@ -415,8 +442,20 @@ def mos(name, x, y, top_is="s"):
     device.top_net, device.bottom_net = (s, d) if top_is == "s" else (d, s)
     device.g, device.body = g, b
     device.active = pya.DBox(x, y, x + outline.width(), y + finger)
+    device.activ = shapes_of(cell, "Activ", None, trans)[0]
+    for piece in shapes_of(cell, "Activ", None, trans)[1:]:
+        device.activ += piece
+    device.x = snap(x)
     DEVICES[name] = device
     return device
+
+
+def mos_width(name):
+    """The width of an HV MOS's active along x, before placing it."""
+    kind = PLACEMENT[name][0]
+    w, l, ng = um(name, "w"), um(name, "l"), count(name, "ng", 1)
+    cell = pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    return pya.Region(cell.begin_shapes_rec(layer("Activ"))).bbox().to_dtype(LAYOUT.dbu).width()
 
 
 def ptap(x, y, w, l):
@@ -506,9 +545,9 @@ RING_IN, RING_W = 2.0, 3.0
 # npn rows: emitters of the lower row (2) and the upper row (1)
 ROW2 = 19.5
 ROW1 = ROW2 + 7.11 + 1.0
-# Metal4 tracks between the zones (band-local y): repb, cbl and repc at the array's own
-# Metal2 tracks or strips that they leave from, cb between the rows
-T_FAST, T_REPB, T_CBL, T_REPC, T_CB = 17.11, ROW2 - 3.6, ROW2, ROW2 + 2.0, ROW2 + 4.1
+# Metal4 tracks between the zones (band-local y): repb and repc at the array's own
+# Metal2 tracks that they leave from, cb between the rows
+T_FAST, T_REPB, T_REPC, T_CB = 17.11, ROW2 - 3.6, ROW2 + 2.0, ROW2 + 4.1
 
 # ---- zone B: the npn arrays --------------------------------------------------
 
@@ -551,8 +590,7 @@ cc_right = lay_group(CC, cc_left)
 XC_CC = snap((cc_left + cc_right) / 2)
 casc_left = cc_right + 1.0
 casc_right = lay_group(CASC, casc_left)
-# the cascode column holds different widths, each device centred in it
-q1c, qcb = DEVICES[CASC[(1, 0)]], DEVICES[CASC[(2, 0)]]
+q1c = DEVICES[CASC[(1, 0)]]
 
 # ---- tracks of zone B (Metal2) ------------------------------------------------
 TW = 0.3  # track width
@@ -659,16 +697,14 @@ for xv in vss_drops:
         via(xv, row, "Metal2", "Metal3", 2, 2)
     via(xv, TIE_Y + 0.5, "Metal1", "Metal3", 2, 1)
 
-# the cascode and its diode
+# the cascode: collector up to the c1 track, base down to the cb track
 box("Metal1", q1c.last - 0.3, cy(q1c.C), q1c.last + 0.3, t_top_2 + 0.3)
 via(q1c.last, t_top_2, "Metal1", "Metal2", 1, 2)
-diode(qcb)
-X_CB = snap(qcb.x)  # over the diode, and under the cascode's base strip
-vwire("Metal1", X_CB, cy(qcb.C), cy(q1c.B), 0.3)
+X_CB = snap((casc_left + casc_right) / 2)
 cb_y = B(T_CB)
+vwire("Metal1", X_CB, cb_y, cy(q1c.B), 0.3)
 box("Metal1", X_CB - 0.15, cb_y - 0.3, X_CB + 0.15, cb_y + 0.3)
 via(X_CB, cb_y, "Metal1", "Metal4", 2, 2)
-via(qcb.x, y2, "Metal2", "Metal4", 2, 2)   # cbl, from the diode's emitter
 
 # ---- under the array: MBYP (hold, FAST, base) and RB1 (repc, base) ------------
 mbyp = mos("XMBYP", snap(XC_CC - 11.5), B(8.0), top_is="s")
@@ -748,76 +784,181 @@ box("Metal1", X_C1_Q2 - 0.15, q2.B.bottom, q2.B.left + 0.1, q2.B.top)
 via(X_C1_Q2, t_top_2, "Metal1", "Metal2")
 label("c1", "Metal2", X_C1_Q2 - 1.0, t_top_2)
 
-# ---- zone C: the resistor bank ------------------------------------------------
+# ---- zone C: RC1 with RPTAT, the cascode taps and the sink pair ---------------
 XC0 = snap(q2.bbox.right + 3.5)
-bank = {slot[1]: name for name, (kind, slot) in PLACEMENT.items() if kind == "rppd" and isinstance(slot, tuple) and slot[0] == "bank"}
-low = {slot[1]: name for name, (kind, slot) in PLACEMENT.items() if kind == "rppd" and isinstance(slot, tuple) and slot[0] == "bank low"}
-b_top = H - RAIL - 2.0
-rows_y = {}
-y_cursor = B(b_top)
-for index in sorted(bank):
-    name = bank[index]
-    y_cursor = snap(y_cursor - um(name, "w"))
-    rows_y[name] = y_cursor
-    y_cursor = snap(y_cursor - 1.0)
-bank_devices = {name: rppd(name, XC0, y, horizontal=True) for name, y in rows_y.items()}
-# VREG on every start, on a Metal3 strap up into the rail
-X_VREG_BANK = snap(cx(next(iter(bank_devices.values())).a))
-for name, device in bank_devices.items():
-    if nets(name)[0] != "VREG":
-        fail(f"{name} is in the bank, whose left ends are VREG")
-    end_via(X_VREG_BANK, cy(device.a), device.a)
-# repc on the ends of the RREF rows, c1 on the ends of the RC1 rows
-rref = [d for n, d in bank_devices.items() if nets(n)[1] == "repc"]
-rc1 = [d for n, d in bank_devices.items() if nets(n)[1] == "c1"]
-X_REPC_BANK = snap(cx(rref[0].b))
-for d in rref:
-    end_via(X_REPC_BANK, cy(d.b), d.b)
-vwire("Metal3", X_REPC_BANK, B(T_REPC), max(cy(d.b) for d in rref), 0.6)
-label("repc", "Metal3", X_REPC_BANK, cy(rref[0].b) - 1.0)
-X_C1_BANK = snap(cx(rc1[0].b))
-for d in rc1:
-    end_via(X_C1_BANK, cy(d.b), d.b, "Metal1", "Metal2")
-vwire("Metal2", X_C1_BANK, min(cy(d.b) for d in rc1), t_top_2, 1.0)
-hwire("Metal2", q1c.last, X_C1_BANK, t_top_2, 0.6)
 
-# the lower rows: RCB1A (VREG, clb) and RCB1B (clb, cb) end to end, then RCB2 (cbl, VSS);
-# under them RBREP (repb, repc) ending under the repc strap
-rnames = {"VREG clb": None, "clb cb": None, "cbl VSS": None, "repc repb": None}
+
+def slotted(kind, zone):
+    return {slot[1]: name for name, (k, slot) in PLACEMENT.items() if k == kind and isinstance(slot, tuple) and slot[0] == zone}
+
+
+row = slotted("rppd", "row")
+low = slotted("rppd", "low")
+sink = slotted("nmosHV", "sink")
+mirror = slotted("pmosHV", "mirror")
+start_up = slotted("nmosHV", "start")
+if sorted(row) != list(range(7)) or sorted(low) != [0, 1, 2] or sorted(sink) != [0, 1]:
+    fail("zone C wants seven units in its row, three low and two in the sink")
+
+# where zone E's mirror row will sit: MPO's drain comes down to the repc strap
+XE0 = snap(sum(cap_w(caps_at[(c, 2)]) for c in sorted(c for c, r in caps_at if r == 2))
+           + GAP * (sum(1 for _, r in caps_at if r == 2) - 1))
+YM = snap(VREG_RAIL[1] + 2.8)
+GAP_M = 1.3
+XM0 = snap(XE0 + 4.5)
+mirror_x, x_ = {}, XM0
+for index in sorted(mirror):
+    mirror_x[mirror[index]] = x_
+    x_ = snap(x_ + mos_width(mirror[index]) + GAP_M)
+MIRROR_RIGHT = snap(x_ - GAP_M)
+
+# the cascode tap string: RCBA (VREG, clb) and RCBB (clb, cb) end to end
+rnames = {"VREG clb": None, "clb cb": None, "repc repb": None}
 for name in low.values():
     key = next((k for k in rnames if sorted(k.split()) == sorted(nets(name)[:2])), None)
     if key is None:
-        fail(f"{name} has no place in the bank's lower rows")
+        fail(f"{name} has no place in zone C's lower part")
     rnames[key] = name
 low_y = B(12.5)
-rcb1a = rppd(rnames["VREG clb"], XC0, low_y, horizontal=True)
-via(X_VREG_BANK, cy(rcb1a.a), "Metal1", "Metal3")
-vwire("Metal3", X_VREG_BANK, cy(rcb1a.a), VREG_RAIL[0] + 1.0, 2.0)
-rcb1b = rppd(rnames["clb cb"], snap(rcb1a.bbox.right + 1.5), low_y, horizontal=True)
-box("Metal1", rcb1a.b.left, cy(rcb1a.b) - 0.15, rcb1b.a.right, cy(rcb1a.b) + 0.15)
-X_CLB_BANK = snap((rcb1a.b.right + rcb1b.a.left) / 2)
+rcba = rppd(rnames["VREG clb"], XC0, low_y, horizontal=True)
+X_VREG_BANK = snap(cx(rcba.a))
+via(X_VREG_BANK, cy(rcba.a), "Metal1", "Metal3")
+vwire("Metal3", X_VREG_BANK, cy(rcba.a), VREG_RAIL[0] + 1.0, 2.0)
+rcbb = rppd(rnames["clb cb"], snap(rcba.bbox.right + 1.5), low_y, horizontal=True)
+box("Metal1", rcba.b.left, cy(rcba.b) - 0.15, rcbb.a.right, cy(rcba.b) + 0.15)
+X_CLB_BANK = snap((rcba.b.right + rcbb.a.left) / 2)
 CLB_Y = B(14.6)
-vwire("Metal1", X_CLB_BANK, cy(rcb1a.b), CLB_Y, 0.3)
+vwire("Metal1", X_CLB_BANK, cy(rcba.b), CLB_Y, 0.3)
 via(X_CLB_BANK, CLB_Y, "Metal1", "Metal2")
-x_cb_end = snap(cx(rcb1b.b))
-via(x_cb_end, cy(rcb1b.b), "Metal1", "Metal3")
-vwire("Metal3", x_cb_end, cy(rcb1b.b), B(T_CB), 0.5)
+x_cb_end = snap(cx(rcbb.b))
+via(x_cb_end, cy(rcbb.b), "Metal1", "Metal3")
+vwire("Metal3", x_cb_end, cy(rcbb.b), B(T_CB), 0.5)
 via(x_cb_end, B(T_CB), "Metal3", "Metal4")
-rcb2 = rppd(rnames["cbl VSS"], snap(x_cb_end + 4.0), low_y, horizontal=True)
-x_cbl_end = snap(cx(rcb2.a))
-via(x_cbl_end, cy(rcb2.a), "Metal1", "Metal3")
-vwire("Metal3", x_cbl_end, cy(rcb2.a), B(T_CBL), 0.5)
-via(x_cbl_end, B(T_CBL), "Metal3", "Metal4")
-x_vss_end = snap(cx(rcb2.b))
-via(x_vss_end, cy(rcb2.b), "Metal1", "Metal3")
-vwire("Metal3", x_vss_end, VSS_RAIL[1] - 1.0, cy(rcb2.b), 0.8)
+
+# RC1 and RPTAT: upright units in one row, tops toward the VREG rail. The chain
+# ne-np1-np2-np3-np4-VSS turns at the tops and bottoms; RC1 runs from VREG above to c1 below.
+RP = 3.2
+XR0 = snap(X_VREG_BANK + 5.0)
+YR = snap(VREG_RAIL[0] - 2.5 - 0.43 - max(um(n, "l") for n in row.values()))
+row_units = [rppd(row[k], snap(XR0 + k * RP), YR) for k in range(7)]
+if len({(um(n, "w"), um(n, "l")) for n in row.values()}) != 1:
+    fail("RC1 and RPTAT must have one geometry to match")
+# the ends each unit carries, (bottom, top), the chain's units taken from the left
+chain = [n for n in row.values() if "c1" not in nets(n)[:2]]
+order = [k for k in range(7) if row[k] in chain]
+net_path = ["ne", "np1", "np2", "np3", "np4", "VSS"]
+if len(order) != len(net_path) - 1:
+    fail("the row wants five RPTAT units and two of RC1")
+ends = {}
+for step, k in enumerate(order):
+    pair = set(nets(row[k])[:2])
+    if pair != {net_path[step], net_path[step + 1]}:
+        fail(f"{row[k]} is not unit {step + 1} of RPTAT from ne in the row's order")
+    upper, lower = (net_path[step], net_path[step + 1]) if step % 2 == 0 else (net_path[step + 1], net_path[step])
+    ends[k] = (lower, upper)
+for k in range(7):
+    if k not in ends:
+        if sorted(nets(row[k])[:2]) != sorted(["VREG", "c1"]):
+            fail(f"{row[k]} in the row is neither RPTAT nor RC1")
+        ends[k] = ("c1", "VREG")
+
+
+def terminal(k, net):
+    bottom, top_ = ends[k]
+    return row_units[k].a if net == bottom else row_units[k].b
+
+
+def joined(net, side):
+    return [k for k in range(7) if ends[k][side] == net]
+
+
+Y_TIE_C = snap(YR - 4.6)
+# chain joints: neighbours on Metal1, others on Metal2 at the terminals
+for net in ("np1", "np2", "np3", "np4"):
+    for side in (0, 1):
+        ks = joined(net, side)
+        if len(ks) != 2:
+            continue
+        t0, t1 = terminal(ks[0], net), terminal(ks[1], net)
+        if ks[1] - ks[0] == 1:
+            box("Metal1", t0.left, t0.bottom, t1.right, t0.top)
+            label(net, "Metal1", cx(t0) + 1.0, cy(t0))
+        else:
+            for t in (t0, t1):
+                via(cx(t), cy(t), "Metal1", "Metal2")
+            hwire("Metal2", cx(t0), cx(t1), cy(t0), 0.3)
+            label(net, "Metal2", cx(t0) + 1.0, cy(t0))
+# c1 below the row, up to the c1 track at the first RC1 unit
+YC = snap(row_units[0].a.bottom - 1.2)
+c1_units = joined("c1", 0)
+for k in c1_units:
+    t = row_units[k].a
+    box("Metal1", cx(t) - 0.3, YC - 0.2, cx(t) + 0.3, t.top)
+    via(cx(t), YC, "Metal1", "Metal2")
+hwire("Metal2", cx(row_units[c1_units[0]].a), cx(row_units[c1_units[-1]].a), YC, 0.3)
+X_C1_BANK = snap(cx(row_units[c1_units[0]].a))
+vwire("Metal2", X_C1_BANK, YC, t_top_2, 0.6)
+hwire("Metal2", q1c.last, X_C1_BANK, t_top_2, 0.6)
+# VREG above the row, into the rail
+for k in joined("VREG", 1):
+    t = row_units[k].b
+    box("Metal1", cx(t) - 0.5, t.bottom, cx(t) + 0.5, VREG_RAIL[0] + 1.2)
+    via(cx(t), VREG_RAIL[0] + 0.8, "Metal1", "Metal3")
+# VSS: the last unit's foot down to the tie strip
+for k in joined("VSS", 0) + joined("VSS", 1):
+    t = terminal(k, "VSS")
+    box("Metal1", cx(t) - 0.5, Y_TIE_C + 0.5, cx(t) + 0.5, t.top)
+# ne: a via up to Metal4 on the first unit's top, where zone E's ne line comes down
+ne_k = next(k for k in range(7) if "ne" in ends[k])
+ne_t = terminal(ne_k, "ne")
+X_NE = snap(cx(ne_t))
+via(X_NE, cy(ne_t), "Metal1", "Metal4")
+
+# the sink pair right of the row, its sources on a ptap1 strip under both
+XN0 = snap(row_units[-1].bbox.right + 3.0)
+YN = snap(YR - 0.65)
+sink_devices = []
+x_ = XN0
+for index in sorted(sink):
+    sink_devices.append(mos(sink[index], x_, YN, top=nets(sink[index])[0]))
+    x_ = snap(x_ + mos_width(sink[index]) + 1.6)
+mnsd, mnss = sink_devices
+box("ThickGateOx", mnsd.bbox.left, mnsd.bbox.bottom, mnss.bbox.right, mnss.bbox.top)  # TGO.e between the pair
+if nets(mnsd.name)[0] != nets(mnsd.name)[1] or nets(mnss.name)[1] != nets(mnsd.name)[0]:
+    fail(f"{mnsd.name} must be the diode of the sink and {mnss.name} its mirror")
+ptap(XR0, Y_TIE_C, snap(mnss.activ.right - XR0), 1.0)
+for d in sink_devices:
+    for x_ in (d.bottom.left + 0.3, d.bottom.right - 0.3):
+        vwire("Metal1", snap(x_), Y_TIE_C + 0.5, cy(d.bottom), 0.6)
+X_TIE_C = snap(XN0 - 1.5)
+via(X_TIE_C, Y_TIE_C + 0.5, "Metal1", "Metal3", 2, 1)
+vwire("Metal3", X_TIE_C, VSS_RAIL[1] - 1.0, Y_TIE_C + 0.5, 1.0)
+# gates: nsd on Metal2 under the pair, and up to the diode's drain
+for d in sink_devices:
+    via(d.gate[0], d.gate[1], "Metal1", "Metal2")
+hwire("Metal2", mnsd.gate[0], mnss.gate[0], mnsd.gate[1], 0.3)
+X_NSD = snap(mnsd.top.right - 0.3)
+vwire("Metal2", X_NSD, mnsd.gate[1], cy(mnsd.top), 0.3)
+via(X_NSD, cy(mnsd.top), "Metal1", "Metal4")
+label("nsd", "Metal2", mnsd.gate[0] + 1.0, mnsd.gate[1])
+# cb from the mirror's drain down to the cb track
+X_CBS = snap(mnss.top.right - 0.3)
+via(X_CBS, cy(mnss.top), "Metal1", "Metal4")
+vwire("Metal4", X_CBS, B(T_CB), cy(mnss.top), 0.5)
+
+# RBREP (repb, repc) ending under MPO's drain, where repc comes down from zone E
+mpo = next(n for n in mirror.values() if nets(n)[0] == "repc")
+X_REPC_BANK = snap(mirror_x[mpo] + mos_width(mpo) / 2)
+if X_REPC_BANK < X_CBS + 3.0:
+    fail("the repc strap must sit right of the sink pair's cb drop")
 rbrep_name = rnames["repc repb"]
 rbrep = rppd(rbrep_name, snap(X_REPC_BANK - 0.28 - um(rbrep_name, "l")), B(8.5), horizontal=True)
 vwire("Metal3", X_REPC_BANK, cy(rbrep.b), B(T_REPC), 0.6)
 via(X_REPC_BANK, cy(rbrep.b), "Metal1", "Metal3")
-# repb rises on Metal3 past the risers of the row above; step it left along Metal1 where it would meet one
+label("repc", "Metal3", X_REPC_BANK, B(T_REPC) - 1.0)
+# repb rises on Metal3; step it left along Metal1 where it would meet another riser
 x_repb_end = snap(cx(rbrep.a))
-others = (x_cb_end, x_cbl_end, x_vss_end)
+others = (x_cb_end, X_TIE_C)
 while any(abs(x_repb_end - x) < 1.6 for x in others):
     x_repb_end = snap(x_repb_end - 1.6)
 if x_repb_end != snap(cx(rbrep.a)):
@@ -826,8 +967,8 @@ via(x_repb_end, cy(rbrep.a), "Metal1", "Metal3")
 vwire("Metal3", x_repb_end, cy(rbrep.a), B(T_REPB), 0.5)
 via(x_repb_end, B(T_REPB), "Metal3", "Metal4")
 via(X_REPC_BANK, B(T_REPC), "Metal3", "Metal4")
-if x_vss_end + 1.5 > X_REPC_BANK - 1.0 or rbrep.bbox.left < XC0 - 0.5 or x_repb_end < XC0:
-    fail("the bank's lower rows no longer fit under the bank; lengthen the bank or move them")
+if rbrep.bbox.left < x_cb_end + 1.0 or x_repb_end < x_cb_end + 1.6:
+    fail("RBREP no longer fits between the tap string and the repc strap")
 
 # the c1 clamp left of T2: collector to the VREG rail, emitter to the c1 track, base to clb
 qcl = npn(CLAMP, snap(XD0 + 3.9), y2)
@@ -842,26 +983,19 @@ label("clb", "Metal2", X_CLB_BANK - 1.0, CLB_Y)
 # ---- Metal4 tracks between zones ------------------------------------------------
 hwire("Metal4", X_REPB, x_repb_end, B(T_REPB), 0.5)
 hwire("Metal4", X_REPC, X_REPC_BANK, B(T_REPC), 0.5)
-hwire("Metal4", qcb.x, x_cbl_end, B(T_CBL), 0.5)
-vwire("Metal4", qcb.x, B(T_CBL), y2, 0.6)
 label("repb", "Metal4", X_REPB + 2.0, B(T_REPB))
-label("cbl", "Metal4", qcb.x + 2.0, B(T_CBL))
 
 # ---- zone A: the precharge buffer ----------------------------------------------
 XA0 = 3.5
-mfeed = mos("XMFEED", XA0, B(23.0), top_is="s")
-minvp = mos("XMINVP", XA0 + 12.5, B(28.0), top_is="s")
+mfeed = mos("XMFEED", XA0, B(23.0), top="feed")
+minvp = mos("XMINVP", XA0 + 12.5, B(28.0), top="VREG")
 minvn = mos("XMINVN", XA0 + 12.5, B(17.5), top_is="d")
-for d, net in ((mfeed, "VREG"), (minvp, "VREG")):
-    if d.top_net != net:
-        fail(f"{d.name}'s source is not {net}")
 box("NWell", XA0 - 1.0, mfeed.active.bottom - 1.9, XA0 + 16.6, B(H - RAIL - 0.5))
 ntap(XA0 + 15.0, mfeed.active.bottom, 1.0, 10.0)
-# VREG: the pmos combs and the tap up into the rail
-for bar, width in ((mfeed.top, 1.0), (minvp.top, 0.6)):
-    x_ = snap(bar.left + width / 2)
-    box("Metal1", bar.left, bar.bottom, bar.left + width, VREG_RAIL[0] + 1.2)
-    via(x_, VREG_RAIL[0] + 0.8, "Metal1", "Metal3", 2 if width > 0.9 else 1, 2)
+# VREG: the inverter's comb and the tap up into the rail
+bar = minvp.top
+box("Metal1", bar.left, bar.bottom, bar.left + 0.6, VREG_RAIL[0] + 1.2)
+via(snap(bar.left + 0.3), VREG_RAIL[0] + 0.8, "Metal1", "Metal3", 1, 2)
 box("Metal1", XA0 + 15.08, mfeed.active.bottom + 9.0, XA0 + 15.92, VREG_RAIL[0] + 1.2)
 via(XA0 + 15.5, VREG_RAIL[0] + 0.8, "Metal1", "Metal3")
 # fast_n: the inverter's drains, up the right side, to MFEED's gate on Metal2
@@ -883,19 +1017,17 @@ label("FAST", "Metal2", 0.5, fast_y)
 # VSS: MINVN's source down to the VSS rail
 vwire("Metal1", snap(minvn.bottom.left + 0.15), VSS_RAIL[1] - 1.0, cy(minvn.bottom), 0.3)
 via(snap(minvn.bottom.left + 0.15), VSS_RAIL[1] - 1.0, "Metal1", "Metal3")
-# RFAST along x: its start is feed (MFEED's drain comb), its end is hold
-rfast = rppd("XRFAST", XA0 + 18.5, B(6.5), horizontal=True)
-feed_y = snap(mfeed.bottom.top - 0.15)
-x_feed = snap(mfeed.bottom.right - 0.3)
-via(x_feed, feed_y, "Metal1", "Metal2")
-tap_y = snap(min(feed_y, rfast.a.top - 0.4))
-via(cx(rfast.a), tap_y, "Metal1", "Metal2", 1, 2)
-hwire("Metal2", x_feed, cx(rfast.a), feed_y, 0.5)
-vwire("Metal2", cx(rfast.a), tap_y, feed_y, 0.5)
-label("feed", "Metal2", cx(rfast.a) - 1.0, feed_y)
-hold_y = snap(cy(rfast.b))
-via(cx(rfast.b), hold_y, "Metal1", "Metal3")
-hwire("Metal3", cx(rfast.b), X_HOLD, hold_y, 0.5)
+# hold: the drain comb along Metal3 to the hold line
+hold_y = snap(cy(mfeed.bottom))
+x_hold_a = snap(mfeed.bottom.right - 0.3)
+via(x_hold_a, hold_y, "Metal1", "Metal3")
+hwire("Metal3", x_hold_a, X_HOLD, hold_y, 0.5)
+# feed: the source comb up past the VREG rail to zone E's track on Metal2
+X_FEED_A = snap(mfeed.top.right - 0.5)
+Y_FEED = snap(VREG_RAIL[1] + 0.9)
+via(X_FEED_A, cy(mfeed.top), "Metal1", "Metal2")
+vwire("Metal2", X_FEED_A, cy(mfeed.top), Y_FEED, 0.5)
+label("feed", "Metal2", X_FEED_A + 2.0, Y_FEED)
 
 # ---- rails, ring and substrate ties ---------------------------------------------
 TOP_ROW_Y = snap(Y0 + H + 6.0)
@@ -938,6 +1070,163 @@ for k in range(int((x_hi - x_lo) // 10)):
     x_ = snap(x_lo + 5.0 + 10.0 * k)
     via(x_, y_lo + RING_W / 2, "Metal1", "Metal3")
     via(x_, y_hi - RING_W / 2, "Metal1", "Metal3")
+
+# ---- zone E: the constant-gm cell ----------------------------------------------
+# the mirror row on the VREG rail: drains on the upper combs, sources down into the rail
+mirror_devices = [mos(mirror[k], mirror_x[mirror[k]], YM, top=nets(mirror[k])[0]) for k in sorted(mirror)]
+units_pg = [d for d in mirror_devices if d.g == "pg"]
+if len({(um(d.name, "l"), round(um(d.name, "w") / count(d.name, "ng", 1), 3)) for d in units_pg}) != 1:
+    fail("the mirror's units must share one finger and one length")
+for d in mirror_devices:
+    if d.bottom_net != "VREG":
+        fail(f"{d.name}'s source is not VREG")
+    bar = d.bottom
+    drops = 1 + int(bar.width() // 8.0)
+    for k in range(drops):
+        x_ = snap(bar.left + 0.3 + k * (bar.width() - 0.6) / max(1, drops - 1))
+        box("Metal1", x_ - 0.3, VREG_RAIL[1] - 1.4, x_ + 0.3, bar.top)
+        via(x_, VREG_RAIL[1] - 1.0, "Metal1", "Metal3")
+box("NWell", XM0 - 1.6, YM - 2.0, MIRROR_RIGHT + 0.8, YM + 13.6)
+ntap(XM0, YM + 12.0, snap(MIRROR_RIGHT - XM0), 1.0)
+via(XM0 + 0.5, YM + 12.5, "Metal1", "Metal3")
+vwire("Metal3", XM0 + 0.5, VREG_RAIL[1] - 0.5, YM + 12.5, 0.5)
+# pg: every unit's gate on one Metal2 line under the row
+for d in units_pg:
+    via(d.gate[0], d.gate[1], "Metal1", "Metal2")
+hwire("Metal2", units_pg[0].gate[0], units_pg[-1].gate[0], units_pg[0].gate[1], 0.3)
+label("pg", "Metal2", units_pg[0].gate[0] + 1.0, units_pg[0].gate[1])
+M = {d.top_net: d for d in mirror_devices}
+
+# the channel over the row: one Metal3 track a net, Metal2 risers to it
+Y_NA, Y_PG, Y_OK, Y_SU = (snap(YM + 14.2 + 0.8 * k) for k in range(4))
+Y_NSD = snap(YM + 14.2)
+
+
+def rise_to(x_, y_from, y_track):
+    """A Metal2 riser from a comb or gate at y_from to a channel track."""
+    via(x_, y_from, "Metal1", "Metal2")
+    vwire("Metal2", x_, y_from, y_track, 0.3)
+    via(x_, y_track, "Metal2", "Metal3")
+
+
+# feed: left past the row, down to its track over the VREG rail
+X_FEED_E = snap(XM0 - 2.0)
+x_ = snap(M["feed"].top.left + 0.3)
+via(x_, cy(M["feed"].top), "Metal1", "Metal2")
+hwire("Metal2", X_FEED_E, x_, cy(M["feed"].top), 0.3)
+vwire("Metal2", X_FEED_E, Y_FEED, cy(M["feed"].top), 0.5)
+hwire("Metal2", X_FEED_A, X_FEED_E, Y_FEED, 0.5)
+# repc: down to the strap in zone C
+via(X_REPC_BANK, cy(M["repc"].top), "Metal1", "Metal4")
+vwire("Metal4", X_REPC_BANK, B(T_REPC), cy(M["repc"].top), 0.5)
+# nsd: over the channel and down to the sink pair
+X_NSD_E = snap(cx(M["nsd"].top))
+via(X_NSD_E, cy(M["nsd"].top), "Metal1", "Metal4")
+vwire("Metal4", X_NSD_E, cy(M["nsd"].top), Y_NSD, 0.5)
+hwire("Metal4", X_NSD, X_NSD_E, Y_NSD, 0.5)
+vwire("Metal4", X_NSD, cy(mnsd.top), Y_NSD, 0.5)
+# na, pg, ok and su up into the channel
+rise_to(snap(cx(M["na"].top)), cy(M["na"].top), Y_NA)
+X_PGB = snap(cx(M["pg"].top))
+vwire("Metal2", X_PGB, M["pg"].gate[1], cy(M["pg"].top), 0.3)
+rise_to(X_PGB, cy(M["pg"].top), Y_PG)
+rise_to(snap(cx(M["ok"].top)), cy(M["ok"].top), Y_OK)
+msup = M["su"]
+rise_to(snap(cx(msup.top)), cy(msup.top), Y_SU)
+rise_to(msup.gate[0], msup.gate[1], Y_OK)
+
+# a ptap1 strip over the channel, tied to the ring's right side
+Y_TIE_E = snap(YM + 18.0)
+X_TIE_END = snap(x_hi - mid - tap_w - 0.8)
+ptap(XM0 - 1.0, Y_TIE_E, snap(X_TIE_END - XM0 + 1.0), 1.0)
+box("Metal1", X_TIE_END - 0.5, Y_TIE_E + 0.2, x_hi - mid - 0.2, Y_TIE_E + 0.8)
+
+# the QA/QB group: QA's centroid on QB's, emitters of QB on a Metal4 line
+PTAT = group("ptat")
+XQ0 = snap(X_NE + 1.5)
+yq2 = snap(YM + 25.0)
+yq1 = snap(yq2 + 7.11 + 1.0)
+for (r, c), name in PTAT.items():
+    if count(name, "nx", 1) != 1:
+        fail(f"{name}: the QA/QB group is drawn for Nx=1")
+    npn(name, snap(XQ0 + 3.35 + c * 7.3), yq1 if r == 1 else yq2)
+qa = [k for k, n in PTAT.items() if DEVICES[n].c == DEVICES[n].b]
+qb = [k for k in PTAT if k not in qa]
+centroid = lambda ks: (sum(r for r, _ in ks) / len(ks), sum(c for _, c in ks) / len(ks))
+if not qa or centroid(qa) != centroid(qb):
+    fail("QA's centroid is not on QB's")
+group_right = max(DEVICES[n].bbox.right for n in PTAT.values())
+X_J1, X_J2 = snap(group_right + 0.8), snap(group_right + 2.2)
+na_track = {1: snap(yq1 - 2.0), 2: snap(yq2 - 2.0)}
+pg_track = {1: snap(yq1 + 2.0), 2: snap(yq2 + 2.0)}
+for (r, c), name in PTAT.items():
+    d = DEVICES[name]
+    stub_down(d, na_track[r], d.x)
+    if (r, c) in qa:
+        diode(d)
+        via(d.x, d.y, "Metal2", "Metal3", 2, 2)
+    else:
+        stub_up(d, pg_track[r], d.x)
+        via(d.x, d.y, "Metal2", "Metal4", 2, 2)
+for r in (1, 2):
+    hwire("Metal2", XQ0 + 0.5, X_J1, na_track[r], TW)
+    hwire("Metal2", XQ0 + 0.5, X_J2, pg_track[r], TW)
+    xs = sorted(DEVICES[PTAT[k]].x for k in qb if k[0] == r)
+    hwire("Metal4", xs[0], xs[-1], yq1 if r == 1 else yq2, 0.6)
+# QA's emitters straight down to the tie strip
+for x_ in sorted({DEVICES[PTAT[k]].x for k in qa}):
+    vwire("Metal3", x_, Y_TIE_E + 0.5, max(DEVICES[PTAT[k]].y for k in qa if DEVICES[PTAT[k]].x == x_), 0.6)
+    via(x_, Y_TIE_E + 0.5, "Metal1", "Metal3", 2, 1)
+# ne: both rows joined at the first QB column, out along the lower row to zone C
+x_ne_join = min(DEVICES[PTAT[k]].x for k in qb)
+vwire("Metal4", x_ne_join, yq2, yq1, 0.6)
+hwire("Metal4", X_NE, x_ne_join, yq2, 0.6)
+vwire("Metal4", X_NE, cy(ne_t), yq2, 0.6)
+label("ne", "Metal4", X_NE, yq2 - 2.0)
+# na and pg: the rows joined on Metal3 right of the group, and down to the channel
+vwire("Metal3", X_J1, na_track[2], na_track[1], 0.4)
+vwire("Metal3", X_J2, pg_track[2], pg_track[1], 0.4)
+for x_, tracks in ((X_J1, na_track), (X_J2, pg_track)):
+    for y_ in tracks.values():
+        via(x_, y_, "Metal2", "Metal3")
+vwire("Metal2", X_J1, Y_NA, na_track[2], 0.3)
+via(X_J1, Y_NA, "Metal2", "Metal3")
+vwire("Metal2", X_J2, Y_PG, pg_track[2], 0.3)
+via(X_J2, Y_PG, "Metal2", "Metal3")
+
+# the start-up right of the group, sources on the tie strip
+YS = snap(YM + 21.5)
+x_ = snap(X_J2 + 3.3)
+S = {}
+for k in sorted(start_up):
+    d = mos(start_up[k], x_, YS, top=nets(start_up[k])[0])
+    if d.bottom_net != "VSS":
+        fail(f"{d.name}'s source is not VSS")
+    vwire("Metal1", snap(d.bottom.left + 0.3), Y_TIE_E + 0.5, cy(d.bottom), 0.6)
+    S[d.top_net] = d
+    x_ = snap(x_ + mos_width(d.name) + 2.0)
+START_RIGHT = snap(x_ - 2.0)
+box("ThickGateOx", min(d.bbox.left for d in S.values()), min(d.bbox.bottom for d in S.values()),
+    max(d.bbox.right for d in S.values()), max(d.bbox.top for d in S.values()))
+if set(S) != {"pg", "su", "ok"}:
+    fail("the start-up wants its drains on pg, su and ok")
+for d in S.values():
+    x_ = snap(d.top.right - 0.15) if d.top.width() < 1.0 else snap(d.top.right - 0.3)
+    rise_to(x_, cy(d.top), {"pg": Y_PG, "su": Y_SU, "ok": Y_OK}[d.top_net])
+    if d.g == "VREG":
+        via(d.gate[0], d.gate[1], "Metal1", "Metal2")
+        vwire("Metal2", d.gate[0], YM + 12.5, d.gate[1], 0.3)
+        via(d.gate[0], YM + 12.5, "Metal1", "Metal2")
+    else:
+        rise_to(d.gate[0], d.gate[1], {"su": Y_SU, "ok": Y_OK}[d.g])
+channel = {"na": (X_J1, cx(M["na"].top)), "pg": (X_J2, X_PGB),
+           "ok": (S["su"].gate[0], msup.gate[0]), "su": (S["pg"].gate[0], cx(msup.top))}
+for net, (x1, x2) in channel.items():
+    y_ = {"na": Y_NA, "pg": Y_PG, "ok": Y_OK, "su": Y_SU}[net]
+    hwire("Metal3", x1, x2, y_, 0.4)
+    label(net, "Metal3", snap((x1 + x2) / 2), y_)
+if START_RIGHT > X_TIE_END or MIRROR_RIGHT + 0.8 > x_hi - RING_W - 0.5:
+    fail("zone E no longer fits inside the ring")
 
 # ---- the MIM units' wiring -------------------------------------------------------
 # Each unit carries one net on its top plate (TopMetal1) and one on its bottom plate
@@ -1042,7 +1331,7 @@ def rise(net, x_, y_, target, width=2.1):
 
 X_CB_UP = snap(XA0 + 19.5)
 X_VREG_UP = snap(XA0 + 7.0)
-hwire("Metal4", X_CB_UP, x_cb_end, B(T_CB), 0.5)
+hwire("Metal4", X_CB_UP, X_CBS, B(T_CB), 0.5)
 label("cb", "Metal4", X_CB_UP + 2.0, B(T_CB))
 handled = set()
 # base: to the array's Metal3 line
