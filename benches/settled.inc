@@ -12,7 +12,7 @@
 .nodeset v(xdut.xcore.ve2)=0.42 v(xdut.xcore.clb)=1.76
 .nodeset v(xdut.xcore.na)=0.77 v(xdut.xcore.pg)=0.94 v(xdut.xcore.ne)=0.075
 .nodeset v(xdut.xcore.nsd)=1.07 v(xdut.xcore.ok)=1.99 v(xdut.xcore.su)=0
-.nodeset v(xdut.xout.dgate)=0.67
+.nodeset v(xdut.xout.dgate)=0.68 v(xdut.xout.dref)=0.68 v(xdut.xout.ddrain)=1.2 v(xdut.gate)=1.45
 
 * A teraohm from every node to ground keeps the first Newton steps finite
 * where HBT self-heating starts from zero current. Without it some mismatch

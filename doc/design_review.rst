@@ -122,6 +122,31 @@ The table below lists every finding, its severity, the fix and the test or run t
      - minor
      - None in the circuit. The datasheet states that VREF must be present before EN rises.
      - Datasheet, section 2. A late VREF run is kept in doc/crossings.md.
+   * - DR16
+     - Settled, the c1 clamp sat at a Vbe of 0.58 to 0.66 V, so at 85 C it conducted and clipped c1 0.1 to 0.2 V below its bias, which set the compression and the IIP3 when hot.
+     - serious
+     - The clamp tap (clb) and the cascode base now drop a PTAT current across RC1's resistor type, so they track c1 over temperature and corner. The tap was set by three recorded attempts (doc/failures.md, section 6.2): the knee now lies 0.43 to 0.45 V below c1 when cold and 0.26 V at tt, but only 0.08 to 0.12 V when hot, since a lower knee let T2 cut off under a -20 dBm input and took it past 1.5 V.
+     - Project row hbt_vce_strong at every corner, TBD_VCE. The hot knee margin stands in signoff/pending.
+   * - DR17
+     - The replica set Ic1 as a voltage over a resistor, so gm1·RC1 went as (2 - Vbe)/T, and S11 of the macro read -9.32 dB at fast and cold.
+     - serious
+     - A constant-gm PTAT cell (delta-Vbe of QA and QB over five RC1 units) feeds the replica, so gm1·RC1 is a resistor ratio. It has an all-MOS start-up. RF went from 0.9 to 1.08 kohm to centre the match on RF's own corner. Fast and cold is a locked corner.
+     - Row s11 at the five corners on the extracted core, TBD_S11. Project row bias_startup (wake bench, every corner, no nodeset on the cell): TBD_BIAS. The rail-ramp runs of the crossing configuration hold the same limit.
+   * - DR18
+     - mu of the macro fell to -0.63 at 8.9 MHz at fast and cold, because above the regulator's crossover the rail is only its bank and the pair's signal current on it closed a loop through RC1.
+     - serious
+     - A rail damper in the regulator's output stage, a 0.3 mA transconductor whose gate follows VREG above 1.5 MHz, puts about 250 ohm of real load on the rail from 2 to 30 MHz. Its coupling capacitor is one unit taken from the bank, so the MIM total is unchanged.
+     - Project row stability_wide (sparam bench, 1 MHz to 30 GHz, every corner): TBD_MU.
+   * - DR19
+     - The cubic was fitted in a 15 to 30 ns window on the pair alone, and the two-tone run used one spacing at two corners.
+     - serious
+     - The cubic is fitted from single tones on the whole macro after 1.5 us, over five time constants of T1's base (a step there falls to 1/e^5 in 1.03 us at tt and 1.2 us at ss_cold). The two-tone record is a configuration of its own at 1 and 10 MHz spacing and the five corners.
+     - Row iip3 (stretch) from the model bench at every corner, and the two-tone record in benches/linearity/results (README, section 5).
+   * - DR23
+     - The crossing runs were a runner and parser of the project's own around signoff sim.
+     - minor
+     - benches/crossings/crossings.toml includes the macro's sign-off configuration, adds the four crossing corners, the stress benches and the large-signal steps as rows, and is judged by signoff run. Its table is doc/crossings.md.
+     - make crossings (TBD_CROSS).
 
 3 Phantom-zero placement
 ========================

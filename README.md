@@ -10,7 +10,7 @@ VDD33 ─┬──────────────────────�
   ┌────┴──────────┐  ENA  ┌────┴───────────┐ GATE  ┌────────┴─────────┐
 EN┤ power_control ├──────►│ ldo_error_amp  ├──────►│ ldo_output_stage │
   │ EN, PRE latch │  PRE  │ 2-stage Miller │◄──────┤ PMOS pass, FB    │
-  └───┬───────────┘──────►│ soft start     │  FB   │ divider, 150 pF  │
+  └───┬───────────┘──────►│ soft start     │  FB   │ divider, bank,   │
       │  FB sense         └────┬───────────┘       └────────┬─────────┘
       │                        VREF pin                     │ VREG 2.0 V
       │                                   ┌─────────────────┴──────────┐
@@ -21,9 +21,15 @@ EN┤ power_control ├──────►│ ldo_error_amp  ├────�
                                           └────────────────────────────┘
 ```
 
-The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode whose base sits near 1.6 V. Together they keep every collector-emitter voltage near 1.0 V from a 2.0 V rail, settled and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds to the loop's margin with the source open (the placement sweep in `doc/design_review.rst`). A follower from a tap of the cascode-bias stack feeds the cascode collector (c1) once a strong input drives it more than about 1.1 V below the tap, so T1C never saturates and T2 never cuts off, and every Vce stays below 1.5 V up to a -20 dBm input.
+The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode. Together they keep every collector-emitter voltage near 1.0 V from a 2.0 V rail, settled and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds to the loop's margin with the source open (the placement sweep in `doc/design_review.rst`).
 
-The replica bias is a 1:5 copy of T1 fed from VREG, so Ic1 follows the rail at every instant. While FAST is high (during the precharge and in power-down) RB1 is bypassed and a second replica, eight diode-connected devices at 1 mA, holds the T1 base on the replica voltage. It has no loop, so it cannot overshoot while the rail ramps.
+The replica bias is a 1:5 copy of T1 fed with a constant-gm current. A PTAT cell sets the delta-Vbe of two npn13G2 groups (QA at four times QB's current in a quarter of its area, so ln 16) across RPTAT, five units of RC1's own resistor, and a PMOS mirror passes 0.5 mA of it to the replica. The loop gain gm1·RC1 is then the ratio 100·ln 16·RC1/RPTAT, about 27.7, at every corner and temperature, and the match moves only with RF's own corner. The RC1 drop is PTAT instead, 0.57 V at -40 C to 0.88 V at 85 C. The cell also rests at zero current, so an all-MOS start-up pulls the mirror gate down until one mirror unit outruns a 2 uA sink. It starts once VREG passes about 1.3 V, and the row bias_startup holds its current within 10 % of final from 1 us after EN at every corner.
+
+The cascode base (cb) and the clamp tap (clb) drop a further PTAT current from the same mirror across RC1's resistor type, so they sit a fixed step above c1 at every corner, cb by 0.13 to 0.21 V. T1 keeps at least 0.47 V and T1C at least 0.60 V. A follower from clb feeds c1 once a strong input drives it about a Vbe below the tap, so T2 keeps conducting and every Vce stays below 1.5 V up to a -20 dBm input. Settled, the follower's Vbe is 0.38 V when cold and 0.60 V when hot, so its 25 uA knee lies 0.43 to 0.45 V below c1's bias when cold, 0.26 V at tt and only 0.08 to 0.12 V when hot. The hot margin is an open item (section 9).
+
+While FAST is high (during the precharge and in power-down) RB1 is bypassed and a second replica, eight diode-connected devices fed 1 mA by the same mirror, holds the T1 base on the replica voltage. It has no loop, so it cannot overshoot while the rail ramps.
+
+Above the regulator's loop crossover the rail is only its bank, and the pair's signal current on it closed a loop through RC1 that lowered mu below 1 between 4 and 9 MHz. A damper in the output stage, a 0.3 mA NMOS transconductor whose gate follows VREG above 1.5 MHz, puts about 250 ohm of real load on the rail from 2 to 30 MHz, and the row stability_wide holds mu at 1 or more from 1 MHz to 30 GHz. Its coupling capacitor is one unit of the bank, so the MIM total is unchanged. PRE and power-down hold it off, and a drain resistor caps its current at about twice its bias during a slow supply ramp.
 
 The error amplifier owns the pass gate at every moment. On wake-up its loop follows a soft-start reference, with a feed-forward during PRE, so the rail ramps through the pass device and there is no hand-over step when PRE ends. PRE ends once FB passes about 90 % of VREF and 20 ns more, or after a timeout of about 500 ns, and it can never outlive ENA. The soft start is held at zero until 5/11 of VDD33 passes VREF (about 2.64 V), so with EN tied to a slowly rising VDD33 the rail starts only with headroom and does not overshoot.
 

@@ -28,6 +28,15 @@ In the core's wake bench at ss_cold with a -20 dBm tone, T1C reached 1.565 V and
 ### 1.8 S11 margin lost to the MIM bottom plates
 With the estimated bottom-plate loads in the schematic (230 fF for Cin, 46 fF for CF, 173 fF for Cout), S11 at ss_hot read -10.2 dB at 3 GHz. The input resistance was 65 ohm at ss_hot and the input node carried about 0.45 pF. RF went from 1.1 to 0.9 kohm and CF from 8 to 4 pF, with Cin's plates on RFIN. The extracted core reads -12.5 dB at ss_hot in the macro.
 
+### 1.9 Start-up of the PTAT cell too weak when cold
+The first start-up device pulled the mirror gate (pg) into QA's diode node, and a MOS with its gate on that node ended the start-up. At ss_cold the diode node rose with the start-up current itself, the start-up device ran out of gate drive and was released before the mirror conducted, so the cell started about 800 ns after EN, the fast-start buffer held the base at 0.38 V instead of the replica's 0.86 V, and the wake run at ss_cold ended at 0.93 dB of gain. The start-up device now pulls pg to VSS, and it is released only once one mirror unit outruns a 2 uA sink. The cell starts when VREG passes about 1.3 V at every corner, and the same run wakes in 530 ns.
+
+### 1.10 Start-up flag on an HBT
+A first flag device was an npn13G2 with its collector on the start-up node, which a weak PMOS pulls to VREG while the cell is off, so it would have seen the whole rail during a ramp. The start-up is all MOS.
+
+### 1.11 Negative resistance below the band through the rail
+With the constant-gm bias in place, mu of the macro still fell to 0.95 to 0.99 between 4 and 9 MHz (-0.36 at ff_cold before RF was re-centred). The Z-parameters at 8 MHz showed 5 ohm of reverse transimpedance: the output current flows through RC2 into VREG, which above the regulator's crossover is only the bank, and c1 follows VREG through RC1. RC1 on an ideal rail took it to 0.24 ohm and mu above 1, and an ideal 100 to 300 ohm resistive load on VREG above 2 MHz did the same at every corner, while 10 to 30 ohm in series with most of the bank gave only 0.987. The rail damper of section 2.11 is that resistive load.
+
 ## 2. Regulator
 
 ### 2.1 Rail ramp lagged the soft-start reference
@@ -60,6 +69,9 @@ After ENA rose, the 10 uA reference took about 50 ns to charge the bias gates, a
 ### 2.10 Rail lift when FAST falls
 The core's fast-start feed stops drawing from VREG when FAST falls, which lifts the rail by 0.14 to 0.17 V, and VREG peaked at 2.061 V at tt in the normal wake. The PRE comparator now ends the precharge with FB near 90 % of VREF (12 units against one), and the peak is 2.041 V.
 
+### 2.11 Rail damper lifted by a slow supply ramp
+The damper's gate follows VREG through 3.75 pF above 1.5 MHz. With EN tied to a 10 us VDD33 ramp the rail rose at about 2.5 V/us once the soft start let go, the coupled ramp turned the damper on hard, and VREG peaked at 2.113 V at ff_hot and 3.6 V once it let go again (2.072 V with a 50 ns gate time constant). Holding its gate low until the rail comparator had tripped took the peak to 2.008 V, but the operating point of the macro then failed at ss_cold in every stepping method, because the comparator closed a DC loop through the damper. A 3 kohm drain resistor now caps the damper's current at about twice its bias, and PRE and power-down hold it off. The peak is 2.025 V.
+
 ## 3. Power control
 
 ### 3.1 Timeout short at tt
@@ -84,6 +96,9 @@ The model bench's noise source with 4 pF in series left the node between that ca
 ### 5.4 Cubic fitted into the clipping region
 The first single-tone levels of the model bench reached -26 dBm. At ss_cold the pair's gain is flat to within 0.05 dB up to -32 dBm and then falls 0.66 dB by -26 dBm, so the fifth-order term of the fit took the compression and the cubic term came out expanding, with no 1 dB point. The cubic is now fitted from -50 to -32 dBm, and the higher levels serve only the pair's own compression point, measured on the transistors.
 
+### 5.5 Settling of the cubic's runs
+Fitted on the whole macro after 1.5 us of settling, the model bench took 34 minutes a corner at tt with five levels. Halving RB1 to 1 kohm did not shorten the settling, since a 2 uA step on T1's base still needed 1.03 us (tt) and 1.20 us (ss_cold) to fall to 1/e^5, so RB1 stayed at 2 kohm and the macro gets three of the cubic's levels.
+
 ## 6. Limits missed after three attempts
 
 ### 6.1 S11 at fast and cold
@@ -95,4 +110,15 @@ At the crossing ff_cold (ff, bcs, -40 C, 3.6 V), S11 of the macro with the extra
 | 2 | replica current (VREG - k Vbe)/RREF, with a resistor across the replica, k = 1.5, 1.75 and 2 | -11.10 to -9.81 | -9.72 to -11.18, and ff_hot down to 10 dB of S21 at k = 2 |
 | 3 | phantom capacitor 6 and 10 fF, RF 1.0 and 1.1 kohm | -9.82 to -10.47 | -10.16 to -8.27 |
 
-The replica's Vbe moves only about 0.8 mV/K, so a resistor across it trades the temperature spread for a process spread. No choice of RF meets both ends, and the values of the first row's -8.95 dB case stand, since they hold the sign-off corners with margin.
+The replica's Vbe moves only about 0.8 mV/K, so a resistor across it trades the temperature spread for a process spread. No choice of RF met both ends with that bias. The constant-gm bias of the design review's DR17 removed the cause: with gm1·RC1 a resistor ratio and RF at 1.08 kohm, the input resistance of the schematic core spans 41 ohm (ff_cold) to 56 ohm (ss_hot), and the limit holds at all five corners of the sign-off run.
+
+### 6.2 Clamp knee when hot
+The design review's DR16 asks for the c1 clamp's knee (25 uA in the follower) at least 0.4 V below c1's settled bias at every corner, while the project's row hbt_vce_strong keeps every Vce at or below 1.5 V with a -20 dBm input. With the constant-gm bias the RC1 drop is PTAT, so c1 sits at 1.12 V when hot. T2 keeps its collector-emitter voltage below 1.5 V only while it carries about 1.8 mA, that is while c1 stays above about 0.94 V at 85 C, so a knee 0.4 V below 1.12 V lets T2 cut off. The attempts below were run on the schematic core in the macro with the wake bench at -20 dBm.
+
+| Attempt | Change | Knee below c1, hot | hbt_vce_strong |
+|---------|--------|--------------------|----------------|
+| 1 | clamp base on cb, 0.17 to 0.21 V above c1 | 0.46 V | 1.76 V at ff_hot (the clamp, with c1 at 0.3 V) |
+| 2 | RC1 in three units, gm1·RC1 18.5, RF 0.76 to 0.94 kohm | about 0.4 V (c1 at 1.41 V) | not run: S21 fell to 13.5 dB at ss_hot and the supply current rose by 1.5 mA |
+| 3 | clamp tap about 0.42 V and 0.53 V above c1 at ff_hot | about 0.26 V and 0.15 V | 1.537 V and 1.493 V at ff_hot (T2) |
+
+The tap stands 0.60 V above c1 at ff_hot (0.38 V when cold), where hbt_vce_strong reads 1.478 V at most on the extracted core. The knee margin is 0.43 to 0.45 V when cold, 0.26 V at tt and 0.08 to 0.12 V when hot, and the hot margin stands in signoff/pending.
