@@ -70,8 +70,9 @@ crossings: layout
 TWO_TONE     := benches/linearity/two_tone.toml
 TWO_TONE_OUT := build/signoff/two_tone
 TWO_TONE_LOG := benches/linearity/results
+TWO_TONE_JOBS ?= 2
 two_tone: layout
-	@status=0; signoff run $(TWO_TONE) || status=$$?; \
+	@status=0; signoff run $(TWO_TONE) -j $(TWO_TONE_JOBS) || status=$$?; \
 	for file in spec/table.md spec/values.csv report.json; do \
 	  test -s $(TWO_TONE_OUT)/$$file || { echo "make two_tone: no $(TWO_TONE_OUT)/$$file"; exit 1; }; \
 	done; \

@@ -10,7 +10,7 @@ Design review
 1 Scope
 =======
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan. They worked concrete cases by hand and with small numerical solves, without circuit simulation. A second review of the plan gave four more cases (R1 to R4). The first cut on transistors was then reviewed with short simulations on a copy, which gave DR9 to DR15. Each case that held for the plan is kept below with its fix and the run that covers it. States are those of the sign-off run named in the README.
+The plan was reviewed before design by reviewers who had only the requirements and the plan. They worked concrete cases by hand and with small numerical solves, without circuit simulation. A second review of the plan gave four more cases (R1 to R4). The first cut on transistors was then reviewed with short simulations on a copy, which gave DR9 to DR15. A review of the drawn core and the model, with short runs on a copy, gave DR16 to DR23. DR16 to DR19 and DR23 are fixed and listed below. DR20 (the regulator's own rejection), DR21 (the model as equations) and DR22 (the ground that the macro needs) are not yet worked, and DR20's budget stands in signoff/pending. Each case that held for the plan is kept below with its fix and the run that covers it. States are those of the sign-off run named in the README.
 
 2 Findings
 ==========
@@ -30,12 +30,12 @@ The table below lists every finding, its severity, the fix and the test or run t
      - T1's base-collector capacitance, multiplied by 1 + A1 at the input, takes S11 at 3 GHz to -9 to -10 dB at ss_cold once extraction is added.
      - serious
      - Common-base cascode T1C on T1. The input capacitance is budgeted for layout.
-     - Row s11 at every corner on the extracted core, -12.41 dB at worst (ff_hot). The crossing ff_cold misses, as DR10 records.
+     - Row s11 at the five corners on the extracted core, -11.73 dB at worst (ss_hot) and -12.27 dB at ff_cold, now a locked corner (DR17).
    * - DR2
      - A -30 dBm tone drives T1 past 1.5 V at ss_cold and compresses the measured gain.
      - serious
      - Cascode holds T1 near 0.7 V. The wake tone is -40 dBm.
-     - Row hbt_vce (wake bench, every corner) and the project's row hbt_vce_strong at -20 dBm. The large-signal steps on the macro set the datasheet's largest input, -9 dBm at ss_cold and -15 dBm at ff_cold (README, section 5).
+     - Row hbt_vce (wake bench, every corner) and the project's row hbt_vce_strong at -20 dBm. The large-signal steps set the largest input at -9 dBm at ss_cold and -15 dBm at ff_cold before the constant-gm bias, and were not run on it (README, section 5).
    * - DR3
      - The replica cannot charge Cin and CF in time, so Ic1 arrives after 1.5 us and Vce1 peaks at 1.61 V.
      - serious
@@ -44,7 +44,7 @@ The table below lists every finding, its severity, the fix and the test or run t
    * - DR4
      - A bias that leads the rail overstresses T2 on wake-up and on power-down.
      - serious
-     - The replica is fed from VREG, FAST holds the base on it in power-down too, and the cascode base is decoupled to both rails so that it follows a rail ramp.
+     - The replica's PTAT cell runs from VREG and starts only once VREG passes about 1.3 V, FAST holds the base on the replica in power-down too, and the cascode base is decoupled to both rails so that it follows a rail ramp.
      - Row hbt_vce, whose wake bench includes EN falling, at every corner. The runs with EN toggled before the rail settles and with VREF stepping after PRE are in doc/crossings.md.
    * - DR5
      - PRE never ends if EN falls during the precharge, and the precharge keeps drawing current.
@@ -55,12 +55,12 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The gain budget disagreed with the headroom and power tables.
      - minor
      - One set of values (RC1 282 ohm, RE 124 ohm, RC2 186 ohm, RF 1.1 kohm) gives about 17 dB at tt.
-     - Row s21 at every corner, and the model's stretch row iip3: -9.75 dBm at tt and -21.9 dBm at ff_hot, with -11.11 dBm from the two-tone run at tt (README, section 5).
+     - Row s21 at every corner, and the model's stretch row iip3: -6.19 dBm at tt and -17.54 dBm at ff_hot, with the two-tone record of README, section 5.
    * - DR7
      - Above 2 MHz the VREG pole costs too much phase, and below 1.5 MHz the loop settles too slowly.
      - minor
-     - The loop is compensated for a crossover inside the window with a 300 ohm load. In the macro it crosses at 0.69 to 1.24 MHz over the corners, below the window, because the amplifier's bias current follows VDD33 less its threshold. The wake-up row still holds with 410 ns to spare at ss_hot. A supply-independent bias for the amplifier is the next step.
-     - Rows regulator_stability (89.99 degrees or more) and wake_up (588.5 ns or less) at every corner. The crossover window stands in signoff/pending.
+     - The loop is compensated for a crossover inside the window with a 300 ohm load. In the macro it crosses at 0.54 to 1.64 MHz over the corners, mostly below the window, because the amplifier's bias current follows VDD33 less its threshold. The wake-up row still holds with 402 ns to spare at ss_hot. A supply-independent bias for the amplifier is the next step.
+     - Rows regulator_stability (89.63 degrees or more) and wake_up (597.5 ns or less) at every corner. The crossover window stands in signoff/pending.
    * - DR8
      - The pair's loop gain crosses unity more than once, and a search that takes the first crossing reports the harmless one.
      - minor
@@ -96,7 +96,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The MIM bottom plates on the base and on RFOUT take S11 at ss_hot to -10.7 dB and two of 20 mismatch samples past -10 dB.
      - serious
      - Bottom plates of Cin on RFIN, of CF on fb and of Cout on RFOUT. RF from 1.1 to 0.9 kohm and CF from 8 to 4 pF, chosen in runs that carried the estimated plate loads, until extraction replaced them.
-     - Rows s11 and s11_mismatch on the extracted core. S11 at the crossing ff_cold misses the limit, with three recorded attempts (doc/failures.md, section 6).
+     - Rows s11 and s11_mismatch on the extracted core. S11 at fast and cold missed the limit until the constant-gm bias of DR17 (doc/failures.md, section 6.1).
    * - DR11
      - The stability bench cuts the loop at an instance name that the extracted netlist does not have, and inner nets are probed by name.
      - serious
@@ -105,7 +105,7 @@ The table below lists every finding, its severity, the fix and the test or run t
    * - DR12
      - A -20 dBm input takes T1C to 1.57 V at ss_cold.
      - serious
-     - A follower from a tap of the cascode-bias stack feeds c1 once it falls 1.1 V below the tap, and the cascode base sits near 1.6 V.
+     - A follower from a tap (clb) feeds c1 once it falls a Vbe below the tap. Since DR16 the tap and the cascode base drop a PTAT current from VREG, and the tap sits 0.38 to 0.60 V above c1.
      - Project row hbt_vce_strong (wake bench at -20 dBm, every corner), and the large-signal record in doc/crossings.md.
    * - DR13
      - The macro holds about 173,600 um2 of MIM, nearly the kit's recommended total for a chip.
@@ -126,17 +126,17 @@ The table below lists every finding, its severity, the fix and the test or run t
      - Settled, the c1 clamp sat at a Vbe of 0.58 to 0.66 V, so at 85 C it conducted and clipped c1 0.1 to 0.2 V below its bias, which set the compression and the IIP3 when hot.
      - serious
      - The clamp tap (clb) and the cascode base now drop a PTAT current across RC1's resistor type, so they track c1 over temperature and corner. The tap was set by three recorded attempts (doc/failures.md, section 6.2): the knee now lies 0.43 to 0.45 V below c1 when cold and 0.26 V at tt, but only 0.08 to 0.12 V when hot, since a lower knee let T2 cut off under a -20 dBm input and took it past 1.5 V.
-     - Project row hbt_vce_strong at every corner, TBD_VCE. The hot knee margin stands in signoff/pending.
+     - Project row hbt_vce_strong at every corner, 1.478 V at worst (ss_hot). The hot knee margin stands in signoff/pending.
    * - DR17
      - The replica set Ic1 as a voltage over a resistor, so gm1·RC1 went as (2 - Vbe)/T, and S11 of the macro read -9.32 dB at fast and cold.
      - serious
      - A constant-gm PTAT cell (delta-Vbe of QA and QB over five RC1 units) feeds the replica, so gm1·RC1 is a resistor ratio. It has an all-MOS start-up. RF went from 0.9 to 1.08 kohm to centre the match on RF's own corner. Fast and cold is a locked corner.
-     - Row s11 at the five corners on the extracted core, TBD_S11. Project row bias_startup (wake bench, every corner, no nodeset on the cell): TBD_BIAS. The rail-ramp runs of the crossing configuration hold the same limit.
+     - Row s11 at the five corners on the extracted core, -12.27 dB at ff_cold and -11.73 dB at worst (ss_hot). Project row bias_startup (wake bench, every corner, no nodeset on the cell): 0.24 % at worst. The rail-ramp runs of the crossing configuration hold the same limit, run alone at ss_cold with signoff sim: 0.24 % in both.
    * - DR18
      - mu of the macro fell to -0.63 at 8.9 MHz at fast and cold, because above the regulator's crossover the rail is only its bank and the pair's signal current on it closed a loop through RC1.
      - serious
      - A rail damper in the regulator's output stage, a 0.3 mA transconductor whose gate follows VREG above 1.5 MHz, puts about 250 ohm of real load on the rail from 2 to 30 MHz. Its coupling capacitor is one unit taken from the bank, so the MIM total is unchanged.
-     - Project row stability_wide (sparam bench, 1 MHz to 30 GHz, every corner): TBD_MU.
+     - Project row stability_wide (sparam bench, 1 MHz to 30 GHz, every corner): 1.00015 at worst, at 1 MHz (ff_hot), where mu tends to 1 as the coupling capacitors open.
    * - DR19
      - The cubic was fitted in a 15 to 30 ns window on the pair alone, and the two-tone run used one spacing at two corners.
      - serious
@@ -146,7 +146,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The crossing runs were a runner and parser of the project's own around signoff sim.
      - minor
      - benches/crossings/crossings.toml includes the macro's sign-off configuration, adds the four crossing corners, the stress benches and the large-signal steps as rows, and is judged by signoff run. Its table is doc/crossings.md.
-     - make crossings (TBD_CROSS).
+     - make crossings. On the constant-gm design only the core-alone configuration was run whole (doc/crossings.md), and the macro configuration is open in signoff/pending.
 
 3 Phantom-zero placement
 ========================

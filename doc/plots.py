@@ -24,7 +24,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import lna_model  # noqa: E402
 
 RUNS = "build/signoff/lna/spec"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
+# the sparam bench sweeps 1 MHz to 30 GHz for mu, the plot shows the band
+SPARAM_PLOT_GHZ = (0.1, 10.0)
 OUT = "doc"
 
 
@@ -37,8 +39,9 @@ def sparam_plot():
     for corner in CORNERS:
         data = measure.read_wrdata(run_file("sparam", corner, "sp.txt"))
         frequency = np.real(data["frequency"]) / 1e9
-        gain_axis.semilogx(frequency, measure.db20(data["s_2_1"]), label=corner)
-        match_axis.semilogx(frequency, measure.db20(data["s_1_1"]), label=corner)
+        shown = (frequency >= SPARAM_PLOT_GHZ[0]) & (frequency <= SPARAM_PLOT_GHZ[1])
+        gain_axis.semilogx(frequency[shown], measure.db20(data["s_2_1"][shown]), label=corner)
+        match_axis.semilogx(frequency[shown], measure.db20(data["s_1_1"][shown]), label=corner)
     for axis, limit, label in ((gain_axis, 13, "S21 (dB)"), (match_axis, -10, "S11 (dB)")):
         axis.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
         axis.axvspan(0.3, 3, color="grey", alpha=0.08)
@@ -46,7 +49,7 @@ def sparam_plot():
         axis.grid(True, which="both", linewidth=0.3)
     gain_axis.legend(fontsize=8)
     match_axis.set_xlabel("frequency (GHz)")
-    gain_axis.set_title("S-parameters, extracted core, four corners")
+    gain_axis.set_title("S-parameters, extracted core, five corners")
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "sparam.png"), dpi=80)
 
@@ -61,7 +64,7 @@ def noise_plot():
     axis.axhline(4.0, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("NF (dB)")
-    axis.set_title("Noise figure, extracted core, four corners")
+    axis.set_title("Noise figure, extracted core, five corners")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -130,7 +133,7 @@ def cascade_plot():
     axis.axvline(assumed, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("mixer noise figure (dB)")
     axis.set_ylabel("cascaded NF at 1 GHz (dB)")
-    axis.set_title("LNA and mixer by Friis, model, four corners")
+    axis.set_title("LNA and mixer by Friis, model, five corners")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -7,7 +7,7 @@ the spec/values.csv that a sign-off run leaves, and from the configuration's
 rows for the limits. Run as `python3 doc/results.py RUN_FOLDER [SCHEMATIC_FOLDER]`;
 the second folder adds the worst figure of a run on the schematic core. The
 model table comes from the model bench's model.json at each corner of the
-same run, and from the two-tone runs' results file."""
+same run, and from the values of the two-tone record at both spacings."""
 
 import csv
 import json
@@ -19,12 +19,13 @@ import tomllib
 
 CONFIG = "signoff/lna.toml"
 README = "README.md"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 BEGIN = "<!-- results table, written by doc/results.py -->"
 END = "<!-- end of results table -->"
 MODEL_BEGIN = "<!-- model table, written by doc/results.py -->"
 MODEL_END = "<!-- end of model table -->"
-TWO_TONE = "benches/linearity/results/two_tone.json"
+TWO_TONE = "benches/linearity/results/values.csv"
+TWO_TONE_ROW = "two_tone_iip3"
 
 # where each bench's figures come from, and figures that differ from their bench
 SOURCES = {"model": "model"}
@@ -52,19 +53,24 @@ def read_rows(config_path):
     return rows
 
 
-def read_values(path):
-    values = {}
+def read_records(path):
+    """The records of a signoff values.csv, which must have its columns."""
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise ResultsError(f"{path} has no row, where and value columns")
-        for record in reader:
-            try:
-                value = float(record["value"])
-            except ValueError:
-                raise ResultsError(f"{path}: value {record['value']!r} of {record['row']}") from None
-            corner = re.split(r"[ ]", record["where"].strip())[0]
-            values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+        return list(reader)
+
+
+def read_values(path):
+    values = {}
+    for record in read_records(path):
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise ResultsError(f"{path}: value {record['value']!r} of {record['row']}") from None
+        corner = re.split(r"[ ]", record["where"].strip())[0]
+        values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     if not values:
         raise ResultsError(f"{path} holds no values")
     return values
@@ -128,7 +134,8 @@ MODEL_ROWS = [
     ("gain_db", "Gain at 1 GHz", "dB", "model"),
     ("macro_gain_db", "Gain at 1 GHz, whole macro", "dB", EXTRACTED),
     ("iip3_dbm", "IIP3 at 1 GHz, cubic", "dBm", "model"),
-    ("two_tone", "IIP3 at 1 GHz, two tones on the whole macro", "dBm", EXTRACTED),
+    ("two_tone", "IIP3 at 1 GHz, two tones on the whole macro, 1 / 10 MHz apart", "dBm",
+     EXTRACTED),
     ("p1db_dbm", "Input 1 dB compression at 1 GHz, cubic", "dBm", "model"),
     ("pair_p1db_dbm", "Input 1 dB compression at 1 GHz, pair alone, single tone", "dBm",
      EXTRACTED),
@@ -164,36 +171,38 @@ def read_model_records(run_folder):
 
 
 def read_two_tone(path):
-    """IIP3 of the two-tone runs by corner, and the corners whose checks missed."""
-    with open(path) as handle:
-        content = json.load(handle)
-    iip3, missed = {}, set()
-    try:
-        for result in content["corners"]:
-            corner = result["corner"]
-            if result["status"] != "pass":
-                missed.add(corner)
-            value = result.get("figures", {}).get("iip3_dbm")
-            if value is not None:
-                iip3[corner] = float(value)
-    except (KeyError, TypeError, ValueError, AttributeError) as error:
-        raise ResultsError(f"{path}: {error}") from None
-    return iip3, missed
+    """IIP3 of the two-tone record by corner, as a table of spacing in MHz to
+    value."""
+    iip3 = {}
+    for record in read_records(path):
+        if record["row"] != TWO_TONE_ROW:
+            continue
+        match = re.fullmatch(r"(\w+) spacing=([0-9.eE+]+)", record["where"].strip())
+        try:
+            value = float(record["value"])
+            spacing_mhz = float(match.group(2)) / 1e6
+        except (AttributeError, ValueError):
+            raise ResultsError(f"{path}: {record['where']!r}, {record['value']!r}") from None
+        iip3.setdefault(match.group(1), {})[spacing_mhz] = value
+    if not iip3:
+        raise ResultsError(f"{path} holds no {TWO_TONE_ROW} values")
+    return iip3
 
 
 def model_table(records, two_tone=None):
-    iip3, missed = two_tone if two_tone is not None else ({}, set())
+    two_tone = two_tone or {}
     lines = ["| Figure | Unit | From | " + " | ".join(CORNERS) + " |",
              "|---|---|---|" + "---|" * len(CORNERS)]
     for name, about, unit, source in MODEL_ROWS:
         cells = []
         for corner in CORNERS:
             if name == "two_tone":
-                value = iip3.get(corner)
-                mark = " (a check missed)" if corner in missed else ""
-                if value is None and corner in missed:
-                    cells.append("failed to run")
-                    continue
+                spacings = two_tone.get(corner, {})
+                for value in spacings.values():
+                    if not math.isfinite(value):
+                        raise ResultsError(f"two-tone IIP3 at {corner} is not finite")
+                cells.append(" / ".join(f"{spacings[key]:.4g}" for key in sorted(spacings)))
+                continue
             else:
                 figures = records.get(corner, {}).get("figures", {})
                 value = figures.get(name)

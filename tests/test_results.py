@@ -53,7 +53,7 @@ def test_schematic_column_takes_worst_over_corners(tmp_path):
     values = results.read_values(write_values(tmp_path / "a.csv", [("gain", "tt", 15.0)]))
     schematic = results.read_values(write_values(
         tmp_path / "b.csv", [("gain", "tt", 16.0), ("gain", "ss_hot", 14.5)]))
-    assert "| Gain | ≥ 13 | dB | extracted | 15 |  |  |  | 14.5 |" in \
+    assert "| Gain | ≥ 13 | dB | extracted | 15 |  |  |  |  | 14.5 |" in \
         results.table(ROWS, values, schematic)
 
 
@@ -84,18 +84,25 @@ def write_model(folder, corner, figures):
     (path / "model.json").write_text(json.dumps({"figures": figures}))
 
 
-def test_model_table_places_each_corner_and_marks_a_missed_slope(tmp_path):
+def write_two_tone(path, records):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{row},{where},{value},dBm,schematic" for row, where, value in records]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_model_table_places_each_corner_and_both_spacings(tmp_path):
     write_model(tmp_path, "tt", {"iip3_dbm": -16.3, "p1db_dbm": -25.9})
     write_model(tmp_path, "ss_hot", {"iip3_dbm": -18.9, "p1db_dbm": -28.5})
-    two_tone = tmp_path / "two_tone.json"
-    two_tone.write_text(json.dumps({"corners": [
-        {"corner": "tt", "status": "pass", "figures": {"iip3_dbm": -15.1}},
-        {"corner": "ss_cold", "status": "fail", "figures": {"iip3_dbm": -9.0}},
-        {"corner": "ss_hot", "status": "error"}]}))
+    two_tone = tmp_path / "values.csv"
+    # the 10 MHz value is written first, and the table still gives 1 MHz first
+    write_two_tone(two_tone, [("two_tone_iip3", "tt spacing=10000000.0", -11.2),
+                              ("two_tone_iip3", "tt spacing=1000000.0", -10.6),
+                              ("two_tone_im3_slope", "tt spacing=1000000.0", 3.05),
+                              ("two_tone_iip3", "ss_cold spacing=1000000.0", -9.0)])
     text = results.model_table(results.read_model_records(str(tmp_path)),
                                results.read_two_tone(str(two_tone)))
-    assert "| IIP3 at 1 GHz, cubic | dBm | model | -16.3 |  | -18.9 |  |" in text
-    assert "| dBm | extracted | -15.1 | -9 (a check missed) | failed to run |  |" in text
+    assert "| IIP3 at 1 GHz, cubic | dBm | model | -16.3 |  | -18.9 |  |  |" in text
+    assert "| dBm | extracted | -10.6 / -11.2 | -9 |  |  |  |" in text
 
 
 def test_model_table_fails_on_missing_or_garbled_records(tmp_path):
@@ -109,9 +116,14 @@ def test_model_table_fails_on_missing_or_garbled_records(tmp_path):
     (path / "model.json").write_text(json.dumps({"corner": "tt"}))
     with pytest.raises(results.ResultsError):
         results.read_model_records(str(tmp_path))
-    garbled = tmp_path / "two_tone.json"
-    garbled.write_text(json.dumps({"corners": [
-        {"corner": "tt", "status": "pass", "figures": {"iip3_dbm": "high"}}]}))
+    garbled = tmp_path / "values.csv"
+    write_two_tone(garbled, [("two_tone_iip3", "tt spacing=1000000.0", "high")])
+    with pytest.raises(results.ResultsError):
+        results.read_two_tone(str(garbled))
+    write_two_tone(garbled, [("two_tone_iip3", "tt", -10.6)])
+    with pytest.raises(results.ResultsError):
+        results.read_two_tone(str(garbled))
+    write_two_tone(garbled, [("two_tone_im3_slope", "tt spacing=1000000.0", 3.0)])
     with pytest.raises(results.ResultsError):
         results.read_two_tone(str(garbled))
 

@@ -46,11 +46,11 @@ The macro has six pins.
 | RFIN  | input     | 50 ohm RF input, AC-coupled inside                           |
 | RFOUT | output    | RF output into 50 ohm, AC-coupled inside                     |
 
-VREF must be present before EN rises. With VREF late, the precharge ends at once and VREG follows VREF up at the loop's pace. In the stress run at ss_cold with VREF rising from 200 to 300 ns after the EN edge, the gain was back within 0.5 dB only 1080 ns after the edge (`doc/crossings.md`). EN may be tied to VDD33, and the rail then starts once VDD33 passes about 2.64 V.
+VREF must be present before EN rises. With VREF late, the precharge ends at once and VREG follows VREF up at the loop's pace. In the stress run at ss_cold with VREF rising from 200 to 300 ns after the EN edge, the gain was back within 0.5 dB only 1080 ns after the edge (the crossing record before the constant-gm bias). EN may be tied to VDD33, and the rail then starts once VDD33 passes about 2.64 V.
 
 ## 3 Results
 
-The table below comes from one run of `signoff run signoff/lna.toml` on 2026-12-25 (commit 74f2177), at the four corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The last column is the worst corner of `make schematic` on the same commit, which runs the same benches with the core's schematic. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The run ended SIGNOFF PASS, and the items still open are in section 9. The table is written by `python3 doc/results.py build/signoff/lna build/signoff/lna_schematic` from the two runs' spec/values.csv.
+The table below comes from the run of `signoff run signoff/lna.toml` in the clean-clone CI run of commit e2dbed1 on 2026-12-25 (`.ci/run` with an empty HOME), at the five corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and ff_cold (3.6 V, -40 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The run ended SIGNOFF PASS, and the items still open are in section 9. The table is written by `python3 doc/results.py build/signoff/lna` from the run's spec/values.csv. No run of the whole configuration on the core's schematic was made for this commit, so the table has no schematic column.
 
 <!-- results table, written by doc/results.py -->
 | Figure | Limit | Unit | From | tt | ss_cold | ss_hot | ff_hot | Schematic, worst |
@@ -78,21 +78,23 @@ The table below comes from one run of `signoff run signoff/lna.toml` on 2026-12-
 | Largest VREG through a 10 us VDD33 ramp with EN tied to VDD33 | ≤ 2.05 | V | extracted |  |  |  | 2.009 | 2.009 |
 <!-- end of results table -->
 
-Rows of the project's own close the table: the -20 dBm wake run, the wake run with mismatch at ss_cold, and the power-up with EN tied to VDD33 (ff_hot at 3.0 and 3.6 V). The mismatch rows run 20 fixed-seed samples at tt. Outside CI, the sparam and noise benches were also run at ss_hot with 20 samples on commit 0a175f8, whose circuits are those of the table's run. On the extracted core S11 was -9.75 dB or less (one sample above -10 dB), S21 13.34 dB or more and the noise figure 3.00 dB or less. On the schematic core S11 was -14.61 dB or less and S21 14.64 dB or more. The difference comes from the extracted netlist, which holds the replica's four instances as one device with one mismatch draw (section 9).
+Rows of the project's own close the table: the -20 dBm wake run, the wake run with mismatch at ss_cold, mu from 1 MHz to 30 GHz, the PTAT cell's start-up, and the power-up with EN tied to VDD33 (ff_hot at 3.0 and 3.6 V). The mismatch rows run 20 fixed-seed samples at tt. Outside CI, the sparam bench was also run at ss_hot with 20 samples on the core's schematic (circuits as at commit e2dbed1, 2026-12-25): S11 was -14.58 dB or less and S21 16.03 dB or more. The same run on the extracted core was not made for this design. The extracted netlist holds the replica's four instances as one device with one mismatch draw (section 9), so it would overstate the spread.
 
 The wake-up time is set by the soft-start ramp. The rail starts to move about 60 ns after the EN edge, and then approaches its final value slowly, so at ss_hot PRE ends (FB near 90 % of VREF) about 590 ns after the edge. When FAST falls, VREG steps up by about 0.1 V and the gain is within 0.5 dB of final some 10 ns later.
 
-The curves below come from the same sign-off run, drawn by `make plots` (`doc/plots.py`).
+The curves below come from the same sign-off run, drawn by `doc/plots.py` (`make plots`) from the clean-clone run folder, and the layout plot by `layout/plot_layout.py` from the same GDS.
 
-![S-parameters over the four corners](doc/sparam.png)
+![S-parameters over the five corners](doc/sparam.png)
 
-![Noise figure over the four corners](doc/noise.png)
+![Noise figure over the five corners](doc/noise.png)
 
 ![Gain per carrier cycle and VREG through wake-up and power-down](doc/wake.png)
 
-![Supply rejection over the four corners, with the model's](doc/ripple.png)
+![Supply rejection over the five corners, with the model's](doc/ripple.png)
 
-The crossing corners (fast and hot at 3.0 V, slow and cold at 3.6 V, and passives against transistors), the stress runs at ss_cold (slowest and fastest rail ramps, EN toggled during the precharge, VREF stepping after PRE) and the large-signal steps are judged outside CI by `signoff run` on `benches/crossings/crossings.toml`. That configuration includes the macro's sign-off configuration, so each row of the specification and of the project that holds at every corner is held at the crossings too, and adds the stress and large-signal rows. `benches/crossings/crossings_core.toml` does the same for the drawn core alone. `make crossings` runs both and copies their tables to `doc/crossings.md`, failures included. S11 of the macro misses the specification's limit at fast and cold (ff, -40 C, 3.6 V), at -9.32 dB, because the loop gain rises as the temperature falls and RF moves with the resistor corner. Three attempts to narrow that spread are recorded in `doc/failures.md`, section 6.
+The crossing corners (fast and hot at 3.0 V, slow and cold at 3.6 V, and passives against transistors), the stress runs at ss_cold (slowest and fastest rail ramps, EN toggled during the precharge, VREF stepping after PRE) and the large-signal steps are judged outside CI by `signoff run` on `benches/crossings/crossings.toml`. That configuration includes the macro's sign-off configuration, so each row of the specification and of the project that holds at every corner is held at the crossings too, and adds the stress and large-signal rows and the PTAT cell's start-up under the slowest and fastest rail ramps. `benches/crossings/crossings_core.toml` does the same for the drawn core alone. `make crossings` runs both and copies their tables to `doc/crossings.md`, failures included.
+
+On the constant-gm design only the core-alone configuration was run whole (S21 of 15.84 dB or more at the nine corners). The macro configuration takes about 750 CPU-minutes, most of them the settled model bench at nine corners, and was not run. Of its rows, the two rail-ramp stress benches were run alone at ss_cold with `signoff sim`: both wake in time (339 and 535 ns) with the PTAT cell within 0.25 % of its final current, and both overshoot the regulated range by 4.5 mV (2.0545 and 2.0547 V peak), because the rail damper lets go as the rail arrives. Both items stand in section 9.
 
 ## 4 Behavioural model
 
@@ -102,7 +104,7 @@ The model in `model/lna_model.py` describes the macro as a noisy two-port with a
 |--------------|------------------------------------------------------------------------------|---------------------------------------------------------------|
 | Two-port     | S-parameters of the pair alone, 0.1 to 10 GHz                                 | the table, with the 100 fF pads in cascade at both ports      |
 | Noise        | .noise of the pair with six sources (25, 50 and 100 ohm, 50 ohm with 4 nH or 4 pF in series, 25 ohm with 2 nH), source and load noiseless | Fmin, Rn and Yopt at each frequency, F = Fmin + Rn/Gs \|Ys - Yopt\|², the input pad moving Yopt |
-| Nonlinearity | single tone at 1 GHz on the whole macro, -50 to -32 dBm, read after 1.5 us    | G(A) = G0 (1 + k A²), fitted together with a fifth-order term |
+| Nonlinearity | single tone at 1 GHz on the whole macro at -50, -41 and -32 dBm, read after 1.5 us | G(A) = G0 (1 + k A²), fitted together with a fifth-order term |
 | Supply path  | the regulator alone with the pair's DC current, and the pair alone on its rail | VREG over VDD33, divided between the regulator's output impedance and the pair, times RFOUT over VREG |
 
 IIP3 is the available input power per tone at which the cubic's third-order product would equal the fundamental, and the compression point is where |1 + k A²| falls by 1 dB. The cascaded noise figure assumes a mixer with a noise figure of 10 dB (single sideband, for the LNA's output impedance) and a conversion gain of 6 dB, and adds it by Friis with the macro's available gain from 50 ohm. The mixer's gain does not enter a two-stage noise figure. It sets only the chain's gain.
@@ -126,9 +128,9 @@ In the same run the bench simulates the whole macro, with the pads and ports of 
 | Supply rejection, worst of 1 to 100 MHz, whole macro | dB | extracted | 52.09 | 51.69 | 53.76 | 52.58 |
 <!-- end of model table -->
 
-The model's gain is within 0.002 dB of the whole macro at every corner, because the macro's RF path is the pair between its pads, and the pair's rail in its block run is the regulator block's own output (1.998 V at every corner). The model's noise figure matches the macro's within 0.001 dB. Both leave out the load's noise, as a cascade needs, while the sign-off noise bench of section 3 counts the 50 ohm load at the bench temperature and reads 0.13 to 0.24 dB higher. The model's supply rejection reads 1.0 to 1.2 dB above the macro's. The regulator's block run drives ENA and PRE from sources where the macro has the control block, and the difference was not traced further.
+The model's gain is within 0.002 dB of the whole macro at every corner, because the macro's RF path is the pair between its pads, and the pair's rail in its block run is the regulator block's own output (1.998 V at every corner). The model's noise figure matches the macro's within 0.001 dB. Both leave out the load's noise, as a cascade needs, while the sign-off noise bench of section 3 counts the 50 ohm load at the bench temperature and reads higher. The model's supply rejection reads 0.9 to 1.2 dB above the macro's. The regulator's block run drives ENA and PRE from sources where the macro has the control block, and the difference was not traced further.
 
-The cubic describes the pair near small signal only. At tt and ss_cold the pair's gain falls by only 0.18 and 0.04 dB up to -32 dBm and then steeply, more like a clip than a cubic, so the cubic's compression point lies 6.6 to 7.4 dB above the pair's own single-tone figure there. At ss_hot the two agree within 0.1 dB, and at ff_hot the cubic is 1.8 dB low. The pair's own compression point is the one to design with. The two-tone run on the transistors (section 5) gives an IIP3 1.36 dB below the cubic's at tt and 0.17 dB below at ss_cold. The stretch row for IIP3 (-10 dBm) is met by the model at tt and ss_cold and missed at ss_hot and ff_hot, and the two-tone run at tt reads -11.11 dBm.
+The cubic comes from the whole macro, settled to each tone, and it describes the macro near small signal only. When cold and at tt the gain stays nearly flat up to -32 dBm and then falls steeply, more like a clip than a cubic, so the cubic's IIP3 (-6.2 to -0.3 dBm) and compression point lie far above the pair's own single-tone compression (-24.5 to -22.1 dBm). When hot the clamp on c1 sits close to its bias (section 1), and the cubic reads -15.3 and -17.5 dBm. The pair's own compression point is the one to design with, and the two-tone record of section 5 is the intercept measured on the transistors. The stretch row for IIP3 (-10 dBm) is met by the model at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot.
 
 The curves below sweep the mixer's noise figure for the macro at each corner, from the same run. The dashed line is the 10 dB that the table assumes.
 
@@ -136,29 +138,15 @@ The curves below sweep the mixer's noise figure for the macro at each corner, fr
 
 ## 5 Linearity and largest input
 
-The wake bench was stepped from a -30 dBm tone upward in 3 dB steps at ss_cold and at fast and cold (ff, -40 C, 3.6 V), on the extracted core, in the large-signal part of `doc/crossings.md` (run on 2026-12-25 at 16:08 UTC). Every Vce stays at or below 1.5 V up to the input below, which is the largest input the macro takes.
+The two-tone record (`make two_tone`) is the configuration `benches/linearity/two_tone.toml`, judged by `signoff run` at the five corners of the specification and at tone spacings of 1 and 10 MHz. It repeats the five sign-off corners and adds the two_tone bench and four rows of its own, so that the record is not a whole sign-off run. The bench drives the whole macro, with the extracted core, with two equal tones at 1 GHz and 1 GHz plus the spacing, and reads the fundamentals and the third-order products one spacing below and above them on exact DFT bins, with `reltol=1e-6` and a 10 ps step. Each run settles for 1.5 us and then reads whole beat periods, 200 ns at least. The slowest bias node is T1's base, fed through RB1 and loaded by Cin and by CF times the loop gain, and a 2 uA step there fell to 1/e⁵ after 1.03 us at tt and 1.20 us at ss_cold (step runs on the macro with the schematic core, 2026-12-25). The model bench's single tones settle for the same 1.5 us. The products rise 3 dB per dB only below about -49 dBm per tone, because fifth-order products are within 18 dB of the third-order ones near -40 dBm, so the run uses -58 and -52 dBm per tone. A third run with the first tone alone gives the numerical floor in the product bins. The rows hold the third-order slope within 3 ± 0.3, the fundamental's within 1 ± 0.1 and the products at least 20 dB above the floor, and print IIP3 against the stretch row's -10 dBm. `make two_tone` copies the run's `spec/table.md` and `spec/values.csv` into `benches/linearity/results`, with signoff's own `report.json` as `two_tone.json`, whatever the verdict.
 
-| Corner  | Largest input, every Vce ≤ 1.5 V | Vce there | Gain there (compression) | Next step            |
-|---------|----------------------------------|-----------|--------------------------|----------------------|
-| ss_cold | -9 dBm                           | 1.499 V   | 3.5 dB (13.1 dB)         | 1.504 V at -6 dBm    |
-| ff_cold | -15 dBm                          | 1.473 V   | 11.2 dB (6.0 dB)         | 1.540 V at -12 dBm   |
+TBD_TWO_TONE_TEXT
 
-The gain is 1 dB compressed near -24 dBm at both corners in these runs, which start from power-down and measure each carrier cycle.
-
-The two-tone run (`make two_tone`) is the configuration `benches/linearity/two_tone.toml`, judged by `signoff run` at every corner and at tone spacings of 1 and 10 MHz. It takes the macro's sign-off configuration whole and adds the two_tone bench and four rows of its own. The bench drives the whole macro, with the extracted core, with two equal tones at 1 GHz and 1 GHz plus the spacing, and reads the fundamentals and the third-order products one spacing below and above them on exact DFT bins, with `reltol=1e-6` and a 10 ps step. Each run settles for 1.5 us and then reads whole beat periods, 200 ns at least. The slowest bias node is T1's base, fed through RB1 and loaded by Cin and by CF times the loop gain, and a step there fell to 1/e⁵ after 1.0 us at tt and 1.42 us at ss_cold (AC and step runs on the macro with the extracted core, 2026-12-25). The model bench's single tones settle for the same 1.5 us. The products rise 3 dB per dB only below about -49 dBm per tone, because fifth-order products are within 18 dB of the third-order ones near -40 dBm, so the run uses -58 and -52 dBm per tone. A third run with the first tone alone gives the numerical floor in the product bins. The rows hold the third-order slope within 3 ± 0.3, the fundamental's within 1 ± 0.1 and the products at least 20 dB above the floor, and print IIP3 against the stretch row's -10 dBm. `make two_tone` copies the run's `spec/table.md` and `spec/values.csv` into `benches/linearity/results`, with signoff's own `report.json` as `two_tone.json`, whatever the verdict. It has not yet been run at every corner. One run of the bench alone at tt with 1 MHz spacing (`signoff sim` at 21:30 UTC on 2026-12-25, on the change's working tree over commit a737a00) read an IIP3 of -10.61 dBm on the worse side, a third-order slope of 3.06, a fundamental slope of 0.9998 and products 94 dB above the floor, and took 31 minutes.
-
-The table below is from an earlier run, at 18:00 UTC on 2026-12-25 on commit 74f2177, with 10 MHz spacing only, 150 ns of settling and a script since replaced by the configuration above. It took about 4 minutes a corner.
-
-| Corner  | IIP3, worse side | IM3 slope | Fundamental slope | Products above the floor | Cubic of the model |
-|---------|------------------|-----------|-------------------|--------------------------|--------------------|
-| tt      | -11.11 dBm       | 3.053     | 0.9998            | 41.3 dB                  | -9.75 dBm          |
-| ss_cold | -8.86 dBm        | 3.028     | 0.9999            | 35.5 dB                  | -8.69 dBm          |
-
-Both corners passed the same three checks. The slow and hot and the fast and hot corners were not run with two tones.
+The largest input was last stepped on the design before the constant-gm bias, with the wake bench from a -30 dBm tone upward in 3 dB steps at ss_cold and at fast and cold, in the large-signal part of the crossing record then (run on 2026-12-25 at 16:08 UTC on commit 74f2177). Every Vce stayed at or below 1.5 V up to -9 dBm at ss_cold and -15 dBm at ff_cold. The crossing configuration now holds these steps as the bench wake_level. They were not run on the constant-gm design, whose hot clamp sits closer to c1, so the largest input is not stated for it. The -20 dBm row hbt_vce_strong holds at every corner (1.478 V at worst).
 
 ## 6 Layout
 
-The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `signoff run signoff/lna_core.toml` on the same commit ended SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match (netgen: circuits match uniquely, 34 devices after parallel units are merged), and S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 14.57 dB or more at every corner on the extracted netlist.
+The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit e2dbed1 ended SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match (73 devices and 5 ports), and S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.84 dB or more (ss_hot) at every corner on the extracted netlist.
 
 ![Drawn core, 348.3 by 286.9 um](doc/layout.png)
 
@@ -168,11 +156,11 @@ The drawn figures are the following.
 |-----------------------------------------|----------------------------|
 | Core size                               | 348.3 by 286.9 um, 99,927 um2 |
 | MIM in the core                         | 54,646 um2 in 17 units, about 82 pF |
-| MIM in the macro                        | 166,237 um2, of which 100,000 um2 is the regulator's bank |
+| MIM in the macro                        | 166,237 um2, of which 97,500 um2 is the regulator's bank and 2,500 um2 the rail damper's coupling capacitor |
 | Farthest N+ area from a substrate tie   | 16.5 um (LU.b allows 20 um) |
 | Smallest space beside a wide line       | 0.39 um on Metal1 (0.22 um needed), 0.46 um on Metal2 (0.24 um needed), none within reach on Metal3 to TopMetal2 |
 
-The last two rows come from `make rules` (`layout/rules.py`), which measures LU.b and the wide-metal spacing on the drawn GDS. It counts a substrate tie only where the p+ active carries a contact. T1's four instances and the replica's four form one common-centroid block, with the fast-start diodes beside them, and RC1's units are interleaved with the replica's reference resistors at the same width and orientation. The bottom plates of Cin sit on RFIN and those of Cout on RFOUT, so the base carries only the top plates. Every net of the core is labelled in its top cell, because the benches probe and cut inner nets by name. No MIM unit exceeds 5,625 um2 or 8 pF.
+The last two rows come from `make rules` (`layout/rules.py`), which measures LU.b and the wide-metal spacing on the drawn GDS. It counts a substrate tie only where the p+ active carries a contact. T1's four instances and the replica's four form one common-centroid block, with the fast-start diodes beside them. The PTAT cell's ten npn13G2 instances stand in two rows of five with QA at the centre of each, so QA's centroid sits on QB's, and RPTAT's five units are interleaved with RC1's two in one row at the same width and orientation. The PMOS mirror is one row of separate instances in a shared n-well, all fingers the same way. The bottom plates of Cin sit on RFIN and those of Cout on RFOUT, so the base carries only the top plates. Every net of the core is labelled in its top cell, because the benches probe and cut inner nets by name. No MIM unit exceeds 5,625 um2 or 8 pF.
 
 ## 7 Blocks
 
@@ -180,9 +168,9 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 
 | Block            | Ports                                   | Draws at tt            |
 |------------------|-----------------------------------------|------------------------|
-| lna_core         | VREG RFIN RFOUT FAST VSS                | about 6.6 mA from VREG |
+| lna_core         | VREG RFIN RFOUT FAST VSS                | about 7.0 mA from VREG |
 | ldo_error_amp    | VDD33 INP INN OUT ENA PRE VSS           | about 0.23 mA          |
-| ldo_output_stage | VDD33 GATE VREG FB ENA PRE VSS          | 38 uA in the divider   |
+| ldo_output_stage | VDD33 GATE VREG FB ENA PRE VSS          | 38 uA in the divider, 0.3 mA in the damper |
 | power_control    | VDD33 EN FB VREF ENA PRE FAST VSS       | about 12 uA            |
 
 Block benches used while designing are in `benches/blocks`, each run with `signoff sim benches/blocks/BLOCK.toml BENCH --corner CORNER`. They drive one block from bench fixtures, measure with ngspice's own `meas` and `let` lines, and are not part of sign-off, so none of their figures appears in section 3 and their measures have no tests of their own.
@@ -195,11 +183,11 @@ The benches are plain ngspice decks through `lna_top`. RFIN sees a 50 ohm source
 
 | Bench       | Method                                                                 |
 |-------------|------------------------------------------------------------------------|
-| sparam      | operating point, then two-port S-parameters 0.1 to 10 GHz              |
+| sparam      | operating point, then two-port S-parameters 1 MHz to 30 GHz, and mu over the whole sweep |
 | noise       | .noise with the source resistor held at 290 K                          |
 | ripple      | AC on VDD33 with EN high                                               |
 | stability   | Tian's method, the pair's loop cut at the feedback capacitor's base side (found by its nets) with the source at 50 ohm and open, the regulator's loop cut at FB |
-| wake        | transient with a -40 dBm tone at 1 GHz, EN high from 100 to 1400 ns    |
+| wake        | transient with a -40 dBm tone at 1 GHz, EN high from 100 to 1400 ns, and the PTAT cell's current from its emitter node |
 | wake_strong | the wake bench with a -20 dBm tone                                     |
 | power_down  | transient, VDD33 ramps with EN low, then a 150 ns EN pulse             |
 | power_up    | transient, VDD33 ramps over 10 us with EN tied to it                   |
@@ -211,10 +199,10 @@ The figures are computed by `benches/post.py`, `benches/stability.py` and `bench
 | Fault                                                                 | Caught by             |
 |-----------------------------------------------------------------------|-----------------------|
 | RFIN and RFOUT swapped in the core's instance line of the top level    | the s21 row           |
-| RF written with its width and length swapped (3.2 by 1 um), layout rebuilt from it | the s11 row |
+| RF written with its width and length swapped (3.9 by 1 um), layout rebuilt from it | the s11 row |
 | the via between T2's base and c1 left out of the layout script         | LVS of lna_core       |
 
-The second circuit fault moves the model as well. In a copy with it applied (circuits as at commit 74f2177), the model bench at tt read a gain of 8.00 dB against 16.26 dB, a cubic IIP3 of +5.2 dBm against -9.75 dBm and a noise figure at 1 GHz of 2.66 dB against 1.68 dB, and the pair no longer compressed by 1 dB up to -17 dBm. That run was outside CI. In the sign-off run the fault gave S11 of -2.27 to -1.64 dB over the four corners.
+The second circuit fault moves the model as well. In a copy with it applied (circuits as at commit 74f2177, before the constant-gm bias), the model bench at tt read a gain of 8.00 dB against 16.26 dB, a cubic IIP3 of +5.2 dBm against -9.75 dBm and a noise figure at 1 GHz of 2.66 dB against 1.68 dB, and the pair no longer compressed by 1 dB up to -17 dBm. That run was outside CI and was not repeated on the present circuit.
 
 The macro has no clocked or synthesised logic. The power control (EN level shift, precharge latch and timeout) is a transistor-level block, simulated with the other blocks in every macro bench at every corner, so no Icarus bench or OpenROAD flow applies to it and none is run.
 
@@ -225,8 +213,8 @@ Two commands set up and run everything on a fresh machine.
 | `make`       | installs the Python packages, draws the core, runs the nine macro benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` (the two-tone rows of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 625 s in `make check` on 8 cores, on commit 624353b, almost all of it in the macro's sign-off run. Its figures were those of the table in section 3.
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` (the two-tone rows of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 3019 s in `make check` on 8 cores, on commit e2dbed1, almost all of it in the macro's sign-off run and there in the settled model bench. Its figures are those of the tables in sections 3 and 4.
 
 ## 9 Open items
 
-Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. Now that is S11 at the fast and cold crossing, the stress run with VREF arriving after EN, two budgets of the regulator (its crossover window and its own rejection) that no specification row checks, and a row marked 'tool:' for the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The stretch row for IIP3 is printed by every sign-off run and gates nothing, and it stands in the list as well. It is missed at ss_hot and ff_hot by the model, and at tt by the two-tone run (section 5). Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
+Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. Now that is the clamp's knee when hot, the aims for compression and for S11 at ss_hot that follow from it and from RF's centring, the crossing configuration of the macro, which has not been run whole on this design, the VREG peak of the two rail-ramp stress runs and the stress run with VREF arriving after EN, two budgets of the regulator (its crossover window and its own rejection) that no specification row checks, the CI time, and a row marked 'tool:' for the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The stretch row for IIP3 is printed by every sign-off run and gates nothing, and it stands in the list as well. The design review's DR20 to DR22 (the regulator's own rejection, the model written as its equations, the ground that the macro needs) are later work. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.

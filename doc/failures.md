@@ -23,7 +23,7 @@ With its decoupling to VSS only, the T1C base trailed a rising rail and T1C reac
 A 40 um RB1 bypass switch kicked the base at the FAST edge and gave 1.309 V in the design-target run (ss_cold, VREG 2 % high, -30 dBm). At 20 um it is 1.297 V.
 
 ### 1.7 Cascode and T2 past 1.5 V with a strong input
-In the core's wake bench at ss_cold with a -20 dBm tone, T1C reached 1.565 V and T2 1.45 V. The current peaks of T1 saturated T1C, which held e1c between 0.10 and 0.33 V, while c1 swung from 0.27 to 1.89 V and T2 cut off each time c1 fell. Raising the cascode base alone gave 1.48 V, and a T1C of Nx=8 1.46 V. A follower from a tap of the cascode-bias stack (clb) now feeds c1 once it falls about 1.1 V below clb, so T1C stays out of saturation and T2 stays on, and the cascode base sits near 1.6 V. The same run now reads 1.41 V (T2) and 1.15 V (T1C).
+In the core's wake bench at ss_cold with a -20 dBm tone, T1C reached 1.565 V and T2 1.45 V. The current peaks of T1 saturated T1C, which held e1c between 0.10 and 0.33 V, while c1 swung from 0.27 to 1.89 V and T2 cut off each time c1 fell. Raising the cascode base alone gave 1.48 V, and a T1C of Nx=8 1.46 V. A follower from a tap of the cascode-bias stack (clb) now feeds c1 once it falls about 1.1 V below clb, so T1C stays out of saturation and T2 stays on, and the cascode base sits near 1.6 V. The same run then read 1.41 V (T2) and 1.15 V (T1C). The tap has since moved to a PTAT drop from VREG (section 6.2).
 
 ### 1.8 S11 margin lost to the MIM bottom plates
 With the estimated bottom-plate loads in the schematic (230 fF for Cin, 46 fF for CF, 173 fF for Cout), S11 at ss_hot read -10.2 dB at 3 GHz. The input resistance was 65 ohm at ss_hot and the input node carried about 0.45 pF. RF went from 1.1 to 0.9 kohm and CF from 8 to 4 pF, with Cin's plates on RFIN. The extracted core reads -12.5 dB at ss_hot in the macro.
@@ -70,7 +70,7 @@ After ENA rose, the 10 uA reference took about 50 ns to charge the bias gates, a
 The core's fast-start feed stops drawing from VREG when FAST falls, which lifts the rail by 0.14 to 0.17 V, and VREG peaked at 2.061 V at tt in the normal wake. The PRE comparator now ends the precharge with FB near 90 % of VREF (12 units against one), and the peak is 2.041 V.
 
 ### 2.11 Rail damper lifted by a slow supply ramp
-The damper's gate follows VREG through 3.75 pF above 1.5 MHz. With EN tied to a 10 us VDD33 ramp the rail rose at about 2.5 V/us once the soft start let go, the coupled ramp turned the damper on hard, and VREG peaked at 2.113 V at ff_hot and 3.6 V once it let go again (2.072 V with a 50 ns gate time constant). Holding its gate low until the rail comparator had tripped took the peak to 2.008 V, but the operating point of the macro then failed at ss_cold in every stepping method, because the comparator closed a DC loop through the damper. A 3 kohm drain resistor now caps the damper's current at about twice its bias, and PRE and power-down hold it off. The peak is 2.025 V.
+The damper's gate follows VREG through 3.75 pF above 1.5 MHz. With EN tied to a 10 us VDD33 ramp the rail rose at about 2.5 V/us once the soft start let go, the coupled ramp turned the damper on hard, and VREG peaked at 2.113 V at ff_hot and 3.6 V once it let go again (2.072 V with a 50 ns gate time constant). Holding its gate low until the rail comparator had tripped took the peak to 2.008 V, but the operating point of the macro then failed at ss_cold in every stepping method, because the comparator closed a DC loop through the damper. A 3 kohm drain resistor now caps the damper's current at about twice its bias, and PRE and power-down hold it off. The peak is 2.025 V. The crossing configuration's rail-ramp stress runs at ss_cold, with EN toggled on a 10 us or a 100 ns ramp, still peak at 2.0545 and 2.0547 V, and stand in signoff/pending.
 
 ## 3. Power control
 
