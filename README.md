@@ -53,29 +53,31 @@ VREF must be present before EN rises. With VREF late, the precharge ends at once
 The table below comes from the run of `signoff run signoff/lna.toml` in the clean-clone CI run of commit e2dbed1 on 2026-12-25 (`.ci/run` with an empty HOME), at the five corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and ff_cold (3.6 V, -40 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The run ended SIGNOFF PASS, and the items still open are in section 9. The table is written by `python3 doc/results.py build/signoff/lna` from the run's spec/values.csv. No run of the whole configuration on the core's schematic was made for this commit, so the table has no schematic column.
 
 <!-- results table, written by doc/results.py -->
-| Figure | Limit | Unit | From | tt | ss_cold | ss_hot | ff_hot | Schematic, worst |
+| Figure | Limit | Unit | From | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|
-| Gain at 1 GHz after wake-up, typical corner | ≥ 13 | dB | extracted | 16.23 |  |  |  | 16.28 |
-| Gain at 1 GHz after wake-up | ≥ 13 | dB | extracted | 16.23 | 16.7 | 15.03 | 15.47 | 15.08 |
-| S21, 0.3 to 3 GHz | ≥ 13 | dB | extracted | 15.96 | 16.43 | 14.68 | 15.29 | 15.05 |
-| S11, 0.3 to 3 GHz | ≤ -10 | dB | extracted | -12.84 | -13.04 | -12.54 | -12.41 | -12.88 |
-| Noise figure from .noise, 0.3 to 3 GHz | ≤ 4 | dB | extracted | 2.062 | 1.759 | 2.819 | 2.376 | 2.562 |
-| Output ripple below ripple on the 3.3 V pin, 1 to 100 MHz | ≥ 26 | dB | extracted | 52.09 | 51.69 | 53.76 | 52.58 | 51.63 |
-| Enable edge to gain at 1 GHz within 0.5 dB of final | ≤ 1000 | ns | extracted | 387.5 | 521.5 | 588.5 | 293.5 | 589.5 |
-| Largest HBT collector-emitter voltage, settled and during wake-up and power-down | ≤ 1.5 | V | extracted | 1.009 | 1.046 | 0.9518 | 0.9736 | 1.044 |
-| Power-down current from the 3.3 V pin | ≤ 2 | uA | extracted |  |  |  | 0.01174 | 0.01174 |
-| Active power from the 3.3 V pin | ≤ 32 | mW | extracted | 22.72 |  |  |  | 22.69 |
-| Regulated rail after wake-up | 1.95 to 2.05 | V | extracted | 2 | 2.001 | 2.004 | 1.999 | 2.004 |
-| Phase margin of the feedback pair's loop, source open and 50 ohm | ≥ 45 | deg | extracted | 74.37 | 71.71 | 77.49 | 79.57 | 65.4 |
-| Phase margin of the regulator loop | ≥ 45 | deg | extracted | 89.99 | 90.61 | 90.15 | 90.1 | 90.03 |
-| Model gain at 1 GHz against the transistors | ≤ 0.5 | dB | model against extracted | 0.001767 | 0.001784 | 0.001724 | 0.001831 | 0.001837 |
-| Input IP3 at 1 GHz, from the model (stretch) | ≥ -10 | dBm | model | -9.751 | -8.692 | -18.91 | -21.9 | -22.05 |
-| S21, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≥ 13 | dB | extracted | 15.43 |  |  |  | 15.72 |
-| S11, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≤ -10 | dB | extracted | -12.34 |  |  |  | -12.66 |
-| Largest settled HBT collector-emitter voltage, mismatch (20 samples, worst) | ≤ 1.5 | V | extracted | 1.22 |  |  |  | 1.11 |
-| Largest HBT collector-emitter voltage through wake-up and power-down with a -20 dBm input at 1 GHz | ≤ 1.5 | V | extracted | 1.305 | 1.398 | 1.205 | 1.208 | 1.395 |
-| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and cold (10 samples, worst) | ≤ 1.5 | V | extracted |  | 1.321 |  |  | 1.216 |
-| Largest VREG through a 10 us VDD33 ramp with EN tied to VDD33 | ≤ 2.05 | V | extracted |  |  |  | 2.009 | 2.009 |
+| Gain at 1 GHz after wake-up, typical corner | ≥ 13 | dB | extracted | 16.97 |  |  |  |  |
+| Gain at 1 GHz after wake-up | ≥ 13 | dB | extracted | 16.97 | 16.75 | 16.33 | 17.02 | 17.39 |
+| S21, 0.3 to 3 GHz | ≥ 13 | dB | extracted | 16.61 | 16.34 | 15.92 | 16.75 | 17.1 |
+| S11, 0.3 to 3 GHz | ≤ -10 | dB | extracted | -13.29 | -12.65 | -11.73 | -12.82 | -12.27 |
+| Noise figure from .noise, 0.3 to 3 GHz | ≤ 4 | dB | extracted | 1.985 | 1.811 | 2.579 | 2.233 | 1.57 |
+| Output ripple below ripple on the 3.3 V pin, 1 to 100 MHz | ≥ 26 | dB | extracted | 52 | 52.5 | 52.56 | 51.31 | 49.58 |
+| Enable edge to gain at 1 GHz within 0.5 dB of final | ≤ 1000 | ns | extracted | 408.5 | 529.5 | 597.5 | 387.5 | 280.5 |
+| Largest HBT collector-emitter voltage, settled and during wake-up and power-down | ≤ 1.5 | V | extracted | 1.294 | 1.191 | 1.429 | 1.42 | 1.245 |
+| Power-down current from the 3.3 V pin | ≤ 2 | uA | extracted |  |  |  | 0.01174 |  |
+| Active power from the 3.3 V pin | ≤ 32 | mW | extracted | 24.73 |  |  |  |  |
+| Regulated rail after wake-up | 1.95 to 2.05 | V | extracted | 1.993 | 1.995 | 1.992 | 1.997 | 1.998 |
+| Phase margin of the feedback pair's loop, source open and 50 ohm | ≥ 45 | deg | extracted | 77.99 | 77.72 | 78.94 | 78.88 | 77.88 |
+| Phase margin of the regulator loop | ≥ 45 | deg | extracted | 91.05 | 92.89 | 89.91 | 89.63 | 91.8 |
+| Model gain at 1 GHz against the transistors | ≤ 0.5 | dB | model against extracted | 0.002035 | 0.001872 | 0.002319 | 0.002371 | 0.001969 |
+| Input IP3 at 1 GHz, from the model (stretch) | ≥ -10 | dBm | model | -6.19 | -5.37 | -15.32 | -17.54 | -0.2773 |
+| S21, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≥ 13 | dB | extracted | 15.83 |  |  |  |  |
+| S11, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≤ -10 | dB | extracted | -12.1 |  |  |  |  |
+| Largest settled HBT collector-emitter voltage, mismatch (20 samples, worst) | ≤ 1.5 | V | extracted | 1.295 |  |  |  |  |
+| Largest HBT collector-emitter voltage through wake-up and power-down with a -20 dBm input at 1 GHz | ≤ 1.5 | V | extracted | 1.454 | 1.403 | 1.478 | 1.478 | 1.406 |
+| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and cold (10 samples, worst) | ≤ 1.5 | V | extracted |  | 1.226 |  |  |  |
+| Edwards-Sinsky mu of the macro, lowest from 1 MHz to 30 GHz | ≥ 1 |  | extracted | 1 | 1 | 1 | 1 | 1 |
+| Largest error of the PTAT cell's current from 1 us after EN rises to EN falling | ≤ 10 | % | extracted | 0.1806 | 0.2399 | 0.1418 | 0.1418 | 0.2369 |
+| Largest VREG through a 10 us VDD33 ramp with EN tied to VDD33 | ≤ 2.05 | V | extracted |  |  |  | 2.026 |  |
 <!-- end of results table -->
 
 Rows of the project's own close the table: the -20 dBm wake run, the wake run with mismatch at ss_cold, mu from 1 MHz to 30 GHz, the PTAT cell's start-up, and the power-up with EN tied to VDD33 (ff_hot at 3.0 and 3.6 V). The mismatch rows run 20 fixed-seed samples at tt. Outside CI, the sparam bench was also run at ss_hot with 20 samples on the core's schematic (circuits as at commit e2dbed1, 2026-12-25): S11 was -14.58 dB or less and S21 16.03 dB or more. The same run on the extracted core was not made for this design. The extracted netlist holds the replica's four instances as one device with one mismatch draw (section 9), so it would overstate the spread.
@@ -112,20 +114,20 @@ IIP3 is the available input power per tone at which the cubic's third-order prod
 In the same run the bench simulates the whole macro, with the pads and ports of the sparam, ripple and noise benches, and prints the model's gain error at 1 GHz against it. The specification holds that error to 0.5 dB at every corner (the model_agreement row of section 3). The table below comes from the same sign-off run as section 3, from the model bench's record at each corner, except the two-tone row (section 5).
 
 <!-- model table, written by doc/results.py -->
-| Figure | Unit | From | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| Gain at 1 GHz | dB | model | 16.26 | 16.72 | 15.1 | 15.6 |
-| Gain at 1 GHz, whole macro | dB | extracted | 16.25 | 16.72 | 15.1 | 15.6 |
-| IIP3 at 1 GHz, cubic | dBm | model | -9.751 | -8.692 | -18.91 | -21.9 |
-| IIP3 at 1 GHz, two tones on the whole macro | dBm | extracted | -11.11 | -8.862 |  |  |
-| Input 1 dB compression at 1 GHz, cubic | dBm | model | -19.36 | -18.29 | -28.55 | -31.53 |
-| Input 1 dB compression at 1 GHz, pair alone, single tone | dBm | extracted | -26.76 | -24.86 | -28.6 | -29.71 |
-| Noise figure at 1 GHz | dB | model | 1.681 | 1.431 | 2.274 | 1.885 |
-| Noise figure, worst of 0.3 to 3 GHz | dB | model | 1.89 | 1.626 | 2.578 | 2.158 |
-| Noise figure, worst of 0.3 to 3 GHz, whole macro | dB | extracted | 1.89 | 1.626 | 2.578 | 2.158 |
-| Noise figure at 1 GHz with the mixer | dB | model | 2.078 | 1.792 | 2.7 | 2.345 |
-| Supply rejection, worst of 1 to 100 MHz | dB | model | 53.21 | 52.86 | 54.75 | 53.65 |
-| Supply rejection, worst of 1 to 100 MHz, whole macro | dB | extracted | 52.09 | 51.69 | 53.76 | 52.58 |
+| Figure | Unit | From | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| Gain at 1 GHz | dB | model | 16.99 | 16.78 | 16.4 | 17.08 | 17.4 |
+| Gain at 1 GHz, whole macro | dB | extracted | 16.99 | 16.78 | 16.4 | 17.08 | 17.4 |
+| IIP3 at 1 GHz, cubic | dBm | model | -6.19 | -5.371 | -15.32 | -17.54 | -0.2773 |
+| IIP3 at 1 GHz, two tones on the whole macro, 1 / 10 MHz apart | dBm | extracted | -7.616 / -8.571 | -8.608 / -9.885 | -15.33 / -15.32 | -17.34 / -17.36 | -7.286 / -8.756 |
+| Input 1 dB compression at 1 GHz, cubic | dBm | model | -15.79 | -15 | -24.94 | -27.16 | -9.573 |
+| Input 1 dB compression at 1 GHz, pair alone, single tone | dBm | extracted | -24.46 | -22.64 | -28.39 | -28.85 | -22.09 |
+| Noise figure at 1 GHz | dB | model | 1.623 | 1.465 | 2.098 | 1.73 | 1.172 |
+| Noise figure, worst of 0.3 to 3 GHz | dB | model | 1.834 | 1.677 | 2.388 | 2.074 | 1.459 |
+| Noise figure, worst of 0.3 to 3 GHz, whole macro | dB | extracted | 1.834 | 1.678 | 2.389 | 2.074 | 1.459 |
+| Noise figure at 1 GHz with the mixer | dB | model | 1.965 | 1.819 | 2.43 | 2.073 | 1.535 |
+| Supply rejection, worst of 1 to 100 MHz | dB | model | 53.1 | 53.72 | 53.51 | 52.37 | 50.72 |
+| Supply rejection, worst of 1 to 100 MHz, whole macro | dB | extracted | 52 | 52.5 | 52.56 | 51.31 | 49.58 |
 <!-- end of model table -->
 
 The model's gain is within 0.002 dB of the whole macro at every corner, because the macro's RF path is the pair between its pads, and the pair's rail in its block run is the regulator block's own output (1.998 V at every corner). The model's noise figure matches the macro's within 0.001 dB. Both leave out the load's noise, as a cascade needs, while the sign-off noise bench of section 3 counts the 50 ohm load at the bench temperature and reads higher. The model's supply rejection reads 0.9 to 1.2 dB above the macro's. The regulator's block run drives ENA and PRE from sources where the macro has the control block, and the difference was not traced further.
@@ -140,7 +142,22 @@ The curves below sweep the mixer's noise figure for the macro at each corner, fr
 
 The two-tone record (`make two_tone`) is the configuration `benches/linearity/two_tone.toml`, judged by `signoff run` at the five corners of the specification and at tone spacings of 1 and 10 MHz. It repeats the five sign-off corners and adds the two_tone bench and four rows of its own, so that the record is not a whole sign-off run. The bench drives the whole macro, with the extracted core, with two equal tones at 1 GHz and 1 GHz plus the spacing, and reads the fundamentals and the third-order products one spacing below and above them on exact DFT bins, with `reltol=1e-6` and a 10 ps step. Each run settles for 1.5 us and then reads whole beat periods, 200 ns at least. The slowest bias node is T1's base, fed through RB1 and loaded by Cin and by CF times the loop gain, and a 2 uA step there fell to 1/e⁵ after 1.03 us at tt and 1.20 us at ss_cold (step runs on the macro with the schematic core, 2026-12-25). The model bench's single tones settle for the same 1.5 us. The products rise 3 dB per dB only below about -49 dBm per tone, because fifth-order products are within 18 dB of the third-order ones near -40 dBm, so the run uses -58 and -52 dBm per tone. A third run with the first tone alone gives the numerical floor in the product bins. The rows hold the third-order slope within 3 ± 0.3, the fundamental's within 1 ± 0.1 and the products at least 20 dB above the floor, and print IIP3 against the stretch row's -10 dBm. `make two_tone` copies the run's `spec/table.md` and `spec/values.csv` into `benches/linearity/results`, with signoff's own `report.json` as `two_tone.json`, whatever the verdict.
 
-TBD_TWO_TONE_TEXT
+The record below is `make two_tone` of 2026-12-25, on commit 44d2d8a (circuits as at e2dbed1), which ended SIGNOFF PASS with the stretch row printed as missed at four of the ten points. Every slope and floor row holds.
+
+| Corner | Spacing | IIP3, worse side | IM3 slope | Fundamental slope | Products above the floor |
+|---------|---------|------------------|-----------|-------------------|--------------------------|
+| tt | 1 MHz | -7.62 dBm | 3.065 | 0.9999 | 65.1 dB |
+| tt | 10 MHz | -8.57 dBm | 3.040 | 0.9999 | 77.9 dB |
+| ss_cold | 1 MHz | -8.61 dBm | 3.110 | 0.9999 | 53.7 dB |
+| ss_cold | 10 MHz | -9.89 dBm | 3.069 | 0.9999 | 68.2 dB |
+| ss_hot | 1 MHz | -15.33 dBm | 3.056 | 0.9993 | 85.2 dB |
+| ss_hot | 10 MHz | -15.32 dBm | 3.056 | 0.9993 | 82.3 dB |
+| ff_hot | 1 MHz | -17.34 dBm | 3.051 | 0.9989 | 121.5 dB |
+| ff_hot | 10 MHz | -17.36 dBm | 3.050 | 0.9989 | 113.7 dB |
+| ff_cold | 1 MHz | -7.29 dBm | 3.139 | 1.0000 | 65.0 dB |
+| ff_cold | 10 MHz | -8.76 dBm | 3.083 | 0.9999 | 76.6 dB |
+
+The 1 MHz spacing reads 0.9 to 1.5 dB above the 10 MHz one when cold and at tt, where the beat moves the bias and the rail, and the two agree within 0.02 dB when hot, where the clamp near c1 sets the intercept. The stretch row (-10 dBm) is met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot (section 9). The two-tone intercept lies 1.4 to 8.5 dB below the cubic when cold and at tt, where the cubic misses the clip, and within 0.2 dB of it when hot.
 
 The largest input was last stepped on the design before the constant-gm bias, with the wake bench from a -30 dBm tone upward in 3 dB steps at ss_cold and at fast and cold, in the large-signal part of the crossing record then (run on 2026-12-25 at 16:08 UTC on commit 74f2177). Every Vce stayed at or below 1.5 V up to -9 dBm at ss_cold and -15 dBm at ff_cold. The crossing configuration now holds these steps as the bench wake_level. They were not run on the constant-gm design, whose hot clamp sits closer to c1, so the largest input is not stated for it. The -20 dBm row hbt_vce_strong holds at every corner (1.478 V at worst).
 
