@@ -142,7 +142,7 @@ The curves below sweep the mixer's noise figure for the macro at each corner, fr
 
 The two-tone record (`make two_tone`) is the configuration `benches/linearity/two_tone.toml`, judged by `signoff run` at the five corners of the specification and at tone spacings of 1 and 10 MHz. It repeats the five sign-off corners and adds the two_tone bench and four rows of its own, so that the record is not a whole sign-off run. The bench drives the whole macro, with the extracted core, with two equal tones at 1 GHz and 1 GHz plus the spacing, and reads the fundamentals and the third-order products one spacing below and above them on exact DFT bins, with `reltol=1e-6` and a 10 ps step. Each run settles for 1.5 us and then reads whole beat periods, 200 ns at least. The slowest bias node is T1's base, fed through RB1 and loaded by Cin and by CF times the loop gain, and a 2 uA step there fell to 1/e⁵ after 1.03 us at tt and 1.20 us at ss_cold (step runs on the macro with the schematic core, 2026-12-25). The model bench's single tones settle for the same 1.5 us. The products rise 3 dB per dB only below about -49 dBm per tone, because fifth-order products are within 18 dB of the third-order ones near -40 dBm, so the run uses -58 and -52 dBm per tone. A third run with the first tone alone gives the numerical floor in the product bins. The rows hold the third-order slope within 3 ± 0.3, the fundamental's within 1 ± 0.1 and the products at least 20 dB above the floor, and print IIP3 against the stretch row's -10 dBm. `make two_tone` copies the run's `spec/table.md` and `spec/values.csv` into `benches/linearity/results`, with signoff's own `report.json` as `two_tone.json`, whatever the verdict.
 
-The record below is `make two_tone` of 2026-12-25, on commit 44d2d8a (circuits as at e2dbed1), which ended SIGNOFF PASS with the stretch row printed as missed at four of the ten points. Every slope and floor row holds.
+The record below is `make two_tone` of 2026-12-25, started on the working tree of commit e2dbed1 with documents changed only, which ended SIGNOFF PASS with the stretch row printed as missed at four of the ten points. Every slope and floor row holds.
 
 | Corner | Spacing | IIP3, worse side | IM3 slope | Fundamental slope | Products above the floor |
 |---------|---------|------------------|-----------|-------------------|--------------------------|
