@@ -64,9 +64,9 @@ crossings: layout
 	exit $$status
 
 # Two-tone IIP3 at 1 GHz, 1 and 10 MHz apart, at every corner, outside CI. Its
-# configuration takes the macro's sign-off whole, so this is a whole sign-off
-# run with the two-tone rows added. The record is copied whatever the verdict,
-# and a run that left none fails.
+# configuration repeats the five sign-off corners and judges the two-tone rows
+# alone. The record is copied whatever the verdict, and a run that left none
+# fails.
 TWO_TONE     := benches/linearity/two_tone.toml
 TWO_TONE_OUT := build/signoff/two_tone
 TWO_TONE_LOG := benches/linearity/results
