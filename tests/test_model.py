@@ -297,7 +297,7 @@ def test_compression_point_between_levels_in_either_order():
 
 
 # ------------------------------------------------------------------------------
-# Model bench: the cubic from the macro's settled tones
+# Model bench: the tone runs
 # ------------------------------------------------------------------------------
 
 def write_tone(path, amplitude, a1, a3, start, stop, phase=0.0):
@@ -319,48 +319,43 @@ def test_tone_amplitude_is_the_open_circuit_peak():
 
 @pytest.mark.parametrize("phase", [0.0, 2.0])
 def test_tone_gain_is_output_over_the_source(tmp_path, phase):
-    start, stop = model_bench.MACRO_TONE_WINDOW_S
-    write_tone(tmp_path / "macro_tone_0.txt", 0.01, 6.4, 0.0, start - 1e-9, stop, phase)
-    gain = model_bench.read_tone(str(tmp_path), "macro_tone_0", 0.01, start, stop)
+    start, stop = model_bench.TONE_WINDOW_S
+    write_tone(tmp_path / "pair_tone_0.txt", 0.01, 6.4, 0.0, start - 1e-9, stop, phase)
+    gain = model_bench.read_tone(str(tmp_path), "pair_tone_0", 0.01, start, stop)
     # Half the EMF reaches a matched input, so the gain is 3.2 and not 6.4.
     # Linear interpolation of 10 ps steps reads it 3e-4 low, alike at every level.
     assert abs(gain) == pytest.approx(3.2, rel=1e-3)
     assert np.angle(gain) == pytest.approx(phase, abs=1e-3)
 
 
-def test_macro_cubic_gives_its_intercept_after_the_settling(tmp_path, monkeypatch):
+def test_pair_cubic_gives_its_intercept(tmp_path, monkeypatch):
     a1, a3 = 6.4, -40.0
-    start, stop = model_bench.MACRO_TONE_WINDOW_S
     decks = {}
 
     def fake_simulate(run_dir, name, deck, outputs):
         decks[name] = deck
         index = int(name.rsplit("_", 1)[1])
-        amplitude = model_bench.tone_amplitude(model_bench.MACRO_TONE_DBM[index])
-        write_tone(tmp_path / outputs[0], amplitude, a1, a3, start - 1e-9, stop)
+        levels = model_bench.TONE_DBM + model_bench.COMPRESSION_DBM
+        amplitude = model_bench.tone_amplitude(levels[index])
+        write_tone(tmp_path / outputs[0], amplitude, a1, a3, 0.0, model_bench.TONE_STOP_S)
         return ""
 
     monkeypatch.setattr(model_bench, "simulate", fake_simulate)
-    context = {"run_dir": str(tmp_path), "header": "* header", "cells": "* cells",
-               "top": "* top", "settled": "* settled"}
-    amplitudes, gains = model_bench.macro_tones(context)
-    cubic = lna_model.fit_cubic(amplitudes, gains)
+    context = {"run_dir": str(tmp_path), "header": "* header", "cells": "* cells"}
+    amplitudes, gains = model_bench.pair_tones(context, 2.0)
+    cubic_levels = len(model_bench.TONE_DBM)
+    cubic = lna_model.fit_cubic(amplitudes[:cubic_levels], gains[:cubic_levels])
     # the EMF halves at the input: A^2 = 4 (4/3 |a1/a3|)
     iip3 = 10 * math.log10(4 * 4 / 3 * abs(a1 / a3) / (8 * 50) / 1e-3)
     assert cubic.iip3_dbm() == pytest.approx(iip3, abs=0.02)
-    assert len(decks) == len(model_bench.MACRO_TONE_DBM)
+    assert len(decks) == cubic_levels + len(model_bench.COMPRESSION_DBM)
     for deck in decks.values():
-        assert "lna_top" in deck and "method=gear reltol=1e-6" in deck
-        assert "tran 10p 1.515e-06 1.499e-06 10p" in deck
-
-
-def test_settling_covers_the_slowest_bias_node():
-    # a step on T1's base fell to 1/e^5 after 1.42 us at ss_cold
-    assert model_bench.MACRO_TONE_WINDOW_S[0] >= 1.42e-6
+        assert "lna_core" in deck and "lna_top" not in deck
+        assert "tran 1p 3e-08 0 1p" in deck
 
 
 def test_unsettled_or_missing_tone_fails(tmp_path):
-    start, stop = model_bench.MACRO_TONE_WINDOW_S
+    start, stop = 1.5e-6, 1.515e-6
     with pytest.raises(measure.MeasureError):
         model_bench.read_tone(str(tmp_path), "macro_tone_0", 0.01, start, stop)
     # a run that ends at 30 ns has no settled window
