@@ -10,7 +10,7 @@ Design review
 1 Scope
 =======
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan. They worked concrete cases by hand and with small numerical solves, without circuit simulation. A second review of the plan gave four more cases (R1 to R4). The first cut on transistors was then reviewed with short simulations on a copy, which gave DR9 to DR15. A review of the drawn core and the model, with short runs on a copy, gave DR16 to DR23. DR16 to DR19 and DR23 are fixed and listed below. DR20 (the regulator's own rejection), DR21 (the model as equations) and DR22 (the ground that the macro needs) are not yet worked, and DR20's budget stands in signoff/pending. Each case that held for the plan is kept below with its fix and the run that covers it. States are those of the sign-off run named in the README.
+The plan was reviewed before design by reviewers who had only the requirements and the plan. They worked concrete cases by hand and with small numerical solves, without circuit simulation. A second review of the plan gave four more cases (R1 to R4). The first cut on transistors was then reviewed with short simulations on a copy, which gave DR9 to DR15. A review of the drawn core and the model, with short runs on a copy, gave DR16 to DR23. A review of the gain-settings plan, by hand calculation, gave DR24 to DR28, and a review of the constant-gm design, with short runs on a copy, gave DR29 to DR33. Every finding is listed below with its fix and the run that covers it, or, where it is not yet worked, with the open item that stands for it. Findings not yet worked have the state "open". States are those of the sign-off run named in the README.
 
 2 Findings
 ==========
@@ -140,13 +140,78 @@ The table below lists every finding, its severity, the fix and the test or run t
    * - DR19
      - The cubic was fitted in a 15 to 30 ns window on the pair alone, and the two-tone run used one spacing at two corners.
      - serious
-     - The cubic is fitted from single tones on the whole macro after 1.5 us, over five time constants of T1's base (a step there falls to 1/e^5 in 1.03 us at tt and 1.2 us at ss_cold). The two-tone record is a configuration of its own at 1 and 10 MHz spacing and the five corners.
-     - Row iip3 (stretch) from the model bench at every corner, and the two-tone record in benches/linearity/results (README, section 5).
+     - Single tones on the whole macro are read after 1.5 us, over five time constants of T1's base (a step there falls to 1/e^5 in 1.03 us at tt and 1.2 us at ss_cold), and fitted to a cubic in a record of their own, since they cost 35 to 45 minutes a corner (doc/failures.md, section 5.6). The model's own cubic comes from the pair's short tone runs, with the bias held. The two-tone record is a configuration of its own at 1 and 10 MHz spacing and the five corners.
+     - The settled single-tone record (make settled_tone, benches/linearity/settled) and the two-tone record (make two_tone, benches/linearity/results), both at the five corners (README, section 5). Row iip3 (stretch) from the model bench at every corner.
    * - DR23
      - The crossing runs were a runner and parser of the project's own around signoff sim.
      - minor
      - benches/crossings/crossings.toml includes the macro's sign-off configuration, adds the four crossing corners, the stress benches and the large-signal steps as rows, and is judged by signoff run. Its table is doc/crossings.md.
      - make crossings. On the constant-gm design only the core-alone configuration was run whole (doc/crossings.md), and the macro configuration is open in signoff/pending.
+   * - DR20
+     - The ripple row sees mostly Cout's high-pass into 50 ohm. The regulator alone rejects only 14 to 15.5 dB at 85 C, so VDD33 ripple modulates the gain through VREG.
+     - serious
+     - open. A bias for the error amplifier that does not follow VDD33, and a sideband row of a 1 GHz tone.
+     - signoff/pending, regulator_budget (the regulator's own rejection, 16.4 dB at ss_hot on its block bench).
+   * - DR21
+     - The model's two-port is the pair's own S-parameter table, so its agreement row cannot fail.
+     - serious
+     - open. The two-port written as the asymptotic-gain equations from device parameters, held against the macro in every gain setting.
+     - Row model_agreement, which today compares the table with the macro (0.002 dB).
+   * - DR22
+     - With both RF ports off the chip through bond wires, the chip's ground inductance can make the pair potentially unstable.
+     - minor
+     - open. A package bench of the project's own and the ground inductance stated in the datasheet.
+     - None yet.
+   * - DR24
+     - RE's DC value cannot rise to the 310 and 970 ohm that the lower gain settings need while it carries T2's current.
+     - serious
+     - open. T2's DC current from an HBT sink at ve2 and an AC-coupled RE bank.
+     - signoff/pending, gain_settings.
+   * - DR25
+     - Capacitance on ve2 lifts the low setting's gain at 3 GHz (any C there adds A1·jωC to A1/RE).
+     - serious
+     - open. ve2 budgeted at 40 fF, switches sized for their off capacitance, an HBT sink.
+     - signoff/pending, gain_settings.
+   * - DR26
+     - The largest input is set by the high setting, and a receiver steps the gain down under a strong signal.
+     - serious
+     - open. Every Vce at or below 1.5 V up to -8 dBm in every setting, with a clamp on ve2.
+     - signoff/pending, gain_settings.
+   * - DR27
+     - A switch at fb or on the base spoils S11 and kicks the base with its gate charge.
+     - serious
+     - open. RF trimmed only at its ve2 end, at most 0.3 pC per gate edge, settling read out to 500 ns.
+     - signoff/pending, gain_settings.
+   * - DR28
+     - Switch gates on VDD33 carry its ripple into the gain.
+     - minor
+     - open. Gates from a node filtered from VDD33.
+     - signoff/pending, gain_settings.
+   * - DR29
+     - The largest Vce peaks near -24 dBm (1.498 V at ff_hot), where T2 is cut off for part of each cycle, not at the -20 dBm of the row.
+     - serious
+     - open. T2's own bias and a clamp that keeps it conducting, rows at -24 and -8 dBm when hot and cold, and a level sweep.
+     - The crossing configuration's steps at ss_cold and ff_cold include -24 dBm (doc/crossings.md). No row holds the hot levels yet.
+   * - DR30
+     - When hot, T2's bias is what VREG - Ic1·RC1 leaves at c1, so T1-to-replica mismatch moves it steeply. The wake bench's largest Vce passed 1.5 V in 3 of 10 mismatch samples at ss_hot on the core's schematic.
+     - serious
+     - open. T2's current from a PTAT-fed sink at ve2, and the mismatch rows at ss_hot and ff_hot.
+     - signoff/pending, vce_mismatch_hot.
+   * - DR31
+     - The rail damper's resistors are rhigh, which the specification does not allow.
+     - serious
+     - open. rppd strings, or a diode fed from a mirrored current.
+     - signoff/pending, damper_rhigh.
+   * - DR32
+     - VREG peaks at 2.057 to 2.098 V in every ordinary wake-up as the precharge ends.
+     - serious
+     - open. A gradual hand-over of the fast-start feed's current, or the regulator's crossover in its window, and a row on VREG's peak.
+     - signoff/pending, vreg_wake_peak. The crossing configuration's stress runs hold the peak at ss_cold (doc/crossings.md).
+   * - DR33
+     - The output is not matched: S22 is -4.0 to -4.8 dB in band, the output being RC2 with T2's collector.
+     - minor
+     - open. S22 and the output impedance stated in the datasheet and the Touchstone views.
+     - None yet.
 
 3 Phantom-zero placement
 ========================

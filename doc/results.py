@@ -7,7 +7,8 @@ the spec/values.csv that a sign-off run leaves, and from the configuration's
 rows for the limits. Run as `python3 doc/results.py RUN_FOLDER [SCHEMATIC_FOLDER]`;
 the second folder adds the worst figure of a run on the schematic core. The
 model table comes from the model bench's model.json at each corner of the
-same run, and from the values of the two-tone record at both spacings."""
+same run, from the values of the two-tone record at both spacings and from
+the settled single-tone record."""
 
 import csv
 import json
@@ -26,6 +27,8 @@ MODEL_BEGIN = "<!-- model table, written by doc/results.py -->"
 MODEL_END = "<!-- end of model table -->"
 TWO_TONE = "benches/linearity/results/values.csv"
 TWO_TONE_ROW = "two_tone_iip3"
+SETTLED = "benches/linearity/settled/values.csv"
+SETTLED_ROWS = {"settled_iip3_dbm": "settled_tone_iip3", "settled_p1db_dbm": "settled_tone_p1db"}
 
 # where each bench's figures come from, and figures that differ from their bench
 SOURCES = {"model": "model"}
@@ -134,9 +137,13 @@ MODEL_ROWS = [
     ("gain_db", "Gain at 1 GHz", "dB", "model"),
     ("macro_gain_db", "Gain at 1 GHz, whole macro", "dB", EXTRACTED),
     ("iip3_dbm", "IIP3 at 1 GHz, cubic", "dBm", "model"),
+    ("settled_iip3_dbm", "IIP3 at 1 GHz, cubic of settled tones on the whole macro", "dBm",
+     EXTRACTED),
     ("two_tone", "IIP3 at 1 GHz, two tones on the whole macro, 1 / 10 MHz apart", "dBm",
      EXTRACTED),
     ("p1db_dbm", "Input 1 dB compression at 1 GHz, cubic", "dBm", "model"),
+    ("settled_p1db_dbm", "Input 1 dB compression at 1 GHz, cubic of settled tones on the whole "
+     "macro", "dBm", EXTRACTED),
     ("pair_p1db_dbm", "Input 1 dB compression at 1 GHz, pair alone, single tone", "dBm",
      EXTRACTED),
     ("nf_db", "Noise figure at 1 GHz", "dB", "model"),
@@ -189,8 +196,30 @@ def read_two_tone(path):
     return iip3
 
 
-def model_table(records, two_tone=None):
+def read_settled(path):
+    """IIP3 and compression of the settled single-tone record, by figure and
+    corner."""
+    settled = {}
+    for record in read_records(path):
+        for name, row in SETTLED_ROWS.items():
+            if record["row"] != row:
+                continue
+            corner = record["where"].strip()
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise ResultsError(f"{path}: {row} at {corner} is {record['value']!r}") from None
+            if corner not in CORNERS:
+                raise ResultsError(f"{path}: {row} at {corner!r}, not a corner")
+            settled.setdefault(name, {})[corner] = value
+    if not settled:
+        raise ResultsError(f"{path} holds no settled single-tone values")
+    return settled
+
+
+def model_table(records, two_tone=None, settled=None):
     two_tone = two_tone or {}
+    settled = settled or {}
     lines = ["| Figure | Unit | From | " + " | ".join(CORNERS) + " |",
              "|---|---|---|" + "---|" * len(CORNERS)]
     for name, about, unit, source in MODEL_ROWS:
@@ -203,10 +232,12 @@ def model_table(records, two_tone=None):
                         raise ResultsError(f"two-tone IIP3 at {corner} is not finite")
                 cells.append(" / ".join(f"{spacings[key]:.4g}" for key in sorted(spacings)))
                 continue
+            mark = ""
+            if name in SETTLED_ROWS:
+                value = settled.get(name, {}).get(corner)
             else:
                 figures = records.get(corner, {}).get("figures", {})
                 value = figures.get(name)
-                mark = ""
                 if value is None and name == "pair_p1db_dbm" and "pair_p1db_above_dbm" in figures:
                     cells.append(f"above {figures['pair_p1db_above_dbm']:.4g}")
                     continue
@@ -235,7 +266,8 @@ def main(argv):
         if len(argv) == 3:
             schematic = read_values(os.path.join(argv[2], "spec", "values.csv"))
         block = table(read_rows(CONFIG), values, schematic)
-        models = model_table(read_model_records(argv[1]), read_two_tone(TWO_TONE))
+        models = model_table(read_model_records(argv[1]), read_two_tone(TWO_TONE),
+                             read_settled(SETTLED))
         with open(README) as handle:
             text = handle.read()
         text = replace_between(text, block)

@@ -29,3 +29,15 @@ def signoff_dir(tmp_path, monkeypatch, cells):
     monkeypatch.chdir(ROOT)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return tmp_path
+
+
+def write_tone(path, amplitude, a1, a3, start, stop, phase=0.0):
+    """v(rfout) of y = a1 x + a3 x^3 for a 1 GHz source EMF of this amplitude,
+    half of which reaches a matched input, as ngspice's wrdata writes it from
+    its start time, on 10 ps steps with a few off them."""
+    time = np.union1d(np.arange(start, stop + 5e-12, 10e-12),
+                      start + np.array([3.3e-9, 7.77e-9, 12.1e-9]))
+    x = 0.5 * amplitude * np.cos(2 * np.pi * 1e9 * time + phase)
+    y = a1 * x + a3 * x ** 3
+    rows = "\n".join(f"{t:.12e} {v:.12e}" for t, v in zip(time, y))
+    path.write_text("time v(rfout)\n" + rows + "\n")

@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import lna_model  # noqa: E402
 import measure  # noqa: E402
 import model as model_bench  # noqa: E402
+from synthetic import write_tone  # noqa: E402
 
 FREQUENCY = skrf.Frequency.from_f([0.3e9, 0.5e9, 0.7e9, 1e9, 1.5e9, 2e9, 2.5e9], unit="hz")
 
@@ -299,17 +300,6 @@ def test_compression_point_between_levels_in_either_order():
 # ------------------------------------------------------------------------------
 # Model bench: the tone runs
 # ------------------------------------------------------------------------------
-
-def write_tone(path, amplitude, a1, a3, start, stop, phase=0.0):
-    """v(rfout) of y = a1 x + a3 x^3 for a source EMF of this amplitude, as
-    ngspice writes it from its start time, on 10 ps steps with a few off them."""
-    time = np.union1d(np.arange(start, stop + 5e-12, 10e-12),
-                      start + np.array([3.3e-9, 7.77e-9, 12.1e-9]))
-    x = 0.5 * amplitude * np.cos(2 * np.pi * 1e9 * time + phase)
-    y = a1 * x + a3 * x ** 3
-    rows = "\n".join(f"{t:.12e} {v:.12e}" for t, v in zip(time, y))
-    path.write_text("time v(rfout)\n" + rows + "\n")
-
 
 def test_tone_amplitude_is_the_open_circuit_peak():
     # -10 dBm available from 50 ohm is 0.1 V peak across the match, 0.2 V open

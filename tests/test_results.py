@@ -128,6 +128,36 @@ def test_model_table_fails_on_missing_or_garbled_records(tmp_path):
         results.read_two_tone(str(garbled))
 
 
+def test_model_table_places_the_settled_record_by_corner(tmp_path):
+    write_model(tmp_path, "tt", {"iip3_dbm": -16.3})
+    settled = tmp_path / "settled.csv"
+    # written in another order than the table's, and with a row it does not use
+    write_two_tone(settled, [("settled_tone_p1db", "ff_hot", -27.5),
+                             ("settled_tone_iip3", "ss_hot", -15.4),
+                             ("settled_tone_gain", "tt", 16.9),
+                             ("settled_tone_iip3", "tt", -6.2)])
+    text = results.model_table(results.read_model_records(str(tmp_path)),
+                               settled=results.read_settled(str(settled)))
+    assert "settled tones on the whole macro | dBm | extracted | -6.2 |  | -15.4 |  |  |" in text
+    assert ("settled tones on the whole macro | dBm | extracted |  |  |  | -27.5 |  |"
+            in text)
+
+
+def test_settled_record_fails_when_missing_or_garbled(tmp_path):
+    with pytest.raises(OSError):
+        results.read_settled(str(tmp_path / "none.csv"))
+    garbled = tmp_path / "settled.csv"
+    write_two_tone(garbled, [("settled_tone_iip3", "tt", "low")])
+    with pytest.raises(results.ResultsError):
+        results.read_settled(str(garbled))
+    write_two_tone(garbled, [("settled_tone_iip3", "hot", -6.2)])
+    with pytest.raises(results.ResultsError):
+        results.read_settled(str(garbled))
+    write_two_tone(garbled, [("settled_tone_gain", "tt", 16.9)])
+    with pytest.raises(results.ResultsError):
+        results.read_settled(str(garbled))
+
+
 def test_model_table_gives_a_bound_where_the_pair_never_compressed(tmp_path):
     write_model(tmp_path, "tt", {"pair_p1db_above_dbm": -17.0})
     write_model(tmp_path, "ff_hot", {"pair_p1db_dbm": -29.7})

@@ -17,21 +17,11 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import lna_model  # noqa: E402
 import measure  # noqa: E402
 import model as model_bench  # noqa: E402
+from synthetic import write_tone  # noqa: E402
 import settled_tone  # noqa: E402
 
 A1 = 6.4
 A3 = -40.0
-
-
-def write_tone(path, amplitude, a1, a3, start, stop):
-    """v(rfout) of y = a1 x + a3 x^3 for a source EMF of this amplitude, as
-    ngspice writes it from its start time, on 10 ps steps with a few off them."""
-    time = np.union1d(np.arange(start, stop + 5e-12, 10e-12),
-                      start + np.array([3.3e-9, 7.77e-9, 12.1e-9]))
-    x = 0.5 * amplitude * np.cos(2 * np.pi * 1e9 * time)
-    y = a1 * x + a3 * x ** 3
-    rows = "\n".join(f"{t:.12e} {v:.12e}" for t, v in zip(time, y))
-    path.write_text("time v(rfout)\n" + rows + "\n")
 
 
 def expected_iip3_dbm(a1, a3):
