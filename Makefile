@@ -36,9 +36,14 @@ rules: layout
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# what CI runs; the open items are printed whatever the verdict
+# what CI runs; the open items are printed whatever the verdict. The core's
+# configuration is mostly its serial DRC, LVS and extraction, so it runs beside
+# the macro's and its output follows the macro's.
 check: test rules
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build; status=0; \
+	signoff run signoff/lna_core.toml > build/lna_core.signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/lna.toml || status=1; \
+	wait $$core || status=1; cat build/lna_core.signoff.log; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

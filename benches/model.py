@@ -66,7 +66,9 @@ NOISE_SOURCES = [
 TONE_DBM = [-50.0, -44.0, -40.0, -36.0, -32.0]
 # further levels for the pair's own compression point on transistors
 COMPRESSION_DBM = [-29.0, -26.0, -23.0, -20.0, -17.0]
-TONE_STEP = "1p"
+# A 10 ps step read IIP3 and both compression points within 0.012 dB of a
+# 1 ps step at tt, in a sixth of the time.
+TONE_STEP = "10p"
 TONE_STOP_S = 30e-9
 TONE_WINDOW_S = (15e-9, 30e-9)
 

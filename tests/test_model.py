@@ -341,7 +341,7 @@ def test_pair_cubic_gives_its_intercept(tmp_path, monkeypatch):
     assert len(decks) == cubic_levels + len(model_bench.COMPRESSION_DBM)
     for deck in decks.values():
         assert "lna_core" in deck and "lna_top" not in deck
-        assert "tran 1p 3e-08 0 1p" in deck
+        assert "tran 10p 3e-08 0 10p" in deck
 
 
 def test_unsettled_or_missing_tone_fails(tmp_path):

@@ -106,7 +106,7 @@ The model in `model/lna_model.py` describes the macro as a noisy two-port with a
 |--------------|------------------------------------------------------------------------------|---------------------------------------------------------------|
 | Two-port     | S-parameters of the pair alone, 0.1 to 10 GHz                                 | the table, with the 100 fF pads in cascade at both ports      |
 | Noise        | .noise of the pair with six sources (25, 50 and 100 ohm, 50 ohm with 4 nH or 4 pF in series, 25 ohm with 2 nH), source and load noiseless | Fmin, Rn and Yopt at each frequency, F = Fmin + Rn/Gs \|Ys - Yopt\|², the input pad moving Yopt |
-| Nonlinearity | single tone at 1 GHz on the whole macro at -50, -41 and -32 dBm, read after 1.5 us | G(A) = G0 (1 + k A²), fitted together with a fifth-order term |
+| Nonlinearity | single tone at 1 GHz on the pair alone at -50 to -32 dBm in five steps, read from 15 to 30 ns | G(A) = G0 (1 + k A²), fitted together with a fifth-order term |
 | Supply path  | the regulator alone with the pair's DC current, and the pair alone on its rail | VREG over VDD33, divided between the regulator's output impedance and the pair, times RFOUT over VREG |
 
 IIP3 is the available input power per tone at which the cubic's third-order product would equal the fundamental, and the compression point is where |1 + k A²| falls by 1 dB. The cascaded noise figure assumes a mixer with a noise figure of 10 dB (single sideband, for the LNA's output impedance) and a conversion gain of 6 dB, and adds it by Friis with the macro's available gain from 50 ohm. The mixer's gain does not enter a two-stage noise figure. It sets only the chain's gain.
@@ -132,7 +132,7 @@ In the same run the bench simulates the whole macro, with the pads and ports of 
 
 The model's gain is within 0.002 dB of the whole macro at every corner, because the macro's RF path is the pair between its pads, and the pair's rail in its block run is the regulator block's own output (1.998 V at every corner). The model's noise figure matches the macro's within 0.001 dB. Both leave out the load's noise, as a cascade needs, while the sign-off noise bench of section 3 counts the 50 ohm load at the bench temperature and reads higher. The model's supply rejection reads 0.9 to 1.2 dB above the macro's. The regulator's block run drives ENA and PRE from sources where the macro has the control block, and the difference was not traced further.
 
-The cubic comes from the whole macro, settled to each tone, and it describes the macro near small signal only. When cold and at tt the gain stays nearly flat up to -32 dBm and then falls steeply, more like a clip than a cubic, so the cubic's IIP3 (-6.2 to -0.3 dBm) and compression point lie far above the pair's own single-tone compression (-24.5 to -22.1 dBm). When hot the clamp on c1 sits close to its bias (section 1), and the cubic reads -15.3 and -17.5 dBm. The pair's own compression point is the one to design with, and the two-tone record of section 5 is the intercept measured on the transistors. The stretch row for IIP3 (-10 dBm) is met by the model at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot.
+The cubic comes from the pair's own tone runs, read within 30 ns of the tone's start, before the bias network (T1's base settles in about 1 us) can follow the tone. It is the pair's nonlinearity with its bias held at the operating point, and it describes the macro near small signal only. The same cubic fitted to settled runs of the whole macro, in which the bias and the rail follow the tone, is the record `make settled_tone` of section 5, since those runs take about 12 minutes each. When cold and at tt the gain stays nearly flat up to -32 dBm and then falls steeply, more like a clip than a cubic, so the cubic's compression point lies far above the pair's own single-tone compression. When hot the clamp on c1 sits close to its bias (section 1). The pair's own compression point is the one to design with, and the two-tone record of section 5 is the intercept measured on the transistors. RESULTS_CUBIC
 
 The curves below sweep the mixer's noise figure for the macro at each corner, from the same run. The dashed line is the 10 dB that the table assumes.
 
@@ -140,7 +140,7 @@ The curves below sweep the mixer's noise figure for the macro at each corner, fr
 
 ## 5 Linearity and largest input
 
-The two-tone record (`make two_tone`) is the configuration `benches/linearity/two_tone.toml`, judged by `signoff run` at the five corners of the specification and at tone spacings of 1 and 10 MHz. It repeats the five sign-off corners and adds the two_tone bench and four rows of its own, so that the record is not a whole sign-off run. The bench drives the whole macro, with the extracted core, with two equal tones at 1 GHz and 1 GHz plus the spacing, and reads the fundamentals and the third-order products one spacing below and above them on exact DFT bins, with `reltol=1e-6` and a 10 ps step. Each run settles for 1.5 us and then reads whole beat periods, 200 ns at least. The slowest bias node is T1's base, fed through RB1 and loaded by Cin and by CF times the loop gain, and a 2 uA step there fell to 1/e⁵ after 1.03 us at tt and 1.20 us at ss_cold (step runs on the macro with the schematic core, 2026-12-25). The model bench's single tones settle for the same 1.5 us. The products rise 3 dB per dB only below about -49 dBm per tone, because fifth-order products are within 18 dB of the third-order ones near -40 dBm, so the run uses -58 and -52 dBm per tone. A third run with the first tone alone gives the numerical floor in the product bins. The rows hold the third-order slope within 3 ± 0.3, the fundamental's within 1 ± 0.1 and the products at least 20 dB above the floor, and print IIP3 against the stretch row's -10 dBm. `make two_tone` copies the run's `spec/table.md` and `spec/values.csv` into `benches/linearity/results`, with signoff's own `report.json` as `two_tone.json`, whatever the verdict.
+The two-tone record (`make two_tone`) is the configuration `benches/linearity/two_tone.toml`, judged by `signoff run` at the five corners of the specification and at tone spacings of 1 and 10 MHz. It repeats the five sign-off corners and adds the two_tone bench and four rows of its own, so that the record is not a whole sign-off run. The bench drives the whole macro, with the extracted core, with two equal tones at 1 GHz and 1 GHz plus the spacing, and reads the fundamentals and the third-order products one spacing below and above them on exact DFT bins, with `reltol=1e-6` and a 10 ps step. Each run settles for 1.5 us and then reads whole beat periods, 200 ns at least. The slowest bias node is T1's base, fed through RB1 and loaded by Cin and by CF times the loop gain, and a 2 uA step there fell to 1/e⁵ after 1.03 us at tt and 1.20 us at ss_cold (step runs on the macro with the schematic core, 2026-12-25). The settled single tones below wait the same 1.5 us. The products rise 3 dB per dB only below about -49 dBm per tone, because fifth-order products are within 18 dB of the third-order ones near -40 dBm, so the run uses -58 and -52 dBm per tone. A third run with the first tone alone gives the numerical floor in the product bins. The rows hold the third-order slope within 3 ± 0.3, the fundamental's within 1 ± 0.1 and the products at least 20 dB above the floor, and print IIP3 against the stretch row's -10 dBm. `make two_tone` copies the run's `spec/table.md` and `spec/values.csv` into `benches/linearity/results`, with signoff's own `report.json` as `two_tone.json`, whatever the verdict.
 
 The record below is `make two_tone` of 2026-12-25, started on the working tree of commit e2dbed1 with documents changed only, which ended SIGNOFF PASS with the stretch row printed as missed at four of the ten points. Every slope and floor row holds.
 

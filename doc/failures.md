@@ -100,7 +100,7 @@ The first single-tone levels of the model bench reached -26 dBm. At ss_cold the 
 Fitted on the whole macro after 1.5 us of settling, the model bench took 34 minutes a corner at tt with five levels. Halving RB1 to 1 kohm did not shorten the settling, since a 2 uA step on T1's base still needed 1.03 us (tt) and 1.20 us (ss_cold) to fall to 1/e^5, so RB1 stayed at 2 kohm and the macro gets three of the cubic's levels.
 
 ### 5.6 Sign-off over its time budget
-With the three settled tones the model bench still took 35 to 45 minutes a corner, and `make check` took 3019 s on a clean clone on 8 cores, over the 30 minutes allowed. The model's cubic is now fitted from the pair's own tone runs (-50 to -32 dBm, read from 15 to 30 ns, bias held at its operating point), which the bench already made for the pair's compression point. The settled runs of the whole macro moved to `make settled_tone`, a record of their own beside the two-tone record.
+With the three settled tones the model bench still took 35 to 45 minutes a corner, and `make check` took 3019 s on a clean clone on 8 cores, over the 30 minutes allowed. The model's cubic is now fitted from the pair's own tone runs (-50 to -32 dBm, read from 15 to 30 ns, bias held at its operating point), which the bench already made for the pair's compression point, and those runs take a 10 ps step instead of 1 ps. At tt the step read IIP3 and both compression points within 0.012 dB of the 1 ps runs, and the model bench took 4 minutes instead of 24. The settled runs of the whole macro moved to `make settled_tone`, a record of their own beside the two-tone record.
 
 ## 6. Limits missed after three attempts
 
