@@ -28,7 +28,6 @@ import measure  # noqa: E402
 
 TOP_FILE = "cells/lna_top.sp"
 SETTLED_FILE = "benches/settled.inc"
-NGSPICE_SECONDS = 1800
 
 # FB over VREG at the regulator's divider
 FEEDBACK_RATIO = 0.6
@@ -218,11 +217,9 @@ def simulate(run_dir, name, deck, outputs):
             os.remove(path)
     with open(os.path.join(run_dir, f"{name}.sp"), "w") as handle:
         handle.write(deck)
-    try:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
-                             cwd=run_dir, timeout=NGSPICE_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice timed out") from None
+    # No time limit of its own: a run's length depends on the machine's load,
+    # and signoff's time-out of the bench ends a run that hangs, as a failure.
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=run_dir)
     log = read(os.path.join(run_dir, f"{name}.log"))
     if run.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"{name}: ngspice failed, see {name}.log")

@@ -5,9 +5,9 @@
 """The macro as a noisy two-port with a cubic and a supply-ripple path.
 
 Every parameter comes from simulations of the same corner. The pair's
-S-parameters and noise parameters come from the pair alone on a regulated
-rail, the ripple path from the regulator alone, and the cubic from the whole
-macro with its bias settled to the tone.
+S-parameters, noise parameters and cubic come from the pair alone on a
+regulated rail, the cubic from tones read before the bias network follows
+them, and the ripple path from the regulator alone.
 """
 
 import math

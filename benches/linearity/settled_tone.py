@@ -33,8 +33,7 @@ STEP = "10p"
 SETTLE_S = 1.5e-6
 WINDOW_S = (SETTLE_S, SETTLE_S + 15e-9)
 
-# Three levels 9 dB apart span the model bench's range, and each run takes
-# about 12 minutes.
+# Three levels 9 dB apart span the range of the model bench's cubic
 LEVELS_DBM = [-50.0, -41.0, -32.0]
 
 TONE = """save v(rfout)

@@ -227,10 +227,10 @@ Two commands set up and run everything on a fresh machine.
 
 | Command      | What it does                                                        |
 |--------------|---------------------------------------------------------------------|
-| `make`       | installs the Python packages, draws the core, runs the nine macro benches at tt and prints their figures (`make CORNER=ss_cold` for another corner) |
-| `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations, and prints the open items; CI runs it through `.ci/run` |
+| `make`       | installs the Python packages, draws the core, runs the nine macro benches at tt side by side without the mismatch samples, and prints their figures (`make CORNER=ss_cold` for another corner) |
+| `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations side by side, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` (the two-tone rows of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 3019 s in `make check` on 8 cores, on commit e2dbed1, almost all of it in the macro's sign-off run and there in the settled model bench. Its figures are those of the tables in sections 3 and 4.
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` and `make settled_tone` (the two-tone rows and the settled single-tone cubic of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results` and `benches/linearity/settled`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). CI_TIME_SENTENCE
 
 ## 9 Open items
 
