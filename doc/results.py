@@ -40,6 +40,10 @@ class ResultsError(Exception):
     pass
 
 
+class NoValues(ResultsError):
+    """A record that holds none of the values looked for, as a failed run's does."""
+
+
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
@@ -213,16 +217,30 @@ def read_settled(path):
                 raise ResultsError(f"{path}: {row} at {corner!r}, not a corner")
             settled.setdefault(name, {})[corner] = value
     if not settled:
-        raise ResultsError(f"{path} holds no settled single-tone values")
+        raise NoValues(f"{path} holds no settled single-tone values")
     return settled
 
 
+def settled_or_none(path):
+    """The settled record's values, or None where its run left none. The
+    record of a failed run is committed as well, and the model table then
+    leaves the settled rows out, with a note."""
+    try:
+        return read_settled(path)
+    except NoValues as error:
+        print(f"results.py: {error}, so the model table leaves out its rows", file=sys.stderr)
+        return None
+
+
 def model_table(records, two_tone=None, settled=None):
+    """The model's figures by corner, with the two-tone record, and with the
+    settled record's rows where settled is given."""
     two_tone = two_tone or {}
-    settled = settled or {}
     lines = ["| Figure | Unit | From | " + " | ".join(CORNERS) + " |",
              "|---|---|---|" + "---|" * len(CORNERS)]
     for name, about, unit, source in MODEL_ROWS:
+        if name in SETTLED_ROWS and settled is None:
+            continue
         cells = []
         for corner in CORNERS:
             if name == "two_tone":
@@ -267,7 +285,7 @@ def main(argv):
             schematic = read_values(os.path.join(argv[2], "spec", "values.csv"))
         block = table(read_rows(CONFIG), values, schematic)
         models = model_table(read_model_records(argv[1]), read_two_tone(TWO_TONE),
-                             read_settled(SETTLED))
+                             settled_or_none(SETTLED))
         with open(README) as handle:
             text = handle.read()
         text = replace_between(text, block)

@@ -143,6 +143,21 @@ def test_model_table_places_the_settled_record_by_corner(tmp_path):
             in text)
 
 
+def test_model_table_leaves_out_a_settled_record_without_values(tmp_path, capsys):
+    write_model(tmp_path, "tt", {"iip3_dbm": -16.3})
+    failed = tmp_path / "settled.csv"
+    write_two_tone(failed, [])
+    settled = results.settled_or_none(str(failed))
+    assert settled is None and "holds no settled" in capsys.readouterr().err
+    text = results.model_table(results.read_model_records(str(tmp_path)), settled=settled)
+    assert "settled tones" not in text and "| IIP3 at 1 GHz, cubic | dBm | model | -16.3 |" in text
+    with pytest.raises(OSError):
+        results.settled_or_none(str(tmp_path / "none.csv"))
+    write_two_tone(failed, [("settled_tone_iip3", "tt", "low")])
+    with pytest.raises(results.ResultsError):
+        results.settled_or_none(str(failed))
+
+
 def test_settled_record_fails_when_missing_or_garbled(tmp_path):
     with pytest.raises(OSError):
         results.read_settled(str(tmp_path / "none.csv"))

@@ -157,6 +157,8 @@ The record below is `make two_tone` of 2026-12-25, started on the working tree o
 | ff_cold | 1 MHz | -7.29 dBm | 3.139 | 1.0000 | 65.0 dB |
 | ff_cold | 10 MHz | -8.76 dBm | 3.083 | 0.9999 | 76.6 dB |
 
+The settled single-tone record (`make settled_tone`) is the configuration `benches/linearity/settled_tone.toml`, which shares the five corners of the two-tone record and judges three rows of its own: the gain at -50 dBm (at least 13 dB), and, as stretch rows, the IIP3 (-10 dBm) and the input 1 dB compression (-20 dBm) of the cubic G(A) = G0 (1 + k A²) fitted to single tones at -50, -41 and -32 dBm on the whole macro. Each tone is read after 1.5 us, with `reltol=1e-6` and a 10 ps step, so the bias network and the rail have followed it. These are the runs that fitted the model's cubic until the model bench moved to the pair's short runs to fit the sign-off within its time. `make settled_tone` copies the run's tables into `benches/linearity/settled`, whatever the verdict. SETTLED_RECORD
+
 The 1 MHz spacing reads 0.9 to 1.5 dB above the 10 MHz one when cold and at tt, where the beat moves the bias and the rail, and the two agree within 0.02 dB when hot, where the clamp near c1 sets the intercept. The stretch row (-10 dBm) is met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot (section 9). The two-tone intercept lies 1.4 to 8.5 dB below the cubic when cold and at tt, where the cubic misses the clip, and within 0.2 dB of it when hot.
 
 The largest input was last stepped on the design before the constant-gm bias, with the wake bench from a -30 dBm tone upward in 3 dB steps at ss_cold and at fast and cold, in the large-signal part of the crossing record then (run on 2026-12-25 at 16:08 UTC on commit 74f2177). Every Vce stayed at or below 1.5 V up to -9 dBm at ss_cold and -15 dBm at ff_cold. The crossing configuration now holds these steps as the bench wake_level. They were not run on the constant-gm design, whose hot clamp sits closer to c1, so the largest input is not stated for it. The -20 dBm row hbt_vce_strong holds at every corner (1.478 V at worst).
