@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -186,3 +187,30 @@ def test_stress_power_down_refuses_a_window_on_an_earlier_burst(run_dir):
     power_down_run(run_dir, 0.5, 0.5, earlier_fall=4.5e-6)
     with pytest.raises(crossing_post.measure.MeasureError):
         crossing_post.power_down_stress(str(run_dir))
+
+
+# ------------------------------------------------------------------------------
+# Operating-point starts of the macro's decks
+# ------------------------------------------------------------------------------
+
+def macro_decks():
+    folders = ["benches", os.path.join("benches", "crossings"), os.path.join("benches", "linearity")]
+    for folder in folders:
+        for name in sorted(os.listdir(os.path.join(ROOT, folder))):
+            if name.endswith(".sp"):
+                path = os.path.join(ROOT, folder, name)
+                with open(path) as handle:
+                    text = handle.read()
+                if "lna_top" in text:
+                    yield os.path.join(folder, name), text
+
+
+def test_macro_decks_on_a_steady_supply_start_from_a_known_state():
+    # Without a start the whole macro's operating point failed at ss_cold in
+    # the wake decks, and such a run gives no figure at all.
+    steady = [(name, text) for name, text in macro_decks()
+              if re.search(r"^VDD\s+vdd\s+0\s+(dc\s+)?\{vdd\}", text, re.MULTILINE)]
+    assert len(steady) >= 8
+    for name, text in steady:
+        assert re.search(r"^\.include \$ROOT/benches/(asleep|settled)\.inc\s*$", text,
+                         re.MULTILINE), name

@@ -20,6 +20,7 @@ RL     rfout    0  50
 CPADO  rfout    0  100f
 XDUT   vdd vref en rfin rfout 0 lna_top
 
+.include $ROOT/benches/asleep.inc
 .options method=gear reltol=1e-4
 
 .control

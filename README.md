@@ -132,7 +132,7 @@ In the same run the bench simulates the whole macro, with the pads and ports of 
 
 The model's gain is within 0.002 dB of the whole macro at every corner, because the macro's RF path is the pair between its pads, and the pair's rail in its block run is the regulator block's own output (1.998 V at every corner). The model's noise figure matches the macro's within 0.001 dB. Both leave out the load's noise, as a cascade needs, while the sign-off noise bench of section 3 counts the 50 ohm load at the bench temperature and reads higher. The model's supply rejection reads 0.9 to 1.2 dB above the macro's. The regulator's block run drives ENA and PRE from sources where the macro has the control block, and the difference was not traced further.
 
-The cubic comes from the pair's own tone runs, read within 30 ns of the tone's start, before the bias network (T1's base settles in about 1 us) can follow the tone. It is the pair's nonlinearity with its bias held at the operating point, and it describes the macro near small signal only. The same cubic fitted to settled runs of the whole macro, in which the bias and the rail follow the tone, is the record `make settled_tone` of section 5, since those runs take about 12 minutes each. When cold and at tt the gain stays nearly flat up to -32 dBm and then falls steeply, more like a clip than a cubic, so the cubic's compression point lies far above the pair's own single-tone compression. When hot the clamp on c1 sits close to its bias (section 1). The pair's own compression point is the one to design with, and the two-tone record of section 5 is the intercept measured on the transistors. RESULTS_CUBIC
+The cubic comes from the pair's own tone runs, read within 30 ns of the tone's start, before the bias network (T1's base settles in about 1 us) can follow the tone. It is the pair's nonlinearity with its bias held at the operating point, and it describes the macro near small signal only. The same cubic fitted to settled runs of the whole macro, in which the bias and the rail follow the tone, is the record `make settled_tone` of section 5, since those runs take about 12 minutes each. When cold and at tt the gain stays nearly flat up to -32 dBm and then falls steeply, more like a clip than a cubic, so the cubic's compression point lies far above the pair's own single-tone compression. When hot the clamp on c1 sits close to its bias (section 1). The pair's own compression point is the one to design with, and the two-tone record of section 5 is the intercept measured on the transistors. With the bias held, the cubic's IIP3 lies 2.3 dB (tt), 4.6 dB (ss_cold) and 8.6 dB (ff_cold) below that of the settled tones of the same circuits (section 5). When hot the two cubics agree within 0.5 dB. The two-tone intercepts lie between the two cubics when cold and at tt, and all three agree within 0.7 dB when hot. The stretch row for IIP3 (-10 dBm) is met by the model at tt, ss_cold (by 0.001 dB) and ff_cold, and missed at ss_hot and ff_hot.
 
 The curves below sweep the mixer's noise figure for the macro at each corner, from the same run. The dashed line is the 10 dB that the table assumes.
 
@@ -157,7 +157,12 @@ The record below is `make two_tone` of 2026-12-25, started on the working tree o
 | ff_cold | 1 MHz | -7.29 dBm | 3.139 | 1.0000 | 65.0 dB |
 | ff_cold | 10 MHz | -8.76 dBm | 3.083 | 0.9999 | 76.6 dB |
 
-The settled single-tone record (`make settled_tone`) is the configuration `benches/linearity/settled_tone.toml`, which shares the five corners of the two-tone record and judges three rows of its own: the gain at -50 dBm (at least 13 dB), and, as stretch rows, the IIP3 (-10 dBm) and the input 1 dB compression (-20 dBm) of the cubic G(A) = G0 (1 + k A²) fitted to single tones at -50, -41 and -32 dBm on the whole macro. Each tone is read after 1.5 us, with `reltol=1e-6` and a 10 ps step, so the bias network and the rail have followed it. These are the runs that fitted the model's cubic until the model bench moved to the pair's short runs to fit the sign-off within its time. `make settled_tone` copies the run's tables into `benches/linearity/settled`, whatever the verdict. SETTLED_RECORD
+The settled single-tone record (`make settled_tone`) is the configuration `benches/linearity/settled_tone.toml`, which shares the five corners of the two-tone record and judges three rows of its own: the gain at -50 dBm (at least 13 dB), and, as stretch rows, the IIP3 (-10 dBm) and the input 1 dB compression (-20 dBm) of the cubic G(A) = G0 (1 + k A²) fitted to single tones at -50, -41 and -32 dBm on the whole macro. Each tone is read after 1.5 us, with `reltol=1e-6` and a 10 ps step, so the bias network and the rail have followed it. These are the runs that fitted the model's cubic until the model bench moved to the pair's short runs to fit the sign-off within its time. `make settled_tone` copies the run's tables into `benches/linearity/settled`, whatever the verdict. The record has not yet been run whole on this design. The one run that ended (started 2026-12-26 05:58 UTC on commit a681ba9, beside the crossing run, ten simulations sharing eight cores) ended SIGNOFF FAIL with no figure, because the first tone at every corner outlasted a 30-minute limit that the bench then set on each simulation. The bench now leaves the time-out to signoff, and the committed record is that failed run. Three other runs were stopped partway, to free the cores for the crossing record and the sign-off. The same three settled tones, with the same settling, step and levels, fitted the model's cubic in the clean-clone sign-off run of commit e2dbed1, whose circuits are the present ones. That run's cubic read the following.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| IIP3 at 1 GHz, cubic of settled tones (dBm) | -6.19 | -5.37 | -15.32 | -17.54 | -0.28 |
+| Input 1 dB compression at 1 GHz, same cubic (dBm) | -15.79 | -15.00 | -24.94 | -27.16 | -9.57 |
 
 The 1 MHz spacing reads 0.9 to 1.5 dB above the 10 MHz one when cold and at tt, where the beat moves the bias and the rail, and the two agree within 0.02 dB when hot, where the clamp near c1 sets the intercept. The stretch row (-10 dBm) is met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot (section 9). The two-tone intercept lies 1.4 to 8.5 dB below the cubic when cold and at tt, where the cubic misses the clip, and within 0.2 dB of it when hot.
 

@@ -102,6 +102,9 @@ Fitted on the whole macro after 1.5 us of settling, the model bench took 34 minu
 ### 5.6 Sign-off over its time budget
 With the three settled tones the model bench still took 35 to 45 minutes a corner, and `make check` took 3019 s on a clean clone on 8 cores, over the 30 minutes allowed. The model's cubic is now fitted from the pair's own tone runs (-50 to -32 dBm, read from 15 to 30 ns, bias held at its operating point), which the bench already made for the pair's compression point, and those runs take a 10 ps step instead of 1 ps. At tt the step read IIP3 and both compression points within 0.012 dB of the 1 ps runs, and the model bench took 4 minutes instead of 24. The settled runs of the whole macro moved to `make settled_tone`, a record of their own beside the two-tone record.
 
+### 5.7 Crossing decks without the powered-down start
+The crossing decks wake_level, wake_vref_low and wake_vref_step start with VDD33 already at its level but did not include `benches/asleep.inc`, which the wake bench had been given for exactly this case. At ss_cold their operating point failed (timestep too small at an npn13G2 of the core) and ngspice made no run, so the crossing run started on commit 1e349c0 has no figure for any of them at ss_cold. They include the start now, and a test holds every macro deck on a steady supply to an operating-point start.
+
 ## 6. Limits missed after three attempts
 
 ### 6.1 S11 at fast and cold
