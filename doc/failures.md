@@ -105,6 +105,9 @@ With the three settled tones the model bench still took 35 to 45 minutes a corne
 ### 5.7 Crossing decks without the powered-down start
 The crossing decks wake_level, wake_vref_low and wake_vref_step start with VDD33 already at its level but did not include `benches/asleep.inc`, which the wake bench had been given for exactly this case. At ss_cold their operating point failed (timestep too small at an npn13G2 of the core) and ngspice made no run, so the crossing run started on commit 1e349c0 has no figure for any of them at ss_cold. They include the start now, and a test holds every macro deck on a steady supply to an operating-point start.
 
+### 5.8 Strong-input runs past the bench time-out
+In a clean-clone run of `.ci/run` on commit aa175ad, made while the crossing run shared the machine (thirteen simulations on eight cores), two of the five wake_strong runs had not ended after signoff's 30-minute time-out, and the row hbt_vce_strong failed for want of a figure. The macro's transient benches (wake, wake_strong, and the crossing wake decks) now have a 60-minute time-out. A run that hangs still fails.
+
 ## 6. Limits missed after three attempts
 
 ### 6.1 S11 at fast and cold
