@@ -35,7 +35,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - A -30 dBm tone drives T1 past 1.5 V at ss_cold and compresses the measured gain.
      - serious
      - Cascode holds T1 near 0.7 V. The wake tone is -40 dBm.
-     - Row hbt_vce (wake bench, every corner) and the project's row hbt_vce_strong at -20 dBm. The large-signal steps set the largest input at -9 dBm at ss_cold and -15 dBm at ff_cold before the constant-gm bias, and were not run on it (README, section 5).
+     - Row hbt_vce (wake bench, every corner) and the project's row hbt_vce_strong at -20 dBm. The large-signal steps set the largest input at -9 dBm at ss_cold and -15 dBm at ff_cold before the constant-gm bias. On it the crossing run gave the steps only at ff_cold up to -24 dBm (1.368 V), so no largest input is stated (README, section 5).
    * - DR3
      - The replica cannot charge Cin and CF in time, so Ic1 arrives after 1.5 us and Vce1 peaks at 1.61 V.
      - serious
@@ -146,7 +146,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The crossing runs were a runner and parser of the project's own around signoff sim.
      - minor
      - benches/crossings/crossings.toml includes the macro's sign-off configuration, adds the four crossing corners, the stress benches and the large-signal steps as rows, and is judged by signoff run. Its table is doc/crossings.md.
-     - make crossings. On the constant-gm design only the core-alone configuration was run whole (doc/crossings.md), and the macro configuration is open in signoff/pending.
+     - make crossings, run whole on the constant-gm design (doc/crossings.md): the core-alone configuration passed, and the macro configuration's misses and unmeasured rows stand in signoff/pending.
    * - DR20
      - The ripple row sees mostly Cout's high-pass into 50 ohm. The regulator alone rejects only 14 to 15.5 dB at 85 C, so VDD33 ripple modulates the gain through VREG.
      - serious
@@ -191,7 +191,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The largest Vce peaks near -24 dBm (1.498 V at ff_hot), where T2 is cut off for part of each cycle, not at the -20 dBm of the row.
      - serious
      - open. T2's own bias and a clamp that keeps it conducting, rows at -24 and -8 dBm when hot and cold, and a level sweep.
-     - The crossing configuration's steps at ss_cold and ff_cold include -24 dBm (doc/crossings.md). No row holds the hot levels yet.
+     - The crossing configuration's steps include -24 dBm at ss_cold and ff_cold, 1.368 V at ff_cold in its last run (ss_cold gave no figure, doc/failures.md, section 5.7). No row holds the hot levels yet.
    * - DR30
      - When hot, T2's bias is what VREG - Ic1·RC1 leaves at c1, so T1-to-replica mismatch moves it steeply. The wake bench's largest Vce passed 1.5 V in 3 of 10 mismatch samples at ss_hot on the core's schematic.
      - serious

@@ -96,7 +96,7 @@ The curves below come from the same sign-off run, drawn by `doc/plots.py` (`make
 
 The crossing corners (fast and hot at 3.0 V, slow and cold at 3.6 V, and passives against transistors), the stress runs at ss_cold (slowest and fastest rail ramps, EN toggled during the precharge, VREF stepping after PRE) and the large-signal steps are judged outside CI by `signoff run` on `benches/crossings/crossings.toml`. That configuration includes the macro's sign-off configuration, so each row of the specification and of the project that holds at every corner is held at the crossings too, and adds the stress and large-signal rows and the PTAT cell's start-up under the slowest and fastest rail ramps. `benches/crossings/crossings_core.toml` does the same for the drawn core alone. `make crossings` runs both and copies their tables to `doc/crossings.md`, failures included.
 
-On the constant-gm design only the core-alone configuration was run whole (S21 of 15.84 dB or more at the nine corners). The macro configuration takes about 750 CPU-minutes, most of them the settled model bench at nine corners, and was not run. Of its rows, the two rail-ramp stress benches were run alone at ss_cold with `signoff sim`: both wake in time (339 and 535 ns) with the PTAT cell within 0.25 % of its final current, and both overshoot the regulated range by 4.5 mV (2.0545 and 2.0547 V peak), because the rail damper lets go as the rail arrives. Both items stand in section 9.
+Both configurations were run whole by `make crossings`, started on 2026-12-26 at 05:02 UTC on commit 1e349c0, with the circuits of the present design. The core-alone configuration ended SIGNOFF PASS, with S21 of 15.84 dB or more at the nine corners. The macro configuration ended SIGNOFF FAIL, and every row that it missed or could not measure stands in section 9. Every locked row, and every row of the project's own that the sign-off configuration holds, was met at all nine corners, except the -20 dBm row at ff_cold, whose run passed signoff's 30-minute time-out with up to thirteen simulations sharing the machine's eight cores (the other eight corners read 1.370 to 1.485 V). The supply-ramp and power-down stress runs held every limit except the VREG peak of the two rail ramps (2.0545 and 2.0547 V against 2.05 V). The stress runs with VREF low or stepping and every large-signal step at ss_cold gave no figure, because those three decks lacked the powered-down operating-point start that the wake bench has, and at ff_cold the steps from -21 dBm up passed the time-out. The decks have the start and a 60-minute time-out now, and were not run again. The model bench of that run still fitted its cubic from 1 ps tone runs at five corners, and took the 10 ps runs at the four crossing corners, because the bench changed in the working tree while the run went on.
 
 ## 4 Behavioural model
 
@@ -166,7 +166,7 @@ The settled single-tone record (`make settled_tone`) is the configuration `bench
 
 The 1 MHz spacing reads 0.9 to 1.5 dB above the 10 MHz one when cold and at tt, where the beat moves the bias and the rail, and the two agree within 0.02 dB when hot, where the clamp near c1 sets the intercept. The stretch row (-10 dBm) is met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot (section 9). The two-tone intercept lies 1.4 to 8.5 dB below the cubic when cold and at tt, where the cubic misses the clip, and within 0.2 dB of it when hot.
 
-The largest input was last stepped on the design before the constant-gm bias, with the wake bench from a -30 dBm tone upward in 3 dB steps at ss_cold and at fast and cold, in the large-signal part of the crossing record then (run on 2026-12-25 at 16:08 UTC on commit 74f2177). Every Vce stayed at or below 1.5 V up to -9 dBm at ss_cold and -15 dBm at ff_cold. The crossing configuration now holds these steps as the bench wake_level. They were not run on the constant-gm design, whose hot clamp sits closer to c1, so the largest input is not stated for it. The -20 dBm row hbt_vce_strong holds at every corner (1.478 V at worst).
+The largest input was last stepped on the whole range on the design before the constant-gm bias, with the wake bench from a -30 dBm tone upward in 3 dB steps at ss_cold and at fast and cold (run on 2026-12-25 at 16:08 UTC on commit 74f2177). Every Vce stayed at or below 1.5 V up to -9 dBm at ss_cold and -15 dBm at ff_cold. On the present design the crossing run of section 3 gave the steps only at ff_cold and up to -24 dBm, with largest Vce of 1.245 V (-30 dBm), 1.295 V (-27 dBm) and 1.368 V (-24 dBm), so the largest input is not stated for it. The -20 dBm row hbt_vce_strong holds at every corner of the sign-off (1.478 V at worst).
 
 ## 6 Layout
 
@@ -241,4 +241,4 @@ Longer runs are make targets outside CI: `make schematic` (every macro bench on 
 
 ## 9 Open items
 
-Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. Now that is the clamp's knee when hot, the aims for compression and for S11 at ss_hot that follow from it and from RF's centring, the crossing configuration of the macro, which has not been run whole on this design, the VREG peak of the two rail-ramp stress runs and the stress run with VREF arriving after EN, two budgets of the regulator (its crossover window and its own rejection) that no specification row checks, the CI time, and a row marked 'tool:' for the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The stretch row for IIP3 is printed by every sign-off run and gates nothing, and it stands in the list as well. The design review's DR20 to DR22 (the regulator's own rejection, the model written as its equations, the ground that the macro needs) are later work. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
+Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. The specification's programmable-gain version is not built. Three findings of the design review on the constant-gm design are open: the rail damper's rhigh resistors, which the specification does not allow (DR31), the wake-up Vce that passes 1.5 V under mismatch at ss_hot (DR30), and VREG's peak above 2.05 V in every ordinary wake-up (DR32). The clamp's knee misses its margin when hot, after three recorded attempts, and the aims for compression and for S11 at ss_hot follow from it and from RF's centring. Of the crossing record, the rows that the last run missed or could not measure stand there with their cause: the VREG peak of the two rail-ramp stress runs, the stress runs with VREF low or stepping and the large-signal steps, whose decks have been mended since, and the -20 dBm run at ff_cold. The settled single-tone record has not been run whole, and the sign-off takes longer than 30 minutes. Two budgets of the regulator (its crossover window and its own rejection) are missed, though no specification row checks them, and a row marked 'tool:' covers the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The stretch row for IIP3 is printed by every sign-off run and gates nothing, and it stands in the list as well. The design review's DR20 to DR22 and DR24 to DR33 are later work, each named in `doc/design_review.rst`. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
