@@ -50,7 +50,7 @@ VREF must be present before EN rises. With VREF late, the precharge ends at once
 
 ## 3 Results
 
-The table below comes from the run of `signoff run signoff/lna.toml` in the clean-clone CI run of commit e2dbed1 on 2026-12-25 (`.ci/run` with an empty HOME), at the five corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and ff_cold (3.6 V, -40 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The run ended SIGNOFF PASS, and the items still open are in section 9. The table is written by `python3 doc/results.py build/signoff/lna` from the run's spec/values.csv. No run of the whole configuration on the core's schematic was made for this commit, so the table has no schematic column.
+The table below comes from the run of `signoff run signoff/lna.toml` in the clean-clone CI run of commit 848b4d1 on 2026-12-26 (`.ci/run` with an empty HOME), at the five corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and ff_cold (3.6 V, -40 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The run ended SIGNOFF PASS, and the items still open are in section 9. The table is written by `python3 doc/results.py build/signoff/lna` from the run's spec/values.csv. No run of the whole configuration on the core's schematic was made for this commit, so the table has no schematic column.
 
 <!-- results table, written by doc/results.py -->
 | Figure | Limit | Unit | From | tt | ss_cold | ss_hot | ff_hot | ff_cold |
@@ -69,7 +69,7 @@ The table below comes from the run of `signoff run signoff/lna.toml` in the clea
 | Phase margin of the feedback pair's loop, source open and 50 ohm | ≥ 45 | deg | extracted | 77.99 | 77.72 | 78.94 | 78.88 | 77.88 |
 | Phase margin of the regulator loop | ≥ 45 | deg | extracted | 91.05 | 92.89 | 89.91 | 89.63 | 91.8 |
 | Model gain at 1 GHz against the transistors | ≤ 0.5 | dB | model against extracted | 0.002035 | 0.001872 | 0.002319 | 0.002371 | 0.001969 |
-| Input IP3 at 1 GHz, from the model (stretch) | ≥ -10 | dBm | model | -6.19 | -5.37 | -15.32 | -17.54 | -0.2773 |
+| Input IP3 at 1 GHz, from the model (stretch) | ≥ -10 | dBm | model | -8.503 | -9.999 | -15.6 | -18.03 | -8.906 |
 | S21, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≥ 13 | dB | extracted | 15.83 |  |  |  |  |
 | S11, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≤ -10 | dB | extracted | -12.1 |  |  |  |  |
 | Largest settled HBT collector-emitter voltage, mismatch (20 samples, worst) | ≤ 1.5 | V | extracted | 1.295 |  |  |  |  |
@@ -84,7 +84,7 @@ Rows of the project's own close the table: the -20 dBm wake run, the wake run wi
 
 The wake-up time is set by the soft-start ramp. The rail starts to move about 60 ns after the EN edge, and then approaches its final value slowly, so at ss_hot PRE ends (FB near 90 % of VREF) about 590 ns after the edge. When FAST falls, VREG steps up by about 0.1 V and the gain is within 0.5 dB of final some 10 ns later.
 
-The curves below come from the same sign-off run, drawn by `doc/plots.py` (`make plots`) from the clean-clone run folder, and the layout plot by `layout/plot_layout.py` from the same GDS.
+The curves below come from the clean-clone sign-off run of commit e2dbed1 on 2026-12-25, whose circuits and layout are the present ones, drawn by `doc/plots.py` (`make plots`) from that run's folder, and the layout plot by `layout/plot_layout.py` from the same GDS. They were not drawn again from the run of the table.
 
 ![S-parameters over the five corners](doc/sparam.png)
 
@@ -118,10 +118,10 @@ In the same run the bench simulates the whole macro, with the pads and ports of 
 |---|---|---|---|---|---|---|---|
 | Gain at 1 GHz | dB | model | 16.99 | 16.78 | 16.4 | 17.08 | 17.4 |
 | Gain at 1 GHz, whole macro | dB | extracted | 16.99 | 16.78 | 16.4 | 17.08 | 17.4 |
-| IIP3 at 1 GHz, cubic | dBm | model | -6.19 | -5.371 | -15.32 | -17.54 | -0.2773 |
+| IIP3 at 1 GHz, cubic | dBm | model | -8.503 | -9.999 | -15.6 | -18.03 | -8.906 |
 | IIP3 at 1 GHz, two tones on the whole macro, 1 / 10 MHz apart | dBm | extracted | -7.616 / -8.571 | -8.608 / -9.885 | -15.33 / -15.32 | -17.34 / -17.36 | -7.286 / -8.756 |
-| Input 1 dB compression at 1 GHz, cubic | dBm | model | -15.79 | -15 | -24.94 | -27.16 | -9.573 |
-| Input 1 dB compression at 1 GHz, pair alone, single tone | dBm | extracted | -24.46 | -22.64 | -28.39 | -28.85 | -22.09 |
+| Input 1 dB compression at 1 GHz, cubic | dBm | model | -18.1 | -19.62 | -25.22 | -27.65 | -18.53 |
+| Input 1 dB compression at 1 GHz, pair alone, single tone | dBm | extracted | -24.46 | -22.63 | -28.39 | -28.85 | -22.09 |
 | Noise figure at 1 GHz | dB | model | 1.623 | 1.465 | 2.098 | 1.73 | 1.172 |
 | Noise figure, worst of 0.3 to 3 GHz | dB | model | 1.834 | 1.677 | 2.388 | 2.074 | 1.459 |
 | Noise figure, worst of 0.3 to 3 GHz, whole macro | dB | extracted | 1.834 | 1.678 | 2.389 | 2.074 | 1.459 |
@@ -134,7 +134,7 @@ The model's gain is within 0.002 dB of the whole macro at every corner, because 
 
 The cubic comes from the pair's own tone runs, read within 30 ns of the tone's start, before the bias network (T1's base settles in about 1 us) can follow the tone. It is the pair's nonlinearity with its bias held at the operating point, and it describes the macro near small signal only. The same cubic fitted to settled runs of the whole macro, in which the bias and the rail follow the tone, is the record `make settled_tone` of section 5, since those runs take about 12 minutes each. When cold and at tt the gain stays nearly flat up to -32 dBm and then falls steeply, more like a clip than a cubic, so the cubic's compression point lies far above the pair's own single-tone compression. When hot the clamp on c1 sits close to its bias (section 1). The pair's own compression point is the one to design with, and the two-tone record of section 5 is the intercept measured on the transistors. With the bias held, the cubic's IIP3 lies 2.3 dB (tt), 4.6 dB (ss_cold) and 8.6 dB (ff_cold) below that of the settled tones of the same circuits (section 5). When hot the two cubics agree within 0.5 dB. The two-tone intercepts lie between the two cubics when cold and at tt, and all three agree within 0.7 dB when hot. The stretch row for IIP3 (-10 dBm) is met by the model at tt, ss_cold (by 0.001 dB) and ff_cold, and missed at ss_hot and ff_hot.
 
-The curves below sweep the mixer's noise figure for the macro at each corner, from the same run. The dashed line is the 10 dB that the table assumes.
+The curves below sweep the mixer's noise figure for the macro at each corner, from the run of commit e2dbed1, whose model differs from the present one only in its cubic. The dashed line is the 10 dB that the table assumes.
 
 ![Cascaded noise figure against the mixer's](doc/cascade.png)
 
@@ -170,7 +170,7 @@ The largest input was last stepped on the whole range on the design before the c
 
 ## 6 Layout
 
-The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit e2dbed1 ended SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match (73 devices and 5 ports), and S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.84 dB or more (ss_hot) at every corner on the extracted netlist.
+The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit 848b4d1 ended SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match (73 devices and 5 ports), and S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.84 dB or more (ss_hot) at every corner on the extracted netlist.
 
 ![Drawn core, 348.3 by 286.9 um](doc/layout.png)
 
@@ -237,7 +237,7 @@ Two commands set up and run everything on a fresh machine.
 | `make`       | installs the Python packages, draws the core, runs the nine macro benches at tt side by side without the mismatch samples, and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations side by side, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` and `make settled_tone` (the two-tone rows and the settled single-tone cubic of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results` and `benches/linearity/settled`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). CI_TIME_SENTENCE
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` and `make settled_tone` (the two-tone rows and the settled single-tone cubic of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results` and `benches/linearity/settled`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 1948 s in `make check` on 8 cores, on commit 848b4d1, over the 30 minutes that the project allows it (section 9). Its first minutes shared the machine with the end of the crossing run. Its simulations added up to 238 minutes, of which the twenty transient runs of the whole macro took 213 (wake at five corners 50, wake_strong 74, the ten mismatch samples of wake at ss_cold 89) and the model bench 16 (about 3 minutes a corner), and the last two mismatch samples ran alone for their final minutes. Its figures are those of the tables in sections 3 and 4.
 
 ## 9 Open items
 
