@@ -121,7 +121,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - VREF arriving after EN skips the fast start and VREG follows VREF up.
      - minor
      - None in the circuit. The datasheet states that VREF must be present before EN rises.
-     - Datasheet, section 2. A late VREF run is kept in doc/crossings.md.
+     - Datasheet, section 2. The late-VREF stress run of the crossing configuration wakes in 1244.5 ns at ss_cold, run alone on the present design.
    * - DR16
      - Settled, the c1 clamp sat at a Vbe of 0.58 to 0.66 V, so at 85 C it conducted and clipped c1 0.1 to 0.2 V below its bias, which set the compression and the IIP3 when hot.
      - serious

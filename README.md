@@ -46,7 +46,7 @@ The macro has six pins.
 | RFIN  | input     | 50 ohm RF input, AC-coupled inside                           |
 | RFOUT | output    | RF output into 50 ohm, AC-coupled inside                     |
 
-VREF must be present before EN rises. With VREF late, the precharge ends at once and VREG follows VREF up at the loop's pace. In the stress run at ss_cold with VREF rising from 200 to 300 ns after the EN edge, the gain was back within 0.5 dB only 1080 ns after the edge (the crossing record before the constant-gm bias). EN may be tied to VDD33, and the rail then starts once VDD33 passes about 2.64 V.
+VREF must be present before EN rises. With VREF late, the precharge ends at once and VREG follows VREF up at the loop's pace. In the stress run at ss_cold with VREF rising from 200 to 300 ns after the EN edge, the gain was back within 0.5 dB only 1244.5 ns after the edge (the deck wake_vref_low run alone with `signoff sim` on commit 9e86af4), with every Vce at or below 1.24 V and VREG at or below 2.03 V. EN may be tied to VDD33, and the rail then starts once VDD33 passes about 2.64 V.
 
 ## 3 Results
 
@@ -96,7 +96,7 @@ The curves below come from the clean-clone sign-off run of commit e2dbed1 on 202
 
 The crossing corners (fast and hot at 3.0 V, slow and cold at 3.6 V, and passives against transistors), the stress runs at ss_cold (slowest and fastest rail ramps, EN toggled during the precharge, VREF stepping after PRE) and the large-signal steps are judged outside CI by `signoff run` on `benches/crossings/crossings.toml`. That configuration includes the macro's sign-off configuration, so each row of the specification and of the project that holds at every corner is held at the crossings too, and adds the stress and large-signal rows and the PTAT cell's start-up under the slowest and fastest rail ramps. `benches/crossings/crossings_core.toml` does the same for the drawn core alone. `make crossings` runs both and copies their tables to `doc/crossings.md`, failures included.
 
-Both configurations were run whole by `make crossings`, started on 2026-12-26 at 05:02 UTC on commit 1e349c0, with the circuits of the present design. The core-alone configuration ended SIGNOFF PASS, with S21 of 15.84 dB or more at the nine corners. The macro configuration ended SIGNOFF FAIL, and every row that it missed or could not measure stands in section 9. Every locked row, and every row of the project's own that the sign-off configuration holds, was met at all nine corners, except the -20 dBm row at ff_cold, whose run passed signoff's 30-minute time-out with up to thirteen simulations sharing the machine's eight cores (the other eight corners read 1.370 to 1.485 V). The supply-ramp and power-down stress runs held every limit except the VREG peak of the two rail ramps (2.0545 and 2.0547 V against 2.05 V). The stress runs with VREF low or stepping and every large-signal step at ss_cold gave no figure, because those three decks lacked the powered-down operating-point start that the wake bench has, and at ff_cold the steps from -21 dBm up passed the time-out. The decks have the start and a 60-minute time-out now, and were not run again. The model bench of that run still fitted its cubic from 1 ps tone runs at five corners, and took the 10 ps runs at the four crossing corners, because the bench changed in the working tree while the run went on.
+Both configurations were run whole by `make crossings`, started on 2026-12-26 at 05:02 UTC on commit 1e349c0, with the circuits of the present design. The core-alone configuration ended SIGNOFF PASS, with S21 of 15.84 dB or more at the nine corners. The macro configuration ended SIGNOFF FAIL, and every row that it missed or could not measure stands in section 9. Every locked row, and every row of the project's own that the sign-off configuration holds, was met at all nine corners, except the -20 dBm row at ff_cold, whose run passed signoff's 30-minute time-out with up to thirteen simulations sharing the machine's eight cores (the other eight corners read 1.370 to 1.485 V). The supply-ramp and power-down stress runs held every limit except the VREG peak of the two rail ramps (2.0545 and 2.0547 V against 2.05 V). The stress runs with VREF low or stepping and every large-signal step at ss_cold gave no figure, because those three decks lacked the powered-down operating-point start that the wake bench has, and at ff_cold the steps from -21 dBm up passed the time-out. The decks have the start and a 60-minute time-out now. Of them only wake_vref_low was run again, alone at ss_cold with `signoff sim` (section 2). The model bench of that run still fitted its cubic from 1 ps tone runs at five corners, and took the 10 ps runs at the four crossing corners, because the bench changed in the working tree while the run went on.
 
 ## 4 Behavioural model
 
