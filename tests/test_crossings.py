@@ -3,6 +3,7 @@
 # Crossing post scripts on known inputs
 # ------------------------------------------------------------------------------
 
+import glob
 import os
 import re
 import sys
@@ -194,15 +195,11 @@ def test_stress_power_down_refuses_a_window_on_an_earlier_burst(run_dir):
 # ------------------------------------------------------------------------------
 
 def macro_decks():
-    folders = ["benches", os.path.join("benches", "crossings"), os.path.join("benches", "linearity")]
-    for folder in folders:
-        for name in sorted(os.listdir(os.path.join(ROOT, folder))):
-            if name.endswith(".sp"):
-                path = os.path.join(ROOT, folder, name)
-                with open(path) as handle:
-                    text = handle.read()
-                if "lna_top" in text:
-                    yield os.path.join(folder, name), text
+    for path in sorted(glob.glob(os.path.join(ROOT, "benches", "**", "*.sp"), recursive=True)):
+        with open(path) as handle:
+            text = handle.read()
+        if "lna_top" in text:
+            yield os.path.relpath(path, ROOT), text
 
 
 def test_macro_decks_on_a_steady_supply_start_from_a_known_state():
