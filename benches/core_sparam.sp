@@ -14,12 +14,23 @@ VP2    rfout  0      dc 0 ac 1 portnum 2 z0 50
 CPADO  rfout  0      100f
 XCORE  vreg   rfin   rfout  fast  0  lna_core
 
+* A copy of the c1 clamp at 25 uA, its knee current, for the knee's depth
+* below c1
+IKNEE  vreg   knee   25u
+XQKNEE knee   knee   0      0      npn13G2  Nx=4
+
+* The PTAT cell's settled values at tt, which keep the solver off the cell's
+* zero-current state. The extracted core found no operating point at ff_hot
+* without them, and none at ff_cold with the rest of the core set as well.
+.nodeset v(xcore.na)=0.77 v(xcore.pg)=0.94 v(xcore.ne)=0.075 v(xcore.nsd)=1.07
 .options rshunt=1e12
 
 .control
 op
 let ivreg_ma = -i(vreg)*1e3
 echo "ivreg_ma = $&ivreg_ma"
+let knee_below_c1_v = v(xcore.c1) - v(xcore.clb) + v(knee)
+echo "knee_below_c1_v = $&knee_below_c1_v"
 
 sp dec 40 100meg 10g
 let s21db = db(s_2_1)

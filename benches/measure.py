@@ -363,6 +363,26 @@ def first_falling_edge(time, signal, threshold, after=0.0):
     return first_rising_edge(time, -np.asarray(signal, dtype=float), -threshold, after)
 
 
+def bursts(time, signal, threshold):
+    """(rise, fall) of every pulse above a threshold, in order. A pulse still
+    high at the end of the run has no fall and is left out."""
+    time = np.asarray(time, dtype=float)
+    signal = np.real(np.asarray(signal))
+    above = signal >= threshold
+    rises = []
+    falls = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        a, b = signal[index], signal[index + 1]
+        moment = float(time[index] + (threshold - a) / (b - a) * (time[index + 1] - time[index]))
+        (rises if b > a else falls).append(moment)
+    pairs = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if later:
+            pairs.append((rise, later[0]))
+    return pairs
+
+
 def cycle_gain_db(time, output, carrier_hz, source_amplitude, start, stop, samples=64):
     """Gain per carrier cycle, 20 log10(2 |Vout| / Vs), with cycle mid-times.
 
@@ -466,6 +486,19 @@ def settled_error_pct(time, values, final_start, final_stop, after):
     grid = np.union1d(time[(time > after) & (time < final_stop)], [after, final_stop])
     samples = np.interp(grid, time, values)
     return float(np.max(np.abs(samples - final)) / final * 100)
+
+
+def window_max(time, values, start, stop):
+    """Largest value of a waveform over a window, its edges interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.real(np.asarray(values))
+    if stop <= start or start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError("window outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    samples = np.interp(grid, time, values)
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("waveform not finite in the window")
+    return float(np.max(samples))
 
 
 def window_mean(time, values, start, stop):

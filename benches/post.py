@@ -29,6 +29,12 @@ FINAL_WINDOW_S = 200e-9
 SETTLED_WINDOW_S = 2e-6
 EDGE_GUARD_S = 10e-9
 WAKE_WINDOW_S = 1e-6
+# VREG fell below 0.1 V within 100 ns of EN falling in the wake runs at tt and
+# ff_hot, so 200 ns holds the whole power-down edge
+POWER_DOWN_WINDOW_S = 200e-9
+POWER_DOWN_RAIL_SHARE = 0.25
+LEVELS_DBM = (-24.0, -8.0)
+LEVEL_TOLERANCE = 0.01
 # The PTAT cell's emitter node carries its current over RPTAT
 BIAS_NODE = "v(xdut.xcore.ne)"
 
@@ -37,6 +43,20 @@ def source_amplitude(dbm, ohm=SOURCE_OHM):
     """Open-circuit amplitude of a source whose available power is dbm."""
     watts = 10 ** (dbm / 10) * 1e-3
     return (8 * ohm * watts) ** 0.5
+
+
+def level_name(dbm):
+    return f"m{-dbm:g}" if dbm < 0 else f"p{dbm:g}"
+
+
+def power_down_end(fall, following):
+    """End of the window that holds the power-down edge after EN falls."""
+    stop = fall + POWER_DOWN_WINDOW_S
+    if stop > following * (1 + 1e-12):
+        raise measure.MeasureError(
+            f"the power-down window after EN falls at {fall * 1e9:.1f} ns ends "
+            f"past {following * 1e9:.1f} ns")
+    return stop
 
 
 def macro_hbts(run_dir, root="."):
@@ -97,6 +117,7 @@ def wake(run_dir, raw_name="wake.raw", source_dbm=SOURCE_DBM):
     rise = measure.first_rising_edge(time, enable, half)
     fall = measure.first_falling_edge(time, enable, half, after=rise)
     start = fall - FINAL_WINDOW_S
+    power_down_end(fall, time[-1])
 
     centres, gains = measure.cycle_gain_db(
         time, measure.column(vectors, "v(rfout)"), CARRIER_HZ,
@@ -104,6 +125,7 @@ def wake(run_dir, raw_name="wake.raw", source_dbm=SOURCE_DBM):
     final = float(np.mean(gains[centres > start]))
     settle = measure.settling_time(centres, gains, final, SETTLE_DB, rise, 1 / CARRIER_HZ)
 
+    rail = measure.column(vectors, "v(xdut.vreg)")
     supply_current = -measure.column(vectors, "i(vdd)")
     power = measure.window_mean(time, supply * supply_current, start, fall)
     bias_error = measure.settled_error_pct(time, measure.column(vectors, BIAS_NODE),
@@ -112,7 +134,8 @@ def wake(run_dir, raw_name="wake.raw", source_dbm=SOURCE_DBM):
         "gain_db": final,
         "t_wake_ns": settle * 1e9,
         "vce_max_v": measure.vce_max(macro_hbts(run_dir), vectors),
-        "vreg_v": measure.window_mean(time, measure.column(vectors, "v(xdut.vreg)"), start, fall),
+        "vreg_v": measure.window_mean(time, rail, start, fall),
+        "vreg_peak_v": measure.window_max(time, rail, rise, fall),
         "p_active_mw": power * 1e3,
         "bias_error_pct": bias_error,
     }
@@ -121,6 +144,41 @@ def wake(run_dir, raw_name="wake.raw", source_dbm=SOURCE_DBM):
 def wake_strong(run_dir):
     figures = wake(run_dir, "wake_strong.raw", STRONG_DBM)
     return {name: figures[name] for name in ("gain_db", "vce_max_v", "vreg_v", "bias_error_pct")}
+
+
+def wake_levels(run_dir):
+    vectors = measure.read_raw(os.path.join(run_dir, "wake_levels.raw"))
+    time = np.real(measure.column(vectors, "time"))
+    supply = np.real(measure.column(vectors, "v(vdd)"))
+    source = np.real(measure.column(vectors, "v(source)"))
+    rail = np.real(measure.column(vectors, "v(xdut.vreg)"))
+    pulses = measure.bursts(time, measure.column(vectors, "v(en)"), float(np.max(supply)) / 2)
+    if len(pulses) != len(LEVELS_DBM):
+        raise measure.MeasureError(f"{len(pulses)} wake-ups in the run, {len(LEVELS_DBM)} expected")
+
+    hbts = macro_hbts(run_dir)
+    figures = {}
+    for index, ((rise, fall), level) in enumerate(zip(pulses, LEVELS_DBM)):
+        following = pulses[index + 1][0] if index + 1 < len(pulses) else time[-1]
+        stop = power_down_end(fall, following)
+
+        # Both the burst and the rail are checked, so that a swapped level or
+        # a window that ends before the macro is down cannot pass.
+        burst = (time >= rise) & (time <= fall)
+        swing = (float(np.max(source[burst])) - float(np.min(source[burst]))) / 2
+        expected = source_amplitude(level)
+        if abs(swing / expected - 1) > LEVEL_TOLERANCE:
+            raise measure.MeasureError(
+                f"source swings {swing * 1e3:.4g} mV in wake-up {index + 1}, "
+                f"{level:g} dBm is {expected * 1e3:.4g} mV")
+        settled = measure.window_mean(time, rail, fall - FINAL_WINDOW_S, fall)
+        if np.interp(stop, time, rail) > POWER_DOWN_RAIL_SHARE * settled:
+            raise measure.MeasureError(f"VREG still up at the end of wake-up {index + 1}")
+
+        inside = (time >= rise) & (time <= stop)
+        window = {name: values[inside] for name, values in vectors.items()}
+        figures[f"vce_max_{level_name(level)}_v"] = measure.vce_max(hbts, window)
+    return figures
 
 
 def power_down(run_dir):
@@ -168,6 +226,7 @@ BENCHES = {
     "ripple": ripple,
     "wake": wake,
     "wake_strong": wake_strong,
+    "wake_levels": wake_levels,
     "power_down": power_down,
     "power_up": power_up,
 }

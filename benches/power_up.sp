@@ -25,6 +25,7 @@ save v(en) v(vdd) i(vdd) v(xdut.vreg)
 save v(xdut.xcore.c1) v(xdut.xcore.e1c) v(xdut.xcore.cb) v(xdut.xcore.na)
 save v(xdut.xcore.pg) v(xdut.xcore.ne)
 save v(xdut.xcore.c2) v(xdut.xcore.ve2) v(xdut.xcore.repc) v(xdut.xcore.hold)
+save v(xdut.xcore.se1) v(xdut.xcore.se2) v(xdut.xcore.sr) v(xdut.xcore.ser)
 
 * A 5 ns step limit stalled in the HBT self-heating as the regulator started.
 tran 1n 14u 0 1n

@@ -4,12 +4,13 @@
 *-------------------------------------------------------------------------------
 * The precharge latch has two states at DC with EN held high, and the
 * operating point of the whole macro fails in some mismatch samples without a
-* start. These are the settled values that the wake bench reaches at tt.
+* start. These are the settled values of the core at tt.
 .nodeset v(xdut.pre)=0 v(xdut.fast)=0
 .nodeset v(xdut.vreg)=2.0 v(xdut.fb)=1.2
-.nodeset v(xdut.xcore.base)=0.80 v(xdut.xcore.repc)=0.80 v(xdut.xcore.e1c)=0.59
-.nodeset v(xdut.xcore.c1)=1.26 v(xdut.xcore.cb)=1.44 v(xdut.xcore.c2)=1.38
-.nodeset v(xdut.xcore.ve2)=0.42 v(xdut.xcore.clb)=1.76
+.nodeset v(xdut.xcore.base)=0.80 v(xdut.xcore.repc)=0.80 v(xdut.xcore.e1c)=0.67
+.nodeset v(xdut.xcore.c1)=1.56 v(xdut.xcore.cb)=1.51 v(xdut.xcore.c2)=1.55
+.nodeset v(xdut.xcore.ve2)=0.72 v(xdut.xcore.clb)=1.71
+.nodeset v(xdut.xcore.sb)=1.07 v(xdut.xcore.sr)=1.08
 .nodeset v(xdut.xcore.na)=0.77 v(xdut.xcore.pg)=0.94 v(xdut.xcore.ne)=0.075
 .nodeset v(xdut.xcore.nsd)=1.07 v(xdut.xcore.ok)=1.99 v(xdut.xcore.su)=0
 .nodeset v(xdut.xout.dgate)=0.68 v(xdut.xout.dref)=0.68 v(xdut.xout.ddrain)=1.2 v(xdut.gate)=1.45

@@ -27,8 +27,13 @@ save v(en) v(vdd) i(vdd) v(rfout) v(xdut.vreg)
 save v(xdut.xcore.c1) v(xdut.xcore.e1c) v(xdut.xcore.cb) v(xdut.xcore.na)
 save v(xdut.xcore.pg) v(xdut.xcore.ne)
 save v(xdut.xcore.c2) v(xdut.xcore.ve2) v(xdut.xcore.repc) v(xdut.xcore.hold)
+save v(xdut.xcore.se1) v(xdut.xcore.se2) v(xdut.xcore.sr) v(xdut.xcore.ser)
 
-tran 20p 1800n 0 20p
+* The run ends 220 ns after EN falls, when VREG is below 0.1 V and the post
+* script's power-down window is over. Against 20 ps steps to 1800 ns, this
+* moved the bench's figures by 0.01 dB and 2 mV at most and took 14 to 20 %
+* less time.
+tran 25p 1620n 0 25p
 write wake.raw
 .endc
 .end

@@ -84,23 +84,37 @@ XCB39  VREG  VSS  cap_cmim w=50u l=50u
 *--- rail damper ----------------------------------------------------------------
 * Above the loop's crossover the rail is only the bank, and the pair's current
 * on it closes a loop through RC1 that lowered mu below 1 near 9 MHz. MDMP
-* is a 0.3 mA transconductor whose gate follows VREG above 1.5 MHz, so the rail
+* is a 0.27 mA transconductor whose gate follows VREG above 1.4 MHz, so the rail
 * sees about 250 ohm of real load from 2 to 30 MHz. It is held off while PRE
 * ramps the rail and in power-down, since the coupled ramp would turn it fully
 * on. A slower ramp with EN tied high still lifts its gate, so RDD caps its
 * current at about twice the bias, which holds the overshoot below 2.03 V.
+* The bias string is rppd, which holds MDMP within 0.24 to 0.32 mA over the
+* corners.
 * 3.75 pF, one unit taken from the bank
 XCDC   VREG  dgate cap_cmim w=50u l=50u
-* 93 kohm, 15 uA into the reference diode
-XRDR   VREG  dref  VSS   rhigh w=0.5u l=36u
+* 116 kohm in five equal units sets 11 uA into the reference diode.
+* reference leg, unit 1 of 5
+XRDR1  VREG  dr1   VSS   rppd  w=1u l=90u
+* reference leg, unit 2 of 5
+XRDR2  dr1   dr2   VSS   rppd  w=1u l=90u
+* reference leg, unit 3 of 5
+XRDR3  dr2   dr3   VSS   rppd  w=1u l=90u
+* reference leg, unit 4 of 5
+XRDR4  dr3   dr4   VSS   rppd  w=1u l=90u
+* reference leg, unit 5 of 5
+XRDR5  dr4   dref  VSS   rppd  w=1u l=90u
+* a twentieth of MDMP, same fingers
 XMDR   dref  dref  VSS   VSS   sg13_hv_nmos w=20u l=0.5u ng=2
-* 25 kohm, 1.5 MHz with XCDC
-XRDB   dref  dgate VSS   rhigh w=0.5u l=9.6u
-* 1:20 to the reference
+* 31 kohm, 1.4 MHz with XCDC
+XRDB   dref  dgate VSS   rppd  w=1u l=120u
 * 3 kohm, 0.9 V at the bias
 XRDD   VREG  ddrain VSS   rppd  w=1u l=11.5u
+* 1:20 to the reference
 XMDMP  ddrain dgate VSS   VSS   sg13_hv_nmos w=400u l=0.5u ng=40
+* small, it discharges XCDC only
 XMDP   dgate PRE   VSS   VSS   sg13_hv_nmos w=2u l=0.45u
+* small, it discharges XCDC only
 XMDE   dgate ENB   VSS   VSS   sg13_hv_nmos w=2u l=0.45u
 
 *--- power-down -----------------------------------------------------------------

@@ -24,36 +24,66 @@ XQ1B1  e1c    base   VSS   VSS   npn13G2  Nx=5
 XQ1B2  e1c    base   VSS   VSS   npn13G2  Nx=5
 * cascode at Nx=4 keeps the collector node light
 XQ1C   c1     cb     e1c   VSS   npn13G2  Nx=4
+* 1 mA of Ic1 fed in at the cascode's emitter, where 0.4 pF of drain costs
+* nothing, so RC1 drops 40 % less and c1 sits 0.2 to 0.35 V higher
+XMPE   e1c    pg     VREG  VREG  sg13_hv_pmos  w=400u l=1u ng=40
+* Catches the bleed when a strong input cuts T1 off, which would otherwise pull
+* e1c up to VREG. Off by 0.2 V or more when settled.
+XQCT   e1c    e1c    VSS   VSS   npn13G2  Nx=1
 * two units of 560 ohm, a PTAT drop of 0.59 V at -40 C to 0.89 V at 85 C
 XRC1A  VREG   c1     VSS   rppd  w=2u l=4.1u
 XRC1B  VREG   c1     VSS   rppd  w=2u l=4.1u
 
 *--- cascode and clamp bias -----------------------------------------------------
 * Both taps drop a PTAT current across the type of RC1 from VREG, just as c1
-* does, so they sit a fixed step above c1 at every corner. 0.2 mA through
-* 2.6 kohm puts cb 0.18 V above c1 and keeps T1 at 0.47 V or more.
-XRCBA  VREG   clb    VSS   rppd  w=1u l=4u
-XRCBB  clb    cb     VSS   rppd  w=1u l=5.6u
+* does, so they keep their step to c1 at every corner. 0.5 mA holds them
+* against the base currents of a -8 dBm input. 520 ohm puts the clamp's knee
+* 0.49 V or more below c1, and 860 ohm more keeps T1 at 0.56 V or more.
+XRCBA  VREG   clb    VSS   rppd  w=2.5u l=5u
+XRCBB  clb    cb     VSS   rppd  w=2.5u l=3.3u
 * 3 pF each, split between the rails so the base follows a rail ramp at once
 XCCBL  cb     VSS    cap_cmim  w=45u l=45u
 XCCBH  VREG   cb     cap_cmim  w=45u l=45u
-* 0.2 mA sink mirrored from the PTAT cell, long channels for matching
+* 0.5 mA sink mirrored 1:2.5 from the PTAT cell, long channels for matching
 XMNSD  nsd    nsd    VSS   VSS   sg13_hv_nmos  w=40u l=2u ng=8
-XMNSS  cb     nsd    VSS   VSS   sg13_hv_nmos  w=40u l=2u ng=8
+XMNSS  cb     nsd    VSS   VSS   sg13_hv_nmos  w=100u l=2u ng=20
 
 *--- c1 clamp -------------------------------------------------------------------
-* A strong input drives T1 to peaks that saturate T1C and cut T2 off, so that
-* T1C and T2 see nearly all of VREG once the swing turns. The follower feeds
-* c1 once it falls below clb by a Vbe. Its knee must stay high enough to keep
-* T2 conducting when hot, so settled it is only 0.09 V of Vbe short of 25 uA
-* at 85 C, against 0.45 V at -40 C.
-XQCL   VREG   clb    c1    VSS   npn13G2  Nx=1
+* A strong input drives T1 to peaks of tens of mA, and without a feed c1 falls
+* to 0.4 V, leaving VREG across the cascode. The follower feeds c1 once it
+* falls below clb by a Vbe. Nx=4 holds c1 above 0.54 V at -8 dBm.
+XQCL   VREG   clb    c1    VSS   npn13G2  Nx=4
+* 2 pF carries the clamp's base current through each cycle
+XCCLB  clb    VSS    cap_cmim  w=36u l=36u
 
 *--- second stage ---------------------------------------------------------------
-* 3.5 mA at Nx=6, well below the high-injection knee
+* 2.6 mA at Nx=6, well below the high-injection knee
 XQ2    c2     c1     ve2   VSS   npn13G2  Nx=6
-* 124 ohm, 0.44 V at 3.5 mA
-XRE    ve2    VSS    VSS   rppd  w=4u l=1.65u
+* 124 ohm, coupled so that T2's current comes from the sink alone. 12.3 pF in
+* two units is 0.3 dB of S21 at 0.3 GHz.
+XRE    ve2    rer    VSS   rppd  w=4u l=1.65u
+XCE1   rer    VSS    cap_cmim  w=64u l=64u
+XCE2   rer    VSS    cap_cmim  w=64u l=64u
+
+*--- T2 sink --------------------------------------------------------------------
+* 2.6 mA in two Nx=1 halves, 1.3 mA each and 0.17 V across 130 ohm, which
+* keeps their noise and their 8 fF at ve2 small
+XQS1   ve2    sb     se1   VSS   npn13G2  Nx=1
+XQS2   ve2    sb     se2   VSS   npn13G2  Nx=1
+XRS1   se1    VSS    VSS   rppd  w=4u l=2u
+XRS2   se2    VSS    VSS   rppd  w=4u l=2u
+* The 0.2 mA reference comes from VREG through 4.6 kohm, not from the PTAT
+* mirror, so that T2's current rises with the rail as it did on c1. Fed from
+* the mirror it arrived only with the PTAT cell, the precharge ended with the
+* core at half its current, and VREG then sagged to 1.5 V. Its 1.24 kohm is
+* set for the 7:1 density step.
+XRSREF VREG   sr     VSS   rppd  w=1u l=17.7u
+XQSR   sr     sr     ser   VSS   npn13G2  Nx=1
+XRSR   ser    VSS    VSS   rppd  w=1u l=4.75u
+* 2 kohm and 4 pF filter the reference's noise below 20 MHz. Unfiltered it
+* added 1 dB to the noise figure at 0.3 GHz.
+XRSF   sr     sb     VSS   rppd  w=1u l=7.7u
+XCSB   sb     VSS    cap_cmim  w=52u l=52u
 * 186 ohm, 0.66 V drop at 3.5 mA
 XRC2   VREG   c2     VSS   rppd  w=4u l=2.6u
 * 22 pF in three units of 7.46 pF, bottom plates on RFOUT. More buys no gain

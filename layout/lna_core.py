@@ -12,19 +12,25 @@
 # or an entry that names no instance, stops the script with a message.
 #
 # Floor plan, bottom to top (x to the right, um):
-#   input block  two rows of MIM units: CCBL CIN1 CIN2 CIN3 CREP1 below, and
-#                CCBH CIN4 CF CIN5 CREP2 above, next to the band. Neighbours
-#                that share a net on a plate are strapped on that plate's layer
-#                (TopMetal1 for the first terminal, Metal5 for the second), so
-#                the wiring follows the netlist's terminal order
+#   input block  two rows of MIM units: CCBL CIN1 CIN2 CIN3 CE1 CREP1 below,
+#                and CCBH CIN4 CF CIN5 CE2 CREP2 above, next to the band.
+#                Neighbours that share a net on a plate are strapped on that
+#                plate's layer (TopMetal1 for the first terminal, Metal5 for the
+#                second), so the wiring follows the netlist's terminal order
 #   band         VSS rail (Metal3 over a ptap1 strip); precharge buffer (zone
-#                A); the npn arrays under a ptap1 strip (zone B); T2 with RE,
-#                RC2, RF, the phantom capacitor and the c1 clamp (zone D); RC1
+#                A); the npn arrays under a ptap1 strip, the catch diode
+#                under the cascode (zone B); T2 with RE, RC2, RF, the phantom
+#                capacitor and the c1 clamp, and right of T2 its sink QS1 QSR
+#                QS2 with their resistors below and RSF (zone D); RC1
 #                interleaved with RPTAT, the cascode bias and its NMOS sink
-#                (zone C); VREG rail (Metal3)
-#   output row   the COUT units, and right of them the constant-gm cell (zone
-#                E): the PMOS mirror in one row on the VREG rail, a channel of
-#                Metal3 tracks, the start-up and the QA/QB common-centroid group
+#                (zone C); the clamp's unit CCLB, and at the band's right end
+#                the sink's reference resistor RSREF; VREG rail (Metal3).
+#                Metal4 lanes along the band's floor carry rer, sr, e1c and clb
+#   output row   the COUT units and CSB, right above the sink, and right of
+#                them the constant-gm cell (zone E): the PMOS mirror in one row
+#                on the VREG rail, the bleed MPE among its units, a channel
+#                of Metal3 tracks, the start-up and the QA/QB common-centroid
+#                group
 #   ring         ptap1 under a Metal3 VSS ring around everything
 # Layers: Metal1 device wiring, Metal2 tracks in the arrays, Metal3 verticals
 # and rails, Metal4 long tracks between zones, Metal5 and TopMetal1 the MIM
@@ -105,12 +111,14 @@ PORTS, NETLIST = read_netlist()
 PLACEMENT = {
     # input block, lower row (column, row)
     "XCCBL": ("cap", (0, 0)), "XCIN1": ("cap", (1, 0)), "XCIN2": ("cap", (2, 0)),
-    "XCIN3": ("cap", (3, 0)), "XCREP1": ("cap", (4, 0)),
+    "XCIN3": ("cap", (3, 0)), "XCE1": ("cap", (4, 0)), "XCREP1": ("cap", (5, 0)),
     # input block, upper row, next to the band
     "XCCBH": ("cap", (0, 1)), "XCIN4": ("cap", (1, 1)), "XCF": ("cap", (2, 1)),
-    "XCIN5": ("cap", (3, 1)), "XCREP2": ("cap", (4, 1)),
-    # output row
-    "XCOUT1": ("cap", (0, 2)), "XCOUT2": ("cap", (1, 2)), "XCOUT3": ("cap", (2, 2)),
+    "XCIN5": ("cap", (3, 1)), "XCE2": ("cap", (4, 1)), "XCREP2": ("cap", (5, 1)),
+    # output row, and the sink's filter unit right above the sink
+    "XCOUT1": ("cap", (0, 2)), "XCOUT2": ("cap", (1, 2)), "XCOUT3": ("cap", (2, 2)), "XCSB": ("cap", (3, 2)),
+    # in the band: the clamp's base unit right of zone C, the inverter's unit right of zone A
+    "XCCLB": ("cap", "band clb"),
     # phantom zero, beside the fb via in zone D
     "XCPH": ("cap", "fb"),
     # npn arrays in zone B: (group, row, column); row 1 is the upper one
@@ -123,11 +131,17 @@ PLACEMENT = {
     "XQREP2": ("npn", ("cc", 1, 2)), "XQ1A2": ("npn", ("cc", 1, 3)),
     "XQ1B1": ("npn", ("cc", 2, 0)), "XQREP3": ("npn", ("cc", 2, 1)),
     "XQREP4": ("npn", ("cc", 2, 2)), "XQ1B2": ("npn", ("cc", 2, 3)),
-    # the cascode, alone in its column
-    "XQ1C": ("npn", ("casc", 1, 0)),
+    # the cascode, with the bleed's catch diode under it
+    "XQ1C": ("npn", ("casc", 1, 0)), "XQCT": ("npn", ("casc", 2, 0)),
     # zone D
     "XQ2": ("npn", ("t2", 1, 0)),
     "XRE": ("rppd", "under T2"), "XRC2": ("rppd", "over T2"), "XRF": ("rppd", "left of T2"),
+    # zone D: T2's sink right of T2, its reference in the middle, resistors under each
+    "XQS1": ("npn", ("tail", 1, 0)), "XQSR": ("npn", ("tail", 1, 1)), "XQS2": ("npn", ("tail", 1, 2)),
+    "XRS1": ("rppd", "under QS1"), "XRSR": ("rppd", "under QSR"), "XRS2": ("rppd", "under QS2"),
+    "XRSF": ("rppd", "right of the sink"),
+    # the sink's reference current, from the VREG rail at the band's right end
+    "XRSREF": ("rppd", "band right end"),
     # zone C: one row of upright units, RC1 between the RPTAT units (position from the left)
     "XRP1": ("rppd", ("row", 0)), "XRP2": ("rppd", ("row", 1)), "XRC1A": ("rppd", ("row", 2)),
     "XRP3": ("rppd", ("row", 3)), "XRC1B": ("rppd", ("row", 4)), "XRP4": ("rppd", ("row", 5)),
@@ -145,7 +159,7 @@ PLACEMENT = {
     # zone E: the mirror row from the left, sharing one n-well
     "XMPF": ("pmosHV", ("mirror", 0)), "XMPO": ("pmosHV", ("mirror", 1)), "XMPA": ("pmosHV", ("mirror", 2)),
     "XMPB": ("pmosHV", ("mirror", 3)), "XMPS": ("pmosHV", ("mirror", 4)), "XMPK": ("pmosHV", ("mirror", 5)),
-    "XMSUP": ("pmosHV", ("mirror", 6)),
+    "XMPE": ("pmosHV", ("mirror", 6)), "XMSUP": ("pmosHV", ("mirror", 7)),
     # zone E: start-up from the left
     "XMSU": ("nmosHV", ("start", 0)), "XMSUN": ("nmosHV", ("start", 1)), "XMNK": ("nmosHV", ("start", 2)),
     # zone E: QA in the middle column of two rows of five QB
@@ -179,7 +193,10 @@ EXPECT = {
     "XQA1": "na na VSS VSS", "XQA2": "na na VSS VSS", **{f"XQB{k}": "pg na ne VSS" for k in range(1, 9)},
     "XRC1A": "VREG c1", "XRC1B": "VREG c1", "XRP1": "ne np1", "XRP2": "np1 np2", "XRP3": "np2 np3",
     "XRP4": "np3 np4", "XRP5": "np4 VSS", "XRCBA": "VREG clb", "XRCBB": "clb cb", "XRBREP": "repc repb",
-    "XRB1": "repc base", "XRE": "ve2 VSS", "XRC2": "VREG c2", "XRF": "ve2 fb",
+    "XRB1": "repc base", "XRE": "ve2 rer", "XRC2": "VREG c2", "XRF": "ve2 fb",
+    "XQS1": "ve2 sb se1 VSS", "XQS2": "ve2 sb se2 VSS", "XQSR": "sr sr ser VSS", "XQCT": "e1c e1c VSS VSS",
+    "XRS1": "se1 VSS", "XRS2": "se2 VSS", "XRSR": "ser VSS", "XRSF": "sr sb", "XRSREF": "VREG sr",
+    "XMPE": "e1c pg VREG VREG",
     "XMINVN": "fast_n FAST VSS VSS", "XMINVP": "fast_n FAST VREG VREG", "XMFEED": "hold fast_n feed VREG",
     "XMBYP": "hold FAST base VSS", "XCPH": "ve2 fb",
     "XMNSD": "nsd nsd VSS VSS", "XMNSS": "cb nsd VSS VSS",
@@ -494,7 +511,8 @@ MARGIN = 0.6   # Metal5 beyond the MIM
 CHANNEL = 8.0  # between the input block's rows, crossed by the straps
 
 caps_at = {slot: name for name, (kind, slot) in PLACEMENT.items() if kind == "cap" and isinstance(slot, tuple)}
-for column in range(5):
+COLUMNS = 1 + max(c for c, r in caps_at if r < 2)
+for column in range(COLUMNS):
     for row in range(2):
         if (column, row) not in caps_at:
             fail(f"the input block has no unit in column {column}, row {row}")
@@ -508,14 +526,14 @@ def cap_l(name):
     return um(name, "l") + 2 * MARGIN
 
 
-COLUMN_W = [max(cap_w(caps_at[(c, r)]) for r in (0, 1)) for c in range(5)]
+COLUMN_W = [max(cap_w(caps_at[(c, r)]) for r in (0, 1)) for c in range(COLUMNS)]
 COLUMN_X = [0.0]
-for c in range(1, 5):
+for c in range(1, COLUMNS):
     COLUMN_X.append(snap(COLUMN_X[-1] + COLUMN_W[c - 1] + GAP))
-ROW0_H = max(cap_l(caps_at[(c, 0)]) for c in range(5))
+ROW0_H = max(cap_l(caps_at[(c, 0)]) for c in range(COLUMNS))
 ROW1_Y = snap(ROW0_H + CHANNEL)
-BLOCK_TOP = snap(ROW1_Y + max(cap_l(caps_at[(c, 1)]) for c in range(5)))
-WIDTH = snap(COLUMN_X[4] + COLUMN_W[4])
+BLOCK_TOP = snap(ROW1_Y + max(cap_l(caps_at[(c, 1)]) for c in range(COLUMNS)))
+WIDTH = snap(COLUMN_X[-1] + COLUMN_W[-1])
 
 for (c, r), name in caps_at.items():
     if r == 2:
@@ -706,6 +724,16 @@ vwire("Metal1", X_CB, cb_y, cy(q1c.B), 0.3)
 box("Metal1", X_CB - 0.15, cb_y - 0.3, X_CB + 0.15, cb_y + 0.3)
 via(X_CB, cb_y, "Metal1", "Metal4", 2, 2)
 
+# the catch diode under the cascode: e1c up to the lower e1c track, emitter on the lower emitter line
+catch = [DEVICES[n] for (r, _), n in CASC.items() if r == 2]
+for d in catch:
+    if d.c != "e1c" or d.b != "e1c" or d.e != "VSS":
+        fail(f"{d.name} under the cascode must be a diode from e1c to VSS")
+    diode(d)
+    stub_up(d, t_mid_3, stub_x(d))
+    hwire("Metal2", X_E1C, stub_x(d), t_mid_3, TW)
+    hwire("Metal2", cc_x2 - 1.0, d.last, y2, 1.0)
+
 # ---- under the array: MBYP (hold, FAST, base) and RB1 (repc, base) ------------
 mbyp = mos("XMBYP", snap(XC_CC - 11.5), B(8.0), top_is="s")
 if mbyp.top_net != "base" and mbyp.bottom_net != "base":
@@ -732,10 +760,19 @@ vwire("Metal1", X_RB1, cy(rb1.b), t_bot_1, 0.3)
 via(X_RB1, t_bot_1, "Metal1", "Metal2")
 hwire("Metal2", cc_x2 - 0.5, X_RB1, t_bot_1, TW)
 
-# ---- zone D: T2, RE, RC2, RF and CPH, and the c1 clamp -------------------------
+# ---- zone D: T2, RE, RC2, RF and CPH, the c1 clamp and T2's sink ---------------
 XD0 = snap(casc_right + 2.0)
 CLAMP = group("clamp")[(2, 0)]
 q2 = npn("XQ2", snap(XD0 + 12.0), y1)
+# the sink right of T2 in the same row, its reference between the halves
+TAIL = group("tail")
+tail_right = lay_group(TAIL, snap(q2.bbox.right + 0.6))
+tail = [DEVICES[TAIL[k]] for k in sorted(TAIL)]
+qs = [d for d in tail if d.c != d.b]
+qsr = next((d for d in tail if d.c == d.b), None)
+if qsr is None or len(tail) != 3 or tail[1] is not qsr or any(d.c != "ve2" or d.b != qs[0].b or d.nx != 1 for d in qs):
+    fail("the sink wants two Nx=1 halves from ve2 on either side of its diode-connected reference")
+SB = qs[0].b
 # RF upright at the zone's left, fb at its foot
 rf = rppd("XRF", XD0 + 0.5, B(8.0))
 fb_x, fb_y = snap(cx(rf.a)), snap(cy(rf.a))
@@ -748,25 +785,75 @@ box("TopMetal1", cph.mim.left, cy(cph.mim) - 0.9, cph.mim.right + 0.5, cy(cph.mi
 X_VE2_CPH = snap(cph.mim.right + 3.2)
 box("TopMetal1", cph.mim.left, cy(cph.mim) - 0.9, X_VE2_CPH, cy(cph.mim) + 0.9)
 via(X_VE2_CPH, cy(cph.mim), "Metal3", "TopMetal1", 2, 2)
-# a ptap1 strip under T2, tied down to the VSS rail on Metal3 at its right end
+# a ptap1 strip under T2 and the sink, clear of the clamp
 T2_TIE_Y = snap(q2.bbox.bottom - 7.0)
-ptap(snap(q2.bbox.left + 0.5), T2_TIE_Y, snap(q2.bbox.width() - 1.0), 1.0)
-X_T2_TIE = snap(q2.bbox.right - 1.5)
-via(X_T2_TIE, T2_TIE_Y + 0.5, "Metal1", "Metal3", 2, 1)
-vwire("Metal3", X_T2_TIE, VSS_RAIL[1] - 1.0, T2_TIE_Y + 0.5, 1.0)
-# RE under T2, its foot in the VSS rail
+tie_left = snap(XD0 + 3.9 + npn_size(CLAMP)[1] + 0.6)
+ptap(tie_left, T2_TIE_Y, snap(tail_right - 0.5 - tie_left), 1.0)
+# RE under T2, coupled at its foot (rer) on a Metal4 lane along the band's floor
 X_Q2M = snap(q2.x + (q2.nx - 1) * 1.85 / 2)
-re_ = rppd("XRE", X_Q2M - um("XRE", "w") / 2, B(4.9))
-end_via(cx(re_.a), cy(re_.a), re_.a)
+re_ = rppd("XRE", X_Q2M - um("XRE", "w") / 2, B(6.8))
+end_via(cx(re_.a), cy(re_.a), re_.a, "Metal1", "Metal4")
+Y_RER = snap(cy(re_.a))
 end_via(cx(re_.b), cy(re_.b), re_.b)
-box("Metal3", re_.b.left, re_.b.bottom, re_.b.right, max(re_.b.top, fb_y + 0.25))
-# ve2: T2's emitter strip down to RE, RF and CPH on Metal3
+box("Metal3", re_.b.left, re_.b.bottom, re_.b.right, re_.b.top)
+# ve2: T2's emitter strip down to RE, RF and CPH on Metal3, and over to the sink's collectors
 via(X_Q2M, q2.y, "Metal2", "Metal3", 2, 2)
 vwire("Metal3", X_Q2M, cy(re_.b), q2.y, 2.0)
 via(cx(rf.b), cy(rf.b), "Metal1", "Metal3")
 hwire("Metal3", cx(rf.b), X_Q2M, cy(rf.b), 0.5)
 hwire("Metal3", X_VE2_CPH, X_Q2M, cy(cph.mim), 0.5)
 label("ve2", "Metal3", X_Q2M, cy(rf.b))
+Y_VE2 = snap(y1 + 2.0)
+vwire("Metal3", X_Q2M, q2.y, Y_VE2, 0.5)
+hwire("Metal3", X_Q2M, qs[-1].x, Y_VE2, 0.5)
+for d in qs:
+    vwire("Metal1", d.x, cy(d.C), Y_VE2, 0.3)
+    via(d.x, Y_VE2, "Metal1", "Metal3")
+# each emitter down on Metal3 to its resistor, whose foot is in the VSS rail
+for d in tail:
+    name = next((n for n, (k, _) in PLACEMENT.items() if k == "rppd" and d.e in nets(n)[:2]), None)
+    if name is None or "VSS" not in nets(name)[:2]:
+        fail(f"{d.name}'s emitter {d.e} has no resistor to VSS")
+    r = rppd(name, snap(d.x - um(name, "w") / 2), B(5.0))
+    end_via(cx(r.a), cy(r.a), r.a)
+    end_via(cx(r.b), cy(r.b), r.b)
+    via(d.x, d.y, "Metal2", "Metal3")
+    vwire("Metal3", d.x, cy(r.b), d.y, 0.5)
+    label(d.e, "Metal3", d.x, snap((cy(r.b) + d.y) / 2))
+    d.foot = r
+# the tie strip down to the VSS rail's tie on Metal1, between the first two resistors
+X_T2_TIE = snap((tail[0].foot.bbox.right + tail[1].foot.bbox.left) / 2)
+if tail[1].foot.bbox.left - tail[0].foot.bbox.right < 1.6:
+    fail("no room for the sink's tie between its resistors")
+vwire("Metal1", X_T2_TIE, VSS_RAIL[0] + 1.5, T2_TIE_Y + 0.5, 0.6)
+# the reference: collector to base on the left, further out than usual so that
+# the sr riser's via keeps clear of the emitter strip
+X_SR = snap(qsr.x - 1.8)
+box("Metal1", X_SR - 0.15, qsr.B.bottom, qsr.B.left + 0.1, qsr.B.top)
+box("Metal1", X_SR - 0.15, qsr.C.bottom, qsr.C.left + 0.1, qsr.C.top)
+box("Metal1", X_SR - 0.15, qsr.B.bottom, X_SR + 0.15, qsr.C.top)
+via(X_SR, qsr.y, "Metal1", "Metal3")
+label("sr", "Metal1", X_SR, qsr.y + 0.6)
+# RSF right of the sink: sr at its foot on a Metal4 lane, sb at its head
+rsf_name = next((n for n, (k, _) in PLACEMENT.items() if k == "rppd" and sorted(nets(n)[:2]) == sorted(["sr", SB])), None)
+if rsf_name is None:
+    fail(f"no resistor from sr to {SB}")
+rsf = rppd(rsf_name, snap(tail_right + 1.5), B(8.3))
+end_via(cx(rsf.a), cy(rsf.a), rsf.a, "Metal1", "Metal4")
+Y_SR = snap(cy(rsf.a))
+# sb: both halves' bases on a Metal2 track under the row, up to RSF and to the filter unit
+SB_Y = snap(y1 - 2.0)
+for d in qs:
+    stub_down(d, SB_Y, d.x)
+X_SB_UP = snap(tail_right + 4.5)
+hwire("Metal2", qs[0].x, X_SB_UP, SB_Y, TW)
+vwire("Metal1", cx(rsf.b), cy(rsf.b), SB_Y, 0.3)
+via(cx(rsf.b), SB_Y, "Metal1", "Metal2")
+via(X_SB_UP, SB_Y, "Metal2", "TopMetal1")
+label(SB, "Metal2", qs[0].x + 1.0, SB_Y)
+# the other lanes along the band's floor: e1c from the bleed, clb to the clamp's unit
+Y_E1C = B(9.6)
+Y_CLB = B(12.6)
 # RC2 over T2, its head in the VREG rail
 rc2_y = max(VREG_RAIL[0] + 0.5 - 0.28 - um("XRC2", "l"), q2.bbox.top + 0.35 + 0.61)
 if rc2_y + um("XRC2", "l") + 0.43 > VREG_RAIL[1] - 0.2:
@@ -785,7 +872,7 @@ via(X_C1_Q2, t_top_2, "Metal1", "Metal2")
 label("c1", "Metal2", X_C1_Q2 - 1.0, t_top_2)
 
 # ---- zone C: RC1 with RPTAT, the cascode taps and the sink pair ---------------
-XC0 = snap(q2.bbox.right + 3.5)
+XC0 = snap(tail_right + 7.0)
 
 
 def slotted(kind, zone):
@@ -811,6 +898,7 @@ for index in sorted(mirror):
     mirror_x[mirror[index]] = x_
     x_ = snap(x_ + mos_width(mirror[index]) + GAP_M)
 MIRROR_RIGHT = snap(x_ - GAP_M)
+WIDTH = max(WIDTH, snap(MIRROR_RIGHT + 1.0))
 
 # the cascode tap string: RCBA (VREG, clb) and RCBB (clb, cb) end to end
 rnames = {"VREG clb": None, "clb cb": None, "repc repb": None}
@@ -970,6 +1058,20 @@ via(X_REPC_BANK, B(T_REPC), "Metal3", "Metal4")
 if rbrep.bbox.left < x_cb_end + 1.0 or x_repb_end < x_cb_end + 1.6:
     fail("RBREP no longer fits between the tap string and the repc strap")
 
+# the clamp's base unit right of the repc strap, over the band; clb comes to it on a lane
+clb_name = next(n for n, (k, slot) in PLACEMENT.items() if k == "cap" and slot == "band clb")
+if nets(clb_name)[:2] != ["clb", "VSS"]:
+    fail(f"{clb_name} must carry clb on its top plate and VSS on its bottom plate")
+ccl = cap(clb_name, snap(X_REPC_BANK + 3.0), snap(Y0 + (H - um(clb_name, "l")) / 2))
+via(cx(ccl.mim), B(2.5), "Metal3", "Metal5", 2, 2)
+X_CLB_END = snap(ccl.bottom.right + 1.6)
+box("TopMetal1", ccl.mim.right - 2.0, Y_CLB - 0.9, X_CLB_END + 0.9, Y_CLB + 0.9)
+via(X_CLB_END, Y_CLB, "Metal4", "TopMetal1")
+via(X_CLB_BANK + 1.0, CLB_Y, "Metal2", "Metal4")
+hwire("Metal2", X_CLB_BANK, X_CLB_BANK + 1.0, CLB_Y, TW)
+vwire("Metal4", X_CLB_BANK + 1.0, Y_CLB, CLB_Y, 0.5)
+hwire("Metal4", X_CLB_BANK + 1.0, X_CLB_END, Y_CLB, 0.5)
+
 # the c1 clamp left of T2: collector to the VREG rail, emitter to the c1 track, base to clb
 qcl = npn(CLAMP, snap(XD0 + 3.9), y2)
 box("Metal1", qcl.x + 0.3, qcl.C.bottom, qcl.x + 0.7, VREG_RAIL[0] + 1.0)
@@ -1125,6 +1227,34 @@ via(X_NSD_E, cy(M["nsd"].top), "Metal1", "Metal4")
 vwire("Metal4", X_NSD_E, cy(M["nsd"].top), Y_NSD, 0.5)
 hwire("Metal4", X_NSD, X_NSD_E, Y_NSD, 0.5)
 vwire("Metal4", X_NSD, cy(mnsd.top), Y_NSD, 0.5)
+# e1c: from the bleed's drain straight down through the rail, right of the
+# clamp's unit, to its lane along the band's floor
+X_E1C_DROP = snap(M["e1c"].top.right - 0.3)
+if X_E1C_DROP < X_CLB_END + 2.0:
+    fail(f"the e1c drop from {M['e1c'].name} would cross the clamp's unit or its lane")
+via(X_E1C_DROP, cy(M["e1c"].top), "Metal1", "Metal4")
+vwire("Metal4", X_E1C_DROP, Y_E1C, cy(M["e1c"].top), 0.5)
+hwire("Metal4", X_E1C, X_E1C_DROP, Y_E1C, 0.5)
+via(X_E1C, Y_E1C, "Metal3", "Metal4")
+vwire("Metal3", X_E1C, Y_E1C, t_mid_3, 0.5)
+via(X_E1C, t_mid_3, "Metal2", "Metal3")
+# RSREF upright right of the e1c drop: VREG at its head into the rail, sr at its
+# foot on the sr lane, which runs on to the reference's riser in zone D
+rsref_name = next((n for n, (k, _) in PLACEMENT.items() if k == "rppd" and sorted(nets(n)[:2]) == ["VREG", "sr"]), None)
+if rsref_name is None:
+    fail("no resistor from VREG to sr")
+rsref = rppd(rsref_name, snap(X_E1C_DROP + 2.0), B(8.3))
+if abs(cy(rsref.a) - Y_SR) > 1e-6 or rsref.b.top + 0.5 > VREG_RAIL[0]:
+    fail(f"{rsref_name} does not fit between the sr lane and the VREG rail")
+if rsref.bbox.right + 2.0 > x_hi - RING_W:
+    fail(f"{rsref_name} would meet the ring")
+box("Metal1", rsref.b.left, rsref.b.bottom, rsref.b.right, VREG_RAIL[0] + 1.2)
+via(cx(rsref.b), VREG_RAIL[0] + 0.8, "Metal1", "Metal3")
+end_via(cx(rsref.a), cy(rsref.a), rsref.a, "Metal1", "Metal4")
+hwire("Metal4", X_SR, cx(rsref.a), Y_SR, 0.5)
+via(X_SR, Y_SR, "Metal3", "Metal4")
+vwire("Metal3", X_SR, Y_SR, qsr.y, 0.5)
+label("sr", "Metal4", snap(cx(rsref.a) - 1.5), Y_SR)
 # na, pg, ok and su up into the channel
 rise_to(snap(cx(M["na"].top)), cy(M["na"].top), Y_NA)
 X_PGB = snap(cx(M["pg"].top))
@@ -1138,12 +1268,13 @@ rise_to(msup.gate[0], msup.gate[1], Y_OK)
 # a ptap1 strip over the channel, tied to the ring's right side
 Y_TIE_E = snap(YM + 18.0)
 X_TIE_END = snap(x_hi - mid - tap_w - 0.8)
-ptap(XM0 - 1.0, Y_TIE_E, snap(X_TIE_END - XM0 + 1.0), 1.0)
+# the QA/QB group right of the output row's last unit, and right of the ne riser
+XQ0 = snap(max(X_NE + 1.5, XE0 + 1.5))
+ptap(min(XM0, XQ0) - 1.0, Y_TIE_E, snap(X_TIE_END - min(XM0, XQ0) + 1.0), 1.0)
 box("Metal1", X_TIE_END - 0.5, Y_TIE_E + 0.2, x_hi - mid - 0.2, Y_TIE_E + 0.8)
 
 # the QA/QB group: QA's centroid on QB's, emitters of QB on a Metal4 line
 PTAT = group("ptat")
-XQ0 = snap(X_NE + 1.5)
 yq2 = snap(YM + 25.0)
 yq1 = snap(yq2 + 7.11 + 1.0)
 for (r, c), name in PTAT.items():
@@ -1266,7 +1397,7 @@ for row in (0, 1, 2):
                 strap_x(a, b, name)
         if {a.plate, a.under} & {b.plate, b.under} - {getattr(a, PLATE[n]) for n in PLATE if getattr(a, PLATE[n]) == getattr(b, PLATE[n])}:
             fail(f"{a.name} and {b.name} share a net on different plates side by side; put them in one column")
-for c in range(5):
+for c in range(COLUMNS):
     a, b = units[(c, 0)], units[(c, 1)]
     shared = False
     for name, side in PLATE.items():
@@ -1285,7 +1416,7 @@ for c in range(5):
             box(layer_, xm - 2.0, cy(unit.mim), xm + 2.0, mid)
         via(xm, mid, "Metal5", "TopMetal1", 2, 2)
 
-upper_row = [units[(c, 1)] for c in range(5)]
+upper_row = [units[(c, 1)] for c in range(COLUMNS)]
 top_row = [units[(c, 2)] for c in sorted(c for c, r in units if r == 2)]
 cap_nets = {net for u in units.values() for net in (u.plate, u.under)}
 
@@ -1349,9 +1480,23 @@ handled.add("VREG")
 # repc: up to the bank's repc strap
 rise("repc", X_REPC_BANK, B(11.0), "Metal3")
 handled.add("repc")
-# VSS: out to the ring, on whichever plate carries it
-for u in units.values():
+# rer: from the coupling units up to RE's lane along the band's floor
+X_RER = snap(cx(nearest_unit(upper_row, "rer", cx(re_.a)).mim))
+rise("rer", X_RER, Y_RER, "Metal4")
+hwire("Metal4", cx(re_.a), X_RER, Y_RER, 0.5)
+label("rer", "Metal4", snap(cx(re_.a) + 3.0), Y_RER)
+handled.add("rer")
+# sb: from the sink's track straight up to its filter unit over the VREG rail
+sb_unit = nearest_unit(top_row, SB, X_SB_UP)
+riser(sb_unit, SB, X_SB_UP, SB_Y, snap(VREG_RAIL[1] + 3.0))
+handled.add(SB)
+# VSS: out to the ring, on whichever plate carries it; the output row's units go up
+for (c, r), u in units.items():
     for layer_ in on(u, "VSS"):
+        if r == 2:
+            box(layer_, cx(u.mim) - 3.0, u.mim.top - 2.0, cx(u.mim) + 3.0, y_hi)
+            via(cx(u.mim), y_hi - RING_W / 2, "Metal3", layer_, 4, 2)
+            continue
         left = cx(u.mim) < WIDTH / 2
         x_ring = x_lo + RING_W / 2 if left else x_hi - RING_W / 2
         if left:

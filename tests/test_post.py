@@ -12,6 +12,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import post  # noqa: E402
 import stability  # noqa: E402
+from synthetic import signoff_dir, write_raw  # noqa: E402
 
 
 def test_source_amplitude_of_minus_40_dbm():
@@ -116,3 +117,92 @@ def test_cut_fails_without_the_cell():
     with pytest.raises(stability.BreakError):
         stability.cut_subcircuit(CORE, "other_core", "cap_cmim", ["base", "mid"], "base",
                                  "n", "p", True)
+
+
+# ------------------------------------------------------------------------------
+# Wake post on a synthetic run
+# ------------------------------------------------------------------------------
+
+WAKE_CORE = """.subckt lna_core VREG RFIN RFOUT FAST VSS
+XQ1 c1 base VSS VSS npn13G2 Nx=5
+XQ2 c2 c1 ve2 VSS npn13G2 Nx=6
+.ends lna_core
+"""
+
+
+def bump(time, centre, height, width=20e-9):
+    return height * np.exp(-(((time - centre) / width) ** 2))
+
+
+def wake_vectors(bumps, gain_db=16.0):
+    """EN high from 100 to 1400 ns on a 3.0 V supply, VREG at 2.0 V while EN is
+    high plus bumps, and a -40 dBm tone amplified from 300 ns on."""
+    time = np.arange(0, 1800e-9, 20e-12)
+    flat = np.ones_like(time)
+    awake = (time >= 100e-9) & (time < 1400e-9)
+    amplitude = post.source_amplitude(post.SOURCE_DBM)
+    gain = np.where(time < 300e-9, gain_db - 10, gain_db)
+    rail = np.where(awake, 2.0, 0.0)
+    for centre, height in bumps:
+        rail = rail + bump(time, centre, height)
+    return {
+        "time": time,
+        "v(en)": np.where(awake, 3.0, 0.0),
+        "v(vdd)": 3.0 * flat,
+        "i(vdd)": -0.008 * flat,
+        "v(rfout)": 10 ** (gain / 20) * amplitude / 2 * np.sin(2 * np.pi * 1e9 * time),
+        "v(xdut.vreg)": rail,
+        "v(xdut.xcore.c1)": 1.1 * flat,
+        "v(xdut.xcore.c2)": 1.9 * flat,
+        "v(xdut.xcore.ve2)": 0.6 * flat,
+        "v(xdut.xcore.ne)": 0.075 * flat,
+    }
+
+
+@pytest.fixture
+def wake_dir(tmp_path, monkeypatch):
+    return signoff_dir(tmp_path, monkeypatch, WAKE_CORE)
+
+
+def test_wake_figures_of_a_known_run(wake_dir):
+    write_raw(wake_dir / "wake.raw", wake_vectors([(450e-9, 0.06)]))
+    figures = post.wake(str(wake_dir))
+    assert figures["gain_db"] == pytest.approx(16.0, abs=0.02)
+    assert figures["t_wake_ns"] == pytest.approx(200.0, abs=1.5)
+    assert figures["vce_max_v"] == pytest.approx(1.3)
+    assert figures["vreg_peak_v"] == pytest.approx(2.06, abs=1e-6)
+    assert figures["p_active_mw"] == pytest.approx(24.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(0.07, 0.03), (0.03, 0.05)])
+def test_vreg_peak_takes_the_larger_bump(wake_dir, early, late):
+    write_raw(wake_dir / "wake.raw", wake_vectors([(400e-9, early), (1100e-9, late)]))
+    assert post.wake(str(wake_dir))["vreg_peak_v"] == pytest.approx(2.0 + max(early, late),
+                                                                  abs=1e-6)
+
+
+def test_vreg_peak_ignores_the_rail_while_en_is_low(wake_dir):
+    # Taller bumps before the rise and after the fall lie outside the window
+    write_raw(wake_dir / "wake.raw",
+              wake_vectors([(50e-9, 2.5), (600e-9, 0.04), (1600e-9, 2.5)]))
+    assert post.wake(str(wake_dir))["vreg_peak_v"] == pytest.approx(2.04, abs=1e-6)
+
+
+def test_wake_from_main_prints_the_peak(wake_dir, capsys):
+    write_raw(wake_dir / "wake.raw", wake_vectors([(450e-9, 0.06)]))
+    assert post.main(["post.py", "wake"]) == 0
+    assert "vreg_peak_v = 2.06\n" in capsys.readouterr().out
+
+
+def test_wake_without_the_rail_fails(wake_dir):
+    vectors = wake_vectors([(450e-9, 0.06)])
+    del vectors["v(xdut.vreg)"]
+    write_raw(wake_dir / "wake.raw", vectors)
+    assert post.main(["post.py", "wake"]) == 1
+
+
+def test_wake_with_a_rail_not_finite_fails(wake_dir):
+    vectors = wake_vectors([(450e-9, 0.06)])
+    vectors["v(xdut.vreg)"][30000] = np.nan
+    write_raw(wake_dir / "wake.raw", vectors)
+    assert post.main(["post.py", "wake"]) == 1

@@ -27,7 +27,7 @@ XCORE  vreg   rfin   rfout  fast  0  lna_core
 .options method=gear reltol=1e-4
 .save v(src) v(rfout) v(vreg) v(xcore.base) v(xcore.e1c) v(xcore.c1) v(xcore.cb)
 + v(xcore.ve2) v(xcore.c2) v(xcore.repc) v(xcore.hold) v(xcore.na) v(xcore.pg)
-+ v(xcore.ne) v(xcore.su)
++ v(xcore.ne) v(xcore.su) v(xcore.se1) v(xcore.se2) v(xcore.sr) v(xcore.ser)
 .tran 10p 1700n 0 10p
 
 .control
@@ -42,8 +42,11 @@ let vce_fast = v(xcore.hold)
 let vce_cl   = v(vreg) - v(xcore.c1)
 let vce_qa   = v(xcore.na)
 let vce_qb   = v(xcore.pg) - v(xcore.ne)
+let vce_qs1  = v(xcore.ve2) - v(xcore.se1)
+let vce_qs2  = v(xcore.ve2) - v(xcore.se2)
+let vce_qsr  = v(xcore.sr) - v(xcore.ser)
 let vce_all  = vecmax(vce_q1)
-foreach name vce_q1c vce_q2 vce_rep vce_fast vce_cl vce_qa vce_qb
+foreach name vce_q1c vce_q2 vce_rep vce_fast vce_cl vce_qa vce_qb vce_qs1 vce_qs2 vce_qsr
   let peak = vecmax($name)
   if peak > vce_all
     let vce_all = peak

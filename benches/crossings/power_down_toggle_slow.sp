@@ -29,6 +29,7 @@ save v(en) v(vdd) v(vref) i(vdd) v(xdut.vreg) v(xdut.pre)
 save v(xdut.xcore.c1) v(xdut.xcore.e1c) v(xdut.xcore.cb) v(xdut.xcore.na)
 save v(xdut.xcore.pg) v(xdut.xcore.ne)
 save v(xdut.xcore.c2) v(xdut.xcore.ve2) v(xdut.xcore.repc) v(xdut.xcore.hold)
+save v(xdut.xcore.se1) v(xdut.xcore.se2) v(xdut.xcore.sr) v(xdut.xcore.ser)
 
 tran 1n 18.5u 0 5n
 write power_down_stress.raw

@@ -28,8 +28,10 @@ save v(source) v(en) v(vdd) i(vdd) v(rfout) v(xdut.vreg)
 save v(xdut.xcore.c1) v(xdut.xcore.e1c) v(xdut.xcore.cb) v(xdut.xcore.na)
 save v(xdut.xcore.pg) v(xdut.xcore.ne)
 save v(xdut.xcore.c2) v(xdut.xcore.ve2) v(xdut.xcore.repc) v(xdut.xcore.hold)
+save v(xdut.xcore.se1) v(xdut.xcore.se2) v(xdut.xcore.sr) v(xdut.xcore.ser)
 
-tran 20p 1800n 0 20p
+* The wake bench's step, and the end 220 ns after EN falls, when VREG is down
+tran 25p 1620n 0 25p
 write wake_level.raw
 .endc
 .end

@@ -15,21 +15,26 @@ EN┤ power_control ├──────►│ ldo_error_amp  ├────�
       │                        VREF pin                     │ VREG 2.0 V
       │                                   ┌─────────────────┴──────────┐
       └──────────────── FAST ────────────►│ lna_core (drawn)           │
-                                RFIN ────►│ Cin, T1 + cascode T1C, T2, │────► RFOUT
-                                          │ RF with CF, replica bias,  │
-                                          │ c1 clamp, fast start, Cout │
+                                RFIN ────►│ Cin, T1 + cascode T1C, T2  │────► RFOUT
+                                          │ with its sink, RF with CF, │
+                                          │ replica bias, c1 clamp,    │
+                                          │ fast start, Cout           │
                                           └────────────────────────────┘
 ```
 
-The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode. Together they keep every collector-emitter voltage near 1.0 V from a 2.0 V rail, settled and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds to the loop's margin with the source open (the placement sweep in `doc/design_review.rst`).
+The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode. T2 takes its DC current from a sink of its own at its emitter (ve2), and its series feedback RE is AC-coupled through 12.3 pF, so T2's current and headroom follow neither Ic1 nor the drop on RC1. Together they keep every collector-emitter voltage near 1.0 V from a 2.0 V rail, settled and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds to the loop's margin with the source open (the placement sweep in `doc/design_review.rst`).
 
 The replica bias is a 1:5 copy of T1 fed with a constant-gm current. A PTAT cell sets the delta-Vbe of two npn13G2 groups (QA at four times QB's current in a quarter of its area, so ln 16) across RPTAT, five units of RC1's own resistor, and a PMOS mirror passes 0.5 mA of it to the replica. The loop gain gm1·RC1 is then the ratio 100·ln 16·RC1/RPTAT, about 27.7, at every corner and temperature, and the match moves only with RF's own corner. The RC1 drop is PTAT instead, 0.57 V at -40 C to 0.88 V at 85 C. The cell also rests at zero current, so an all-MOS start-up pulls the mirror gate down until one mirror unit outruns a 2 uA sink. It starts once VREG passes about 1.3 V, and the row bias_startup holds its current within 10 % of final from 1 us after EN at every corner.
 
-The cascode base (cb) and the clamp tap (clb) drop a further PTAT current from the same mirror across RC1's resistor type, so they sit a fixed step above c1 at every corner, cb by 0.13 to 0.21 V. T1 keeps at least 0.47 V and T1C at least 0.60 V. A follower from clb feeds c1 once a strong input drives it about a Vbe below the tap, so T2 keeps conducting and every Vce stays below 1.5 V up to a -20 dBm input. Settled, the follower's Vbe is 0.38 V when cold and 0.60 V when hot, so its 25 uA knee lies 0.43 to 0.45 V below c1's bias when cold, 0.26 V at tt and only 0.08 to 0.12 V when hot. The hot margin is an open item (section 9).
+A PMOS unit of the same mirror feeds 1 mA of Ic1 into the cascode's emitter, where T1C's low impedance hides its 0.4 pF, so RC1 carries 40 % less DC and c1 sits 0.2 to 0.35 V higher while RC1 keeps its AC value. A diode-connected npn13G2 from the cascode's emitter to VSS, off by 0.2 V or more when settled, takes that current whenever a strong input cuts T1 off, which would otherwise pull the node up to VREG.
+
+The cascode base (cb) and the clamp tap (clb) drop a further 0.5 mA PTAT current from the same mirror across RC1's resistor type, so they keep their step to c1 at every corner and hold against the base currents of a strong input. T1 keeps at least 0.56 V. A follower of Nx=4 from clb feeds c1 once a strong input drives it about a Vbe below the tap, which holds c1 above 0.54 V at -8 dBm. Settled, its 25 uA knee lies 0.45 V or more below c1's bias at every corner (row clamp_knee of the core's configuration, section 3).
+
+T2's sink is two npn13G2 halves with 130 ohm of emitter degeneration, mirrored 7:1 from a reference diode that VREG feeds through 4.6 kohm, about 2.6 mA at tt. A 2 kohm and 4 pF filter keeps the reference's noise off the sink's bases. The sink adds about 8 fF to ve2, and its drawn wiring about 4 fF more. The reference is fed from the rail, not from the PTAT mirror, because T2's current must rise with the rail during the precharge, as it did when T2 hung on c1. Fed from the mirror it arrived only with the PTAT cell, PRE ended with the core at about half its current, and VREG sagged to 1.54 V at ff_hot (doc/failures.md, section 1.16). While a strong input cuts T2 off for part of each cycle, ve2 stays at its coupling capacitor's level less the sink's current across RE, so T2's Vce stays near VREG less ve2's bias.
 
 While FAST is high (during the precharge and in power-down) RB1 is bypassed and a second replica, eight diode-connected devices fed 1 mA by the same mirror, holds the T1 base on the replica voltage. It has no loop, so it cannot overshoot while the rail ramps.
 
-Above the regulator's loop crossover the rail is only its bank, and the pair's signal current on it closed a loop through RC1 that lowered mu below 1 between 4 and 9 MHz. A damper in the output stage, a 0.3 mA NMOS transconductor whose gate follows VREG above 1.5 MHz, puts about 250 ohm of real load on the rail from 2 to 30 MHz, and the row stability_wide holds mu at 1 or more from 1 MHz to 30 GHz. Its coupling capacitor is one unit of the bank, so the MIM total is unchanged. PRE and power-down hold it off, and a drain resistor caps its current at about twice its bias during a slow supply ramp.
+Above the regulator's loop crossover the rail is only its bank, and the pair's signal current on it closed a loop through RC1 that lowered mu below 1 between 4 and 9 MHz. A damper in the output stage, a 0.27 mA NMOS transconductor whose gate follows VREG above 1.5 MHz and whose bias comes from rppd strings, puts about 250 ohm of real load on the rail from 2 to 30 MHz, and the row stability_wide holds mu at 1 or more from 1 MHz to 30 GHz. Its coupling capacitor is one unit of the bank, so the MIM total is unchanged. PRE and power-down hold it off, and a drain resistor caps its current at about twice its bias during a slow supply ramp.
 
 The error amplifier owns the pass gate at every moment. On wake-up its loop follows a soft-start reference, with a feed-forward during PRE, so the rail ramps through the pass device and there is no hand-over step when PRE ends. PRE ends once FB passes about 90 % of VREF and 20 ns more, or after a timeout of about 500 ns, and it can never outlive ENA. The soft start is held at zero until 5/11 of VDD33 passes VREF (about 2.64 V), so with EN tied to a slowly rising VDD33 the rail starts only with headroom and does not overshoot.
 
@@ -192,9 +197,9 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 
 | Block            | Ports                                   | Draws at tt            |
 |------------------|-----------------------------------------|------------------------|
-| lna_core         | VREG RFIN RFOUT FAST VSS                | about 7.0 mA from VREG |
+| lna_core         | VREG RFIN RFOUT FAST VSS                | about 6.6 mA from VREG |
 | ldo_error_amp    | VDD33 INP INN OUT ENA PRE VSS           | about 0.23 mA          |
-| ldo_output_stage | VDD33 GATE VREG FB ENA PRE VSS          | 38 uA in the divider, 0.3 mA in the damper |
+| ldo_output_stage | VDD33 GATE VREG FB ENA PRE VSS          | 38 uA in the divider, 0.27 mA in the damper |
 | power_control    | VDD33 EN FB VREF ENA PRE FAST VSS       | about 12 uA            |
 
 Block benches used while designing are in `benches/blocks`, each run with `signoff sim benches/blocks/BLOCK.toml BENCH --corner CORNER`. They drive one block from bench fixtures, measure with ngspice's own `meas` and `let` lines, and are not part of sign-off, so none of their figures appears in section 3 and their measures have no tests of their own.

@@ -37,6 +37,32 @@ A first flag device was an npn13G2 with its collector on the start-up node, whic
 ### 1.11 Negative resistance below the band through the rail
 With the constant-gm bias in place, mu of the macro still fell to 0.95 to 0.99 between 4 and 9 MHz (-0.36 at ff_cold before RF was re-centred). The Z-parameters at 8 MHz showed 5 ohm of reverse transimpedance: the output current flows through RC2 into VREG, which above the regulator's crossover is only the bank, and c1 follows VREG through RC1. RC1 on an ideal rail took it to 0.24 ohm and mu above 1, and an ideal 100 to 300 ohm resistive load on VREG above 2 MHz did the same at every corner, while 10 to 30 ohm in series with most of the bank gave only 0.987. The rail damper of section 2.11 is that resistive load.
 
+### 1.12 Cascode bleed with no path when T1 is off
+T2's sink and AC-coupled RE free T2 from c1's level, so c1 was raised by feeding 1 mA of Ic1 into the cascode's emitter from a PTAT mirror, which shrinks RC1's drop by 40 % and leaves its AC value alone. With a -8 dBm input on the core alone at ss_hot, ff_hot and ff_cold, T1 reached 1.77 to 1.98 V, because each time the input cut T1 off the bleed had nowhere to go and pulled e1c up to VREG. A diode-connected npn13G2 from e1c to VSS, 0.2 V or more below conduction when settled, now takes the bleed in those moments, and T1 stays at or below 0.92 V.
+
+### 1.13 Bleed into c1
+Fed into c1 instead, the same PMOS bleed added 0.3 pF and a conductance to the collector node. S21 fell by 0.7 dB at ss_hot and ss_cold and S11 rose to -11.8 dB, and its drain kept only 0.34 V of headroom when cold. The bleed moved to the cascode's emitter (section 1.12), where T1C's low impedance hides the capacitance.
+
+### 1.14 Noise of the sink's reference
+With the sink's reference diode feeding the sink's bases directly, the reference's PMOS, its diode and its emitter resistor made a fifth of the output noise at 0.3 GHz, and the noise figure of the core alone rose by 0.8 to 1.7 dB at the band's low edge. A 2 kohm and 4 pF filter between the reference and the bases now takes that noise out above 20 MHz. The core's noise figure then reads 0.17 to 0.24 dB above the former design's at the five corners, mostly the sink's own collector noise, with the bleed at about 0.06 dB.
+
+### 1.15 c1 clamp too weak for -8 dBm
+At -8 dBm T1's current peaks at tens of mA. With the clamp at Nx=1 and the tap string at 0.2 mA, c1 fell to 0.38 to 0.45 V, the cascode's base and the clamp's tap sagged by 0.3 V under the base currents, and the clamp (VREG - c1) and T1C reached 1.55 to 1.67 V on the core alone at ss_hot, ff_hot and ff_cold. The clamp is now Nx=4 with 2 pF on its tap, and the tap string runs at 0.5 mA with its resistors scaled down by 2.5. The same runs read 1.47 V or less.
+
+### 1.16 T2's sink fed from the PTAT mirror
+With the sink's reference fed from the PTAT mirror, T2's 2.8 mA arrived only as the PTAT cell settled, where T2 on c1 had drawn its current as soon as the rail rose. The precharge then charged the rail faster, PRE ended at 323 ns instead of 430 ns at ff_hot with the core at about half its current, and VREG sagged to 1.54 V while the loop brought the pass gate down. The wake bench on the core's schematic woke in 1044.5 ns at ss_hot and peaked VREG at 2.0955 V at ff_cold. The changes below were run at ff_hot, and where they helped there, at ss_hot and ff_cold (ngspice on the wake bench's deck and the core's schematic). None held all three. The VREG low is the lowest VREG after it first passed 1.8 V.
+
+| Attempt | Change | ss_hot wake | ff_hot VREG low | ff_cold VREG peak |
+|---------|--------|-------------|-----------------|-------------------|
+| 1 | the feed switch's pull-up a 1 uA source into 1 pF, so the feed's 1 mA fades | not run | 1.40 V | not run |
+| 2 | the same, and the error amplifier's tail at 20 uA after PRE too | not run | 1.55 V | not run |
+| 3 | a dummy load of about 4 mA on VREG, turned off by a PTAT-mirrored current as the cell starts | 1016 ns | 1.60 V | 2.128 V |
+| 4 | the regulator's feed-forward halved | 983 ns | 1.35 V | 2.008 V |
+| 5 | the PRE threshold at about 97 % of VREF | 636 ns | 1.53 V | 2.098 V |
+| 6 | the mirror's big gates at half length, which speeds the PTAT cell's start | 840 ns | 1.27 V | 2.003 V |
+
+The reference now comes from VREG through 4.6 kohm, so T2's current rises with the rail as before. The same runs at the three corners then woke in 512 to 639 ns, with VREG at 1.76 V or more after PRE and at most 2.007 V. T2's current still follows neither Ic1 nor c1. It moves with VREG and Vbe instead of the PTAT law, 0.15 to 0.19 V across the sink's emitter resistors at the five corners against 0.14 to 0.22 V from the mirror.
+
 ## 2. Regulator
 
 ### 2.1 Rail ramp lagged the soft-start reference
