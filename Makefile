@@ -9,7 +9,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := sparam noise ripple stability model wake wake_strong power_down power_up
 
-.PHONY: all setup $(BENCHES) wake_levels test layout rules signoff check pending plots schematic crossings clean
+.PHONY: all setup $(BENCHES) test layout rules signoff check pending plots schematic crossings clean
 
 # main benches at one corner, on the extracted core, side by side and without
 # the mismatch samples, figures printed
@@ -20,10 +20,6 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 $(BENCHES): layout
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
-
-# two strong-input wake-ups in one run, about 25 minutes, so not in all
-wake_levels: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: setup layout

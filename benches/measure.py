@@ -363,26 +363,6 @@ def first_falling_edge(time, signal, threshold, after=0.0):
     return first_rising_edge(time, -np.asarray(signal, dtype=float), -threshold, after)
 
 
-def bursts(time, signal, threshold):
-    """(rise, fall) of every pulse above a threshold, in order. A pulse still
-    high at the end of the run has no fall and is left out."""
-    time = np.asarray(time, dtype=float)
-    signal = np.real(np.asarray(signal))
-    above = signal >= threshold
-    rises = []
-    falls = []
-    for index in np.flatnonzero(above[1:] != above[:-1]):
-        a, b = signal[index], signal[index + 1]
-        moment = float(time[index] + (threshold - a) / (b - a) * (time[index + 1] - time[index]))
-        (rises if b > a else falls).append(moment)
-    pairs = []
-    for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        if later:
-            pairs.append((rise, later[0]))
-    return pairs
-
-
 def cycle_gain_db(time, output, carrier_hz, source_amplitude, start, stop, samples=64):
     """Gain per carrier cycle, 20 log10(2 |Vout| / Vs), with cycle mid-times.
 

@@ -32,9 +32,6 @@ WAKE_WINDOW_S = 1e-6
 # VREG fell below 0.1 V within 100 ns of EN falling in the wake runs at tt and
 # ff_hot, so 200 ns holds the whole power-down edge
 POWER_DOWN_WINDOW_S = 200e-9
-POWER_DOWN_RAIL_SHARE = 0.25
-LEVELS_DBM = (-24.0, -8.0)
-LEVEL_TOLERANCE = 0.01
 # The PTAT cell's emitter node carries its current over RPTAT
 BIAS_NODE = "v(xdut.xcore.ne)"
 
@@ -43,10 +40,6 @@ def source_amplitude(dbm, ohm=SOURCE_OHM):
     """Open-circuit amplitude of a source whose available power is dbm."""
     watts = 10 ** (dbm / 10) * 1e-3
     return (8 * ohm * watts) ** 0.5
-
-
-def level_name(dbm):
-    return f"m{-dbm:g}" if dbm < 0 else f"p{dbm:g}"
 
 
 def power_down_end(fall, following):
@@ -146,41 +139,6 @@ def wake_strong(run_dir):
     return {name: figures[name] for name in ("gain_db", "vce_max_v", "vreg_v", "bias_error_pct")}
 
 
-def wake_levels(run_dir):
-    vectors = measure.read_raw(os.path.join(run_dir, "wake_levels.raw"))
-    time = np.real(measure.column(vectors, "time"))
-    supply = np.real(measure.column(vectors, "v(vdd)"))
-    source = np.real(measure.column(vectors, "v(source)"))
-    rail = np.real(measure.column(vectors, "v(xdut.vreg)"))
-    pulses = measure.bursts(time, measure.column(vectors, "v(en)"), float(np.max(supply)) / 2)
-    if len(pulses) != len(LEVELS_DBM):
-        raise measure.MeasureError(f"{len(pulses)} wake-ups in the run, {len(LEVELS_DBM)} expected")
-
-    hbts = macro_hbts(run_dir)
-    figures = {}
-    for index, ((rise, fall), level) in enumerate(zip(pulses, LEVELS_DBM)):
-        following = pulses[index + 1][0] if index + 1 < len(pulses) else time[-1]
-        stop = power_down_end(fall, following)
-
-        # Both the burst and the rail are checked, so that a swapped level or
-        # a window that ends before the macro is down cannot pass.
-        burst = (time >= rise) & (time <= fall)
-        swing = (float(np.max(source[burst])) - float(np.min(source[burst]))) / 2
-        expected = source_amplitude(level)
-        if abs(swing / expected - 1) > LEVEL_TOLERANCE:
-            raise measure.MeasureError(
-                f"source swings {swing * 1e3:.4g} mV in wake-up {index + 1}, "
-                f"{level:g} dBm is {expected * 1e3:.4g} mV")
-        settled = measure.window_mean(time, rail, fall - FINAL_WINDOW_S, fall)
-        if np.interp(stop, time, rail) > POWER_DOWN_RAIL_SHARE * settled:
-            raise measure.MeasureError(f"VREG still up at the end of wake-up {index + 1}")
-
-        inside = (time >= rise) & (time <= stop)
-        window = {name: values[inside] for name, values in vectors.items()}
-        figures[f"vce_max_{level_name(level)}_v"] = measure.vce_max(hbts, window)
-    return figures
-
-
 def power_down(run_dir):
     vectors = measure.read_raw(os.path.join(run_dir, "power_down.raw"))
     time = measure.column(vectors, "time")
@@ -226,7 +184,6 @@ BENCHES = {
     "ripple": ripple,
     "wake": wake,
     "wake_strong": wake_strong,
-    "wake_levels": wake_levels,
     "power_down": power_down,
     "power_up": power_up,
 }

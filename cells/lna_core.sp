@@ -151,15 +151,21 @@ XMPK   ok     pg     VREG  VREG  sg13_hv_pmos  w=10u l=1u ng=1
 XMNK   ok     VREG   VSS   VSS   sg13_hv_nmos  w=0.5u l=20u
 XMSUP  su     ok     VREG  VREG  sg13_hv_pmos  w=1u l=0.5u
 XMSUN  su     ok     VSS   VSS   sg13_hv_nmos  w=1u l=0.5u
-XMSU   pg     su     VSS   VSS   sg13_hv_nmos  w=1u l=1u
+* QB holds the whole rail until the cell starts, and pg carries some 6 pF of
+* mirror gates, so the pull-down is 4 um wide. At 1 um QB reached 1.51 V at
+* ff_cold as the rail ramped.
+XMSU   pg     su     VSS   VSS   sg13_hv_nmos  w=4u l=1u
 
 *--- precharge buffer -----------------------------------------------------------
 * The buffer is a second replica with twice the current at the same density and
 * no base resistor. It holds the base through a 26 ohm diode with no loop that
 * could overshoot while the rail ramps.
-* inverter for the feed switch, small as it drives one gate
+* Inverter for the feed switch. Its pull-up is a 1 uA source into 1 pF, so
+* the feed's 1 mA leaves the rail over some 300 ns once FAST falls rather than
+* at once, and VREG does not step over its range.
 XMINVN fast_n FAST   VSS   VSS   sg13_hv_nmos  w=1u l=0.5u
-XMINVP fast_n FAST   VREG  VREG  sg13_hv_pmos  w=2u l=0.5u
+XMINVP fast_n FAST   VREG  VREG  sg13_hv_pmos  w=0.5u l=20u
+XCFN   fast_n VSS    cap_cmim  w=26u l=26u
 * 1 mA from the PTAT mirror, 40 units, so the held base follows the replica
 * over temperature
 XMPF   feed   pg     VREG  VREG  sg13_hv_pmos  w=400u l=1u ng=40

@@ -125,8 +125,8 @@ The table below lists every finding, its severity, the fix and the test or run t
    * - DR16
      - Settled, the c1 clamp sat at a Vbe of 0.58 to 0.66 V, so at 85 C it conducted and clipped c1 0.1 to 0.2 V below its bias, which set the compression and the IIP3 when hot.
      - serious
-     - The clamp tap (clb) and the cascode base now drop a PTAT current across RC1's resistor type, so they track c1 over temperature and corner. The tap was set by three recorded attempts (doc/failures.md, section 6.2): the knee now lies 0.43 to 0.45 V below c1 when cold and 0.26 V at tt, but only 0.08 to 0.12 V when hot, since a lower knee let T2 cut off under a -20 dBm input and took it past 1.5 V.
-     - Project row hbt_vce_strong at every corner, 1.478 V at worst (ss_hot). The hot knee margin stands in signoff/pending.
+     - The clamp tap (clb) and the cascode base drop a PTAT current across RC1's resistor type, so they track c1 over temperature and corner. Three attempts with T2 on c1 could not lower the knee when hot (doc/failures.md, section 6.2). With T2 on its own sink and 1 mA fed into the cascode's emitter, c1 sits 0.2 to 0.35 V higher and the knee was set 0.45 V or more below c1 at every corner.
+     - Row clamp_knee of the core's configuration, every corner on the extracted core: @KNEE@. Project rows hbt_vce_strong, hbt_vce_m24dbm and hbt_vce_m8dbm.
    * - DR17
      - The replica set Ic1 as a voltage over a resistor, so gm1·RC1 went as (2 - Vbe)/T, and S11 of the macro read -9.32 dB at fast and cold.
      - serious
@@ -165,18 +165,18 @@ The table below lists every finding, its severity, the fix and the test or run t
    * - DR24
      - RE's DC value cannot rise to the 310 and 970 ohm that the lower gain settings need while it carries T2's current.
      - serious
-     - open. T2's DC current from an HBT sink at ve2 and an AC-coupled RE bank.
-     - signoff/pending, gain_settings.
+     - T2's DC current comes from an HBT sink at ve2, and RE is AC-coupled (one branch, the high setting). The bank is open.
+     - The high setting's rows. The bank: signoff/pending, gain_settings.
    * - DR25
      - Capacitance on ve2 lifts the low setting's gain at 3 GHz (any C there adds A1·jωC to A1/RE).
      - serious
-     - open. ve2 budgeted at 40 fF, switches sized for their off capacitance, an HBT sink.
-     - signoff/pending, gain_settings.
+     - ve2 budgeted at 40 fF. The HBT sink adds about 8 fF and its drawn wiring about 4 fF (13.6 fF extracted on ve2 against 9.7 fF before). The switches are open.
+     - The bank's S21 window and mu rows: signoff/pending, gain_settings.
    * - DR26
      - The largest input is set by the high setting, and a receiver steps the gain down under a strong signal.
      - serious
-     - open. Every Vce at or below 1.5 V up to -8 dBm in every setting, with a clamp on ve2.
-     - signoff/pending, gain_settings.
+     - Every Vce at or below 1.5 V up to -8 dBm in the high setting, with T2 on its sink and a clamp of Nx=4 on c1. No clamp on ve2, since none can keep T2 conducting once c1 falls below ve2 plus a Vbe (signoff/pending, t2_cutoff). The other settings are open.
+     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm (wake_levels, ff_hot, ss_hot, ff_cold): @LEVELS@. The level sweep (make level_sweep, doc/level_sweep.md). The other settings: signoff/pending, gain_settings.
    * - DR27
      - A switch at fb or on the base spoils S11 and kicks the base with its gate charge.
      - serious
@@ -190,23 +190,23 @@ The table below lists every finding, its severity, the fix and the test or run t
    * - DR29
      - The largest Vce peaks near -24 dBm (1.498 V at ff_hot), where T2 is cut off for part of each cycle, not at the -20 dBm of the row.
      - serious
-     - open. T2's own bias and a clamp that keeps it conducting, rows at -24 and -8 dBm when hot and cold, and a level sweep.
-     - The crossing configuration's steps include -24 dBm at ss_cold and ff_cold, 1.368 V at ff_cold in its last run (ss_cold gave no figure, doc/failures.md, section 5.7). No row holds the hot levels yet.
+     - T2's own sink and AC-coupled RE bound T2's Vce while it is cut off, rows at -24 and -8 dBm through wake-up when hot and fast-cold, and a level sweep from -30 to -8 dBm. T2 still cuts off for part of each cycle (signoff/pending, t2_cutoff).
+     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm: @LEVELS@. The level sweep (make level_sweep, doc/level_sweep.md).
    * - DR30
      - When hot, T2's bias is what VREG - Ic1·RC1 leaves at c1, so T1-to-replica mismatch moves it steeply. The wake bench's largest Vce passed 1.5 V in 3 of 10 mismatch samples at ss_hot on the core's schematic.
      - serious
-     - open. T2's current from a PTAT-fed sink at ve2, and the mismatch rows at ss_hot and ff_hot.
-     - signoff/pending, vce_mismatch_hot.
+     - T2's current from a sink at ve2 whose reference is fed from VREG through a resistor (fed from the PTAT mirror, it made the wake-up sag, doc/failures.md, section 1.16), so Ic1's error moves only c1, and the mismatch rows at ss_hot and ff_hot.
+     - Project rows s21_mismatch_hot, s11_mismatch_hot and hbt_vce_mismatch_hot (20 samples, ss_hot and ff_hot) and hbt_vce_wake_mismatch_hot (10 samples, ss_hot), on the extracted core: @MISMATCH@.
    * - DR31
      - The rail damper's resistors are rhigh, which the specification does not allow.
      - serious
-     - open. rppd strings, or a diode fed from a mirrored current.
-     - signoff/pending, damper_rhigh.
+     - rppd strings: five 23 kohm units for the reference and one 31 kohm unit for the gate filter. The damper's bias now spreads 0.237 to 0.317 mA over the corners (0.192 to 0.399 mA with rhigh).
+     - tests/test_kit_devices.py (every resistor in cells/ rppd or rsil, every capacitor cap_cmim). Project row stability_wide at every corner: @MU@.
    * - DR32
      - VREG peaks at 2.057 to 2.098 V in every ordinary wake-up as the precharge ends.
      - serious
-     - open. A gradual hand-over of the fast-start feed's current, or the regulator's crossover in its window, and a row on VREG's peak.
-     - signoff/pending, vreg_wake_peak. The crossing configuration's stress runs hold the peak at ss_cold (doc/crossings.md).
+     - T2's current now rises with the rail during the precharge, so PRE ends with the core near its full current, and the fast-start feed's step no longer carries the rail over. A fading feed was tried and made the rail sag instead (doc/failures.md, section 1.16). A row holds VREG's peak through wake-up.
+     - Project row vreg_wake_peak (wake bench, every corner): @VPEAK@.
    * - DR33
      - The output is not matched: S22 is -4.0 to -4.8 dB in band, the output being RC2 with T2's collector.
      - minor

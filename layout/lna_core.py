@@ -18,7 +18,8 @@
 #                plate's layer (TopMetal1 for the first terminal, Metal5 for the
 #                second), so the wiring follows the netlist's terminal order
 #   band         VSS rail (Metal3 over a ptap1 strip); precharge buffer (zone
-#                A); the npn arrays under a ptap1 strip, the catch diode
+#                A) with its long pull-up running right, and the inverter's
+#                unit CFN; the npn arrays under a ptap1 strip, the catch diode
 #                under the cascode (zone B); T2 with RE, RC2, RF, the phantom
 #                capacitor and the c1 clamp, and right of T2 its sink QS1 QSR
 #                QS2 with their resistors below and RSF (zone D); RC1
@@ -118,7 +119,7 @@ PLACEMENT = {
     # output row, and the sink's filter unit right above the sink
     "XCOUT1": ("cap", (0, 2)), "XCOUT2": ("cap", (1, 2)), "XCOUT3": ("cap", (2, 2)), "XCSB": ("cap", (3, 2)),
     # in the band: the clamp's base unit right of zone C, the inverter's unit right of zone A
-    "XCCLB": ("cap", "band clb"),
+    "XCCLB": ("cap", "band clb"), "XCFN": ("cap", "band fast_n"),
     # phantom zero, beside the fb via in zone D
     "XCPH": ("cap", "fb"),
     # npn arrays in zone B: (group, row, column); row 1 is the upper one
@@ -1090,27 +1091,54 @@ label("repb", "Metal4", X_REPB + 2.0, B(T_REPB))
 # ---- zone A: the precharge buffer ----------------------------------------------
 XA0 = 3.5
 mfeed = mos("XMFEED", XA0, B(23.0), top="feed")
-minvp = mos("XMINVP", XA0 + 12.5, B(28.0), top="VREG")
+# the inverter's long pull-up runs right, past the n-well tap
+minvp = mos("XMINVP", XA0 + 18.5, B(28.0), top="VREG")
 minvn = mos("XMINVN", XA0 + 12.5, B(17.5), top_is="d")
-box("NWell", XA0 - 1.0, mfeed.active.bottom - 1.9, XA0 + 16.6, B(H - RAIL - 0.5))
+box("NWell", XA0 - 1.0, mfeed.active.bottom - 1.9, max(XA0 + 16.6, minvp.bbox.right + 0.3), B(H - RAIL - 0.5))
 ntap(XA0 + 15.0, mfeed.active.bottom, 1.0, 10.0)
+# a second tap over the pull-up's far end, which lies beyond LU.a's 20 um from the first
+X_NTAP_P = snap(minvp.active.right - 2.5)
+ntap(X_NTAP_P, B(31.0), 2.0, 1.0)
+box("Metal1", X_NTAP_P + 0.7, B(31.5), X_NTAP_P + 1.3, VREG_RAIL[0] + 1.2)
+via(X_NTAP_P + 1.0, VREG_RAIL[0] + 0.8, "Metal1", "Metal3")
 # VREG: the inverter's comb and the tap up into the rail
 bar = minvp.top
 box("Metal1", bar.left, bar.bottom, bar.left + 0.6, VREG_RAIL[0] + 1.2)
 via(snap(bar.left + 0.3), VREG_RAIL[0] + 0.8, "Metal1", "Metal3", 1, 2)
 box("Metal1", XA0 + 15.08, mfeed.active.bottom + 9.0, XA0 + 15.92, VREG_RAIL[0] + 1.2)
 via(XA0 + 15.5, VREG_RAIL[0] + 0.8, "Metal1", "Metal3")
-# fast_n: the inverter's drains, up the right side, to MFEED's gate on Metal2
+# fast_n: the inverter's drains to MFEED's gate and on to its unit on Metal2
 X_FASTN = snap(minvn.top.right - 0.15)
-vwire("Metal1", X_FASTN, cy(minvn.top), cy(minvp.bottom), 0.3)
 fn_y = snap(mfeed.gate[1])
+vwire("Metal1", X_FASTN, cy(minvn.top), fn_y, 0.3)
 via(mfeed.gate[0], fn_y, "Metal1", "Metal2")
 via(X_FASTN, fn_y, "Metal1", "Metal2")
-hwire("Metal2", mfeed.gate[0], X_FASTN, fn_y, TW)
+X_FN_P = snap(cx(minvp.bottom))
+via(X_FN_P, cy(minvp.bottom), "Metal1", "Metal2")
+vwire("Metal2", X_FN_P, fn_y, cy(minvp.bottom), TW)
 label("fast_n", "Metal2", mfeed.gate[0] + 1.0, fn_y)
-# FAST: both inverter gates, to the left edge on Metal2 and to MBYP on Metal4
+# the inverter's unit right of it, over the band: fast_n on a TopMetal1 strap from the
+# left, VSS from the bottom plate down to the VSS rail
+fn_name = next(n for n, (k, slot) in PLACEMENT.items() if k == "cap" and slot == "band fast_n")
+if nets(fn_name)[:2] != ["fast_n", "VSS"]:
+    fail(f"{fn_name} must carry fast_n on its top plate and VSS on its bottom plate")
+cfn = cap(fn_name, snap(minvp.bbox.right + 3.0), snap(Y0 + (H - um(fn_name, "l")) / 2))
+if cfn.bottom.right > XB0 - 1.0:
+    fail(f"{fn_name} no longer fits between zone A and the arrays")
+X_FN_CAP, Y_FN_CAP = snap(cfn.bottom.left - 1.6), snap(fn_y - 2.5)
+hwire("Metal2", mfeed.gate[0], X_FN_CAP, fn_y, TW)
+vwire("Metal2", X_FN_CAP, Y_FN_CAP, fn_y, TW)
+via(X_FN_CAP, Y_FN_CAP, "Metal2", "TopMetal1")
+box("TopMetal1", X_FN_CAP - 0.9, Y_FN_CAP - 0.9, cfn.mim.left + 2.0, Y_FN_CAP + 0.9)
+box("Metal5", cx(cfn.mim) - 2.0, B(1.5), cx(cfn.mim) + 2.0, cfn.bottom.bottom + 0.5)
+via(cx(cfn.mim), B(2.5), "Metal3", "Metal5", 2, 2)
+# FAST: both inverter gates, to the left edge on Metal2 and to MBYP on Metal4; the
+# pull-up's gate is reached on Metal2 over the n-well tap
 X_FAST = snap(minvn.gate[0])
 vwire("Metal1", X_FAST, minvn.gate[1], minvp.gate[1], 0.36)
+via(X_FAST, minvp.gate[1], "Metal1", "Metal2")
+via(minvp.gate[0], minvp.gate[1], "Metal1", "Metal2")
+hwire("Metal2", X_FAST, minvp.gate[0], minvp.gate[1], TW)
 fast_y = B(T_FAST)
 via(X_FAST, fast_y, "Metal1", "Metal4")
 hwire("Metal2", 0.0, X_FAST, fast_y, 0.4)

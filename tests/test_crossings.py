@@ -7,6 +7,7 @@ import glob
 import os
 import re
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -211,3 +212,18 @@ def test_macro_decks_on_a_steady_supply_start_from_a_known_state():
     for name, text in steady:
         assert re.search(r"^\.include \$ROOT/benches/(asleep|settled)\.inc\s*$", text,
                          re.MULTILINE), name
+
+
+def test_sweep_has_a_row_for_every_level():
+    with open(os.path.join(ROOT, "benches", "levels", "level_sweep.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    rows = config["spec"]
+    assert sorted(row["at"]["pin_dbm"] for row in rows) == list(range(-30, -7, 2))
+    for row in rows:
+        assert row["figure"] == "wake_level.vce_max_v"
+        assert row["max"] == 1.5
+        assert sorted(row["corners"]) == ["ff_cold", "ff_hot", "ss_hot"]
+        assert not row.get("stretch", False)
+    (bench,) = config["bench"]
+    with open(os.path.join(ROOT, bench["deck"])) as handle:
+        assert "{pin_dbm}" in handle.read()

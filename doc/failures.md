@@ -63,6 +63,9 @@ With the sink's reference fed from the PTAT mirror, T2's 2.8 mA arrived only as 
 
 The reference now comes from VREG through 4.6 kohm, so T2's current rises with the rail as before. The same runs at the three corners then woke in 512 to 639 ns, with VREG at 1.76 V or more after PRE and at most 2.007 V. T2's current still follows neither Ic1 nor c1. It moves with VREG and Vbe instead of the PTAT law, 0.15 to 0.19 V across the sink's emitter resistors at the five corners against 0.14 to 0.22 V from the mirror.
 
+### 1.17 PTAT cell late on a heavier mirror gate, and the feed's step back
+The first clean-clone CI run of the sink design (commit c9143f7, stopped after 53 minutes once the wake runs had ended) failed two rows on the extracted core. QB of the PTAT cell reached 1.508 V at ff_cold (1.445 V at tt) 144 ns after EN, before the start-up had pulled pg down. QB holds the whole rail until the cell starts, and the bleed had added 400 um of gate to pg. VREG peaked at 2.112 V at tt and 2.097 V at ss_cold as the fast-start feed left the rail, since with T2's current rising with the rail again the precharge ends as it did before the sink. The start-up's pull-down is now 4 um wide instead of 1 um, and the feed switch's pull-up is a 1 uA source into 1 pF, so the feed's 1 mA leaves over some 300 ns.
+
 ## 2. Regulator
 
 ### 2.1 Rail ramp lagged the soft-start reference
