@@ -126,7 +126,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - Settled, the c1 clamp sat at a Vbe of 0.58 to 0.66 V, so at 85 C it conducted and clipped c1 0.1 to 0.2 V below its bias, which set the compression and the IIP3 when hot.
      - serious
      - The clamp tap (clb) and the cascode base drop a PTAT current across RC1's resistor type, so they track c1 over temperature and corner. Three attempts with T2 on c1 could not lower the knee when hot (doc/failures.md, section 6.2). With T2 on its own sink and 1 mA fed into the cascode's emitter, c1 sits 0.2 to 0.35 V higher and the knee was set 0.45 V or more below c1 at every corner.
-     - Row clamp_knee of the core's configuration, every corner on the extracted core: @KNEE@. Project rows hbt_vce_strong, hbt_vce_m24dbm and hbt_vce_m8dbm.
+     - Row clamp_knee of the core's configuration, every corner on the extracted core: 0.449 V at worst (ff_hot), 0.692 V at best (ss_cold), in the clean-clone CI run of commit c0c6ef9. Project rows hbt_vce_strong, hbt_vce_m24dbm and hbt_vce_m8dbm.
    * - DR17
      - The replica set Ic1 as a voltage over a resistor, so gm1·RC1 went as (2 - Vbe)/T, and S11 of the macro read -9.32 dB at fast and cold.
      - serious
@@ -176,7 +176,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The largest input is set by the high setting, and a receiver steps the gain down under a strong signal.
      - serious
      - Every Vce at or below 1.5 V up to -8 dBm in the high setting, with T2 on its sink and a clamp of Nx=4 on c1. No clamp on ve2, since none can keep T2 conducting once c1 falls below ve2 plus a Vbe (signoff/pending, t2_cutoff). The other settings are open.
-     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm (wake_levels, ff_hot, ss_hot, ff_cold): @LEVELS@. The level sweep (make level_sweep, doc/level_sweep.md). The other settings: signoff/pending, gain_settings.
+     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm (wake_levels, ff_hot, ss_hot, ff_cold): in the clean-clone CI run of commit c0c6ef9 the -20 dBm row read 1.337 to 1.449 V at four corners and the -24 dBm runs had not ended when this was written; the -8 dBm runs stop at QB on the extracted core (signoff/pending, lna:spec:hbt_vce_m8dbm). The level sweep (make level_sweep, doc/level_sweep.md). The other settings: signoff/pending, gain_settings.
    * - DR27
      - A switch at fb or on the base spoils S11 and kicks the base with its gate charge.
      - serious
@@ -191,22 +191,22 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The largest Vce peaks near -24 dBm (1.498 V at ff_hot), where T2 is cut off for part of each cycle, not at the -20 dBm of the row.
      - serious
      - T2's own sink and AC-coupled RE bound T2's Vce while it is cut off, rows at -24 and -8 dBm through wake-up when hot and fast-cold, and a level sweep from -30 to -8 dBm. T2 still cuts off for part of each cycle (signoff/pending, t2_cutoff).
-     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm: @LEVELS@. The level sweep (make level_sweep, doc/level_sweep.md).
+     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm: in the clean-clone CI run of commit c0c6ef9 the -20 dBm row read 1.337 to 1.449 V at four corners and the -24 dBm runs had not ended when this was written; the -8 dBm runs stop at QB on the extracted core (signoff/pending, lna:spec:hbt_vce_m8dbm). The level sweep (make level_sweep, doc/level_sweep.md).
    * - DR30
      - When hot, T2's bias is what VREG - Ic1·RC1 leaves at c1, so T1-to-replica mismatch moves it steeply. The wake bench's largest Vce passed 1.5 V in 3 of 10 mismatch samples at ss_hot on the core's schematic.
      - serious
      - T2's current from a sink at ve2 whose reference is fed from VREG through a resistor (fed from the PTAT mirror, it made the wake-up sag, doc/failures.md, section 1.16), so Ic1's error moves only c1, and the mismatch rows at ss_hot and ff_hot.
-     - Project rows s21_mismatch_hot, s11_mismatch_hot and hbt_vce_mismatch_hot (20 samples, ss_hot and ff_hot) and hbt_vce_wake_mismatch_hot (10 samples, ss_hot), on the extracted core: @MISMATCH@.
+     - Project rows s21_mismatch_hot, s11_mismatch_hot and hbt_vce_mismatch_hot (20 samples, ss_hot and ff_hot) and hbt_vce_wake_mismatch_hot (10 samples, ss_hot), on the extracted core: not yet read, since the clean-clone CI run of commit c0c6ef9 had not reached them when this was written. The same rows in the stopped CI run of commit c9143f7 (same sink, without the feed's fade and the wider start-up pull-down) read S21 of 15.16 dB or more, S11 of -10.71 dB or less and a settled Vce of 1.009 V or less at ss_hot and ff_hot.
    * - DR31
      - The rail damper's resistors are rhigh, which the specification does not allow.
      - serious
      - rppd strings: five 23 kohm units for the reference and one 31 kohm unit for the gate filter. The damper's bias now spreads 0.237 to 0.317 mA over the corners (0.192 to 0.399 mA with rhigh).
-     - tests/test_kit_devices.py (every resistor in cells/ rppd or rsil, every capacitor cap_cmim). Project row stability_wide at every corner: @MU@.
+     - tests/test_kit_devices.py (every resistor in cells/ rppd or rsil, every capacitor cap_cmim). Project row stability_wide at every corner: 1.0003 at worst (ff_cold, at 1 MHz) in the clean-clone CI run of commit c0c6ef9.
    * - DR32
      - VREG peaks at 2.057 to 2.098 V in every ordinary wake-up as the precharge ends.
      - serious
      - T2's current now rises with the rail during the precharge, so PRE ends with the core near its full current, and the fast-start feed's step no longer carries the rail over. A fading feed was tried and made the rail sag instead (doc/failures.md, section 1.16). A row holds VREG's peak through wake-up.
-     - Project row vreg_wake_peak (wake bench, every corner): @VPEAK@.
+     - Project row vreg_wake_peak (wake bench, every corner): 2.004 V (ss_hot) to 2.015 V (ss_cold) in the clean-clone CI run of commit c0c6ef9.
    * - DR33
      - The output is not matched: S22 is -4.0 to -4.8 dB in band, the output being RC2 with T2's collector.
      - minor

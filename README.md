@@ -24,7 +24,7 @@ EN┤ power_control ├──────►│ ldo_error_amp  ├────�
 
 The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode. T2 takes its DC current from a sink of its own at its emitter (ve2), and its series feedback RE is AC-coupled through 12.3 pF, so T2's current and headroom follow neither Ic1 nor the drop on RC1. Together they keep every collector-emitter voltage near 1.0 V from a 2.0 V rail, settled and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds to the loop's margin with the source open (the placement sweep in `doc/design_review.rst`).
 
-The replica bias is a 1:5 copy of T1 fed with a constant-gm current. A PTAT cell sets the delta-Vbe of two npn13G2 groups (QA at four times QB's current in a quarter of its area, so ln 16) across RPTAT, five units of RC1's own resistor, and a PMOS mirror passes 0.5 mA of it to the replica. The loop gain gm1·RC1 is then the ratio 100·ln 16·RC1/RPTAT, about 27.7, at every corner and temperature, and the match moves only with RF's own corner. The RC1 drop is PTAT instead, 0.57 V at -40 C to 0.88 V at 85 C. The cell also rests at zero current, so an all-MOS start-up pulls the mirror gate down until one mirror unit outruns a 2 uA sink. It starts once VREG passes about 1.3 V, and the row bias_startup holds its current within 10 % of final from 1 us after EN at every corner.
+The replica bias is a 1:5 copy of T1 fed with a constant-gm current. A PTAT cell sets the delta-Vbe of two npn13G2 groups (QA at four times QB's current in a quarter of its area, so ln 16) across RPTAT, five units of RC1's own resistor, and a PMOS mirror passes 0.5 mA of it to the replica. The loop gain gm1·RC1 is then the ratio 100·ln 16·RC1/RPTAT, about 27.7, at every corner and temperature, and the match moves only with RF's own corner. The RC1 drop is PTAT instead, 0.57 V at -40 C to 0.88 V at 85 C. The cell also rests at zero current, so an all-MOS start-up pulls the mirror gate down until one mirror unit outruns a 2 uA sink. It starts as VREG passes about 1.3 to 1.5 V, and until then QB carries the whole rail, which is the largest Vce of the wake-up at every corner (1.49 V at ff_cold). The row bias_startup holds its current within 10 % of final from 1 us after EN at every corner.
 
 A PMOS unit of the same mirror feeds 1 mA of Ic1 into the cascode's emitter, where T1C's low impedance hides its 0.4 pF, so RC1 carries 40 % less DC and c1 sits 0.2 to 0.35 V higher while RC1 keeps its AC value. A diode-connected npn13G2 from the cascode's emitter to VSS, off by 0.2 V or more when settled, takes that current whenever a strong input cuts T1 off, which would otherwise pull the node up to VREG.
 
@@ -54,6 +54,29 @@ The macro has six pins.
 VREF must be present before EN rises. With VREF late, the precharge ends at once and VREG follows VREF up at the loop's pace. In the stress run at ss_cold with VREF rising from 200 to 300 ns after the EN edge, the gain was back within 0.5 dB only 1244.5 ns after the edge (the deck wake_vref_low run alone with `signoff sim` on commit 9e86af4), with every Vce at or below 1.24 V and VREG at or below 2.03 V. EN may be tied to VDD33, and the rail then starts once VDD33 passes about 2.64 V.
 
 ## 3 Results
+
+The present design, with T2 on its own sink, was run through `.ci/run` on a clean clone of commit c0c6ef9 (started 2026-12-26 at 13:50 UTC, empty HOME, CI=true). The core's configuration ended SIGNOFF PASS (section 6). The macro's run had not ended when this datasheet was written, because the new mismatch and strong-input rows made it longer than the session left, so its verdict and the rows still running (the mismatch samples at ss_hot and ff_hot, the -20 dBm run at ff_cold and the -24 and -8 dBm runs) are not given here. The table below holds the figures of that run's benches that had ended, read from their post scripts' output at each corner on the extracted core.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Gain at 1 GHz after wake-up (dB) | ≥ 13 | 16.85 | 16.59 | 16.44 | 17.08 | 17.25 |
+| S21, 0.3 to 3 GHz (dB) | ≥ 13 | 16.49 | 16.28 | 15.94 | 16.54 | 16.68 |
+| S11, 0.3 to 3 GHz (dB) | ≤ -10 | -14.86 | -13.56 | -12.48 | -13.64 | -13.04 |
+| Noise figure, 0.3 to 3 GHz (dB) | ≤ 4 | 2.16 | 1.98 | 2.78 | 2.42 | 1.72 |
+| Supply rejection, 1 to 100 MHz (dB) | ≥ 26 | 46.08 | 46.76 | 46.12 | 45.43 | 44.45 |
+| Wake-up time (ns) | ≤ 1000 | 479.5 | 556.5 | 626.5 | 418.5 | 303.5 |
+| Largest Vce through wake-up and power-down (V) | ≤ 1.5 | 1.420 | 1.419 | 1.337 | 1.449 | 1.490 |
+| VREG after wake-up (V) | 1.95 to 2.05 | 1.995 | 1.992 | 2.001 | 2.003 | 2.005 |
+| VREG's peak through wake-up (V) | ≤ 2.05 | 2.007 | 2.015 | 2.004 | 2.006 | 2.010 |
+| Active power (mW) | ≤ 32 at tt | 26.49 | 18.33 | 24.34 | 36.39 | 27.90 |
+| Largest Vce with a -20 dBm input (V) | ≤ 1.5 | 1.420 | 1.419 | 1.337 | 1.449 | not ended |
+| Phase margin, pair / regulator (deg) | ≥ 45 | 70.0 / 71.0 | 69.6 / 72.3 | 70.9 / 66.5 | 70.4 / 70.4 | 69.9 / 76.5 |
+| mu, lowest from 1 MHz to 30 GHz | ≥ 1 | 1.0005 | 1.0007 | 1.0007 | 1.0004 | 1.0003 |
+| Settled Vce (V) | ≤ 1.5 | 0.888 | 0.931 | 0.905 | 0.864 | 0.953 |
+
+The power-down current at ff_hot read 0.0116 uA (limit 2 uA). The mismatch rows at tt (20 samples) read S21 of 15.80 dB or more, S11 of -12.72 dB or less and a settled Vce of 0.984 V or less, and nine of the ten wake samples at ss_cold that had ended read 1.405 to 1.434 V. The model bench's IIP3 read -10.62 dBm at tt, -11.69 dBm at ss_hot and -10.43 dBm at ff_cold, and its input 1 dB compression -20.03, -21.06 and -19.89 dBm at the same corners (the other two corners had not ended). The largest Vce at every corner is QB of the PTAT cell while the rail ramps and the cell has not yet started, 1.490 V at ff_cold, 10 mV inside the limit. The active power at 3.6 V exceeds 32 mW at ff_hot, where the specification does not hold it.
+
+The table that follows is still that of the clean-clone CI run of commit 848b4d1, on the constant-gm design before T2's sink, and is kept until a whole run of the present design has ended.
 
 The table below comes from the run of `signoff run signoff/lna.toml` in the clean-clone CI run of commit 848b4d1 on 2026-12-26 (`.ci/run` with an empty HOME), at the five corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and ff_cold (3.6 V, -40 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The run ended SIGNOFF PASS, and the items still open are in section 9. The table is written by `python3 doc/results.py build/signoff/lna` from the run's spec/values.csv. No run of the whole configuration on the core's schematic was made for this commit, so the table has no schematic column.
 
@@ -145,6 +168,8 @@ The curves below sweep the mixer's noise figure for the macro at each corner, fr
 
 ## 5 Linearity and largest input
 
+The two-tone and settled single-tone records below were made on the constant-gm design, before T2 had its own sink and before the cascode's bleed and the stronger clamp, so they describe that design. Neither has been run on the present one. The present design's compression and IIP3 come from the model bench of the sign-off run (section 4).
+
 The two-tone record (`make two_tone`) is the configuration `benches/linearity/two_tone.toml`, judged by `signoff run` at the five corners of the specification and at tone spacings of 1 and 10 MHz. It repeats the five sign-off corners and adds the two_tone bench and four rows of its own, so that the record is not a whole sign-off run. The bench drives the whole macro, with the extracted core, with two equal tones at 1 GHz and 1 GHz plus the spacing, and reads the fundamentals and the third-order products one spacing below and above them on exact DFT bins, with `reltol=1e-6` and a 10 ps step. Each run settles for 1.5 us and then reads whole beat periods, 200 ns at least. The slowest bias node is T1's base, fed through RB1 and loaded by Cin and by CF times the loop gain, and a 2 uA step there fell to 1/e⁵ after 1.03 us at tt and 1.20 us at ss_cold (step runs on the macro with the schematic core, 2026-12-25). The settled single tones below wait the same 1.5 us. The products rise 3 dB per dB only below about -49 dBm per tone, because fifth-order products are within 18 dB of the third-order ones near -40 dBm, so the run uses -58 and -52 dBm per tone. A third run with the first tone alone gives the numerical floor in the product bins. The rows hold the third-order slope within 3 ± 0.3, the fundamental's within 1 ± 0.1 and the products at least 20 dB above the floor, and print IIP3 against the stretch row's -10 dBm. `make two_tone` copies the run's `spec/table.md` and `spec/values.csv` into `benches/linearity/results`, with signoff's own `report.json` as `two_tone.json`, whatever the verdict.
 
 The record below is `make two_tone` of 2026-12-25, started on the working tree of commit e2dbed1 with documents changed only, which ended SIGNOFF PASS with the stretch row printed as missed at four of the ten points. Every slope and floor row holds.
@@ -171,25 +196,25 @@ The settled single-tone record (`make settled_tone`) is the configuration `bench
 
 The 1 MHz spacing reads 0.9 to 1.5 dB above the 10 MHz one when cold and at tt, where the beat moves the bias and the rail, and the two agree within 0.02 dB when hot, where the clamp near c1 sets the intercept. The stretch row (-10 dBm) is met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot (section 9). The two-tone intercept lies 1.4 to 8.5 dB below the cubic when cold and at tt, where the cubic misses the clip, and within 0.2 dB of it when hot.
 
-The largest input was last stepped on the whole range on the design before the constant-gm bias, with the wake bench from a -30 dBm tone upward in 3 dB steps at ss_cold and at fast and cold (run on 2026-12-25 at 16:08 UTC on commit 74f2177). Every Vce stayed at or below 1.5 V up to -9 dBm at ss_cold and -15 dBm at ff_cold. On the present design the crossing run of section 3 gave the steps only at ff_cold and up to -24 dBm, with largest Vce of 1.245 V (-30 dBm), 1.295 V (-27 dBm) and 1.368 V (-24 dBm), so the largest input is not stated for it. The -20 dBm row hbt_vce_strong holds at every corner of the sign-off (1.478 V at worst).
+The largest input has not been swept on the present design. `make level_sweep` steps a 1 GHz tone from -30 to -8 dBm in 2 dB steps through wake-up at ff_hot, ss_hot and ff_cold and copies its table to `doc/level_sweep.md`, and it was not run (section 9). The sign-off configuration holds every Vce at or below 1.5 V at -20 dBm at every corner and at -24 and -8 dBm at ff_hot, ss_hot and ff_cold. In the clean-clone run of commit c0c6ef9 the -20 dBm run read 1.337 V (ss_hot) to 1.449 V (ff_hot) at the four corners that had ended, the largest again QB while the rail ramps, and the -24 dBm runs had not ended. Its -8 dBm runs give no figure on the extracted core, because ngspice stops at QB of the PTAT cell as the cell starts (section 9). On the core's schematic a run through -24 and then -8 dBm at ff_hot read 1.348 and 1.409 V.
 
 ## 6 Layout
 
-The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit 848b4d1 ended SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match (73 devices and 5 ports), and S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.84 dB or more (ss_hot) at every corner on the extracted netlist.
+The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit c0c6ef9 ended SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match (88 devices and 5 ports), S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.91 dB or more (ss_hot) at every corner on the extracted netlist, and the c1 clamp's knee 0.449 V (ff_hot) to 0.692 V (ss_cold) below c1's bias against the 0.4 V of the row clamp_knee.
 
-![Drawn core, 348.3 by 286.9 um](doc/layout.png)
+![Drawn core, 462.5 by 286.9 um](doc/layout.png)
 
 The drawn figures are the following.
 
 | Figure                                  | Value                      |
 |-----------------------------------------|----------------------------|
-| Core size                               | 348.3 by 286.9 um, 99,927 um2 |
-| MIM in the core                         | 54,646 um2 in 17 units, about 82 pF |
-| MIM in the macro                        | 166,237 um2, of which 97,500 um2 is the regulator's bank and 2,500 um2 the rail damper's coupling capacitor |
+| Core size                               | 462.5 by 286.9 um, 132,691 um2 |
+| MIM in the core                         | 67,514 um2 in 22 units, about 101 pF |
+| MIM in the macro                        | 179,105 um2, of which 97,500 um2 is the regulator's bank and 2,500 um2 the rail damper's coupling capacitor |
 | Farthest N+ area from a substrate tie   | 16.5 um (LU.b allows 20 um) |
 | Smallest space beside a wide line       | 0.39 um on Metal1 (0.22 um needed), 0.46 um on Metal2 (0.24 um needed), none within reach on Metal3 to TopMetal2 |
 
-The last two rows come from `make rules` (`layout/rules.py`), which measures LU.b and the wide-metal spacing on the drawn GDS. It counts a substrate tie only where the p+ active carries a contact. T1's four instances and the replica's four form one common-centroid block, with the fast-start diodes beside them. The PTAT cell's ten npn13G2 instances stand in two rows of five with QA at the centre of each, so QA's centroid sits on QB's, and RPTAT's five units are interleaved with RC1's two in one row at the same width and orientation. The PMOS mirror is one row of separate instances in a shared n-well, all fingers the same way. The bottom plates of Cin sit on RFIN and those of Cout on RFOUT, so the base carries only the top plates. Every net of the core is labelled in its top cell, because the benches probe and cut inner nets by name. No MIM unit exceeds 5,625 um2 or 8 pF.
+The macro's MIM now exceeds the 174,800 um2 that the kit's rule MIM.gR recommends for a whole chip, by the 12,868 um2 that RE's coupling capacitors, the sink's filter, the clamp tap's capacitor and the feed switch's capacitor added. The core's own DRC does not run that rule, and it is left to the chip's integrator. The last two rows come from `make rules` (`layout/rules.py`), which measures LU.b and the wide-metal spacing on the drawn GDS. It counts a substrate tie only where the p+ active carries a contact. T1's four instances and the replica's four form one common-centroid block, with the fast-start diodes beside them. The PTAT cell's ten npn13G2 instances stand in two rows of five with QA at the centre of each, so QA's centroid sits on QB's, and RPTAT's five units are interleaved with RC1's two in one row at the same width and orientation. The PMOS mirror, the cascode's bleed included, is one row of separate instances in a shared n-well, all fingers the same way. T2's sink and its reference diode stand in T2's row beside it, the reference between the sink's two halves, so that ve2's wiring stays short (13.6 fF extracted on ve2, 9.7 fF before the sink). The bottom plates of Cin sit on RFIN and those of Cout on RFOUT, so the base carries only the top plates. Every net of the core is labelled in its top cell, because the benches probe and cut inner nets by name. No MIM unit exceeds 5,625 um2 or 8 pF.
 
 ## 7 Blocks
 
@@ -216,8 +241,9 @@ The benches are plain ngspice decks through `lna_top`. RFIN sees a 50 ohm source
 | noise       | .noise with the source resistor held at 290 K                          |
 | ripple      | AC on VDD33 with EN high                                               |
 | stability   | Tian's method, the pair's loop cut at the feedback capacitor's base side (found by its nets) with the source at 50 ohm and open, the regulator's loop cut at FB |
-| wake        | transient with a -40 dBm tone at 1 GHz, EN high from 100 to 1400 ns, and the PTAT cell's current from its emitter node |
+| wake        | transient with a -40 dBm tone at 1 GHz, EN high from 100 to 1400 ns, 25 ps steps to 1620 ns, and the PTAT cell's current from its emitter node |
 | wake_strong | the wake bench with a -20 dBm tone                                     |
+| wake_level  | the wake bench with the tone's level set by each row, -24 and -8 dBm at ff_hot, ss_hot and ff_cold |
 | power_down  | transient, VDD33 ramps with EN low, then a 150 ns EN pulse             |
 | power_up    | transient, VDD33 ramps over 10 us with EN tied to it                   |
 | model       | the pair and the regulator alone, the model built from them, and the whole macro (section 4) |
@@ -242,8 +268,8 @@ Two commands set up and run everything on a fresh machine.
 | `make`       | installs the Python packages, draws the core, runs the nine macro benches at tt side by side without the mismatch samples, and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations side by side, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` and `make settled_tone` (the two-tone rows and the settled single-tone cubic of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results` and `benches/linearity/settled`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). A clean-clone run of `.ci/run` with an empty HOME took 1948 s in `make check` on 8 cores, on commit 848b4d1, over the 30 minutes that the project allows it (section 9). Its first minutes shared the machine with the end of the crossing run. Its simulations added up to 238 minutes, of which the twenty transient runs of the whole macro took 213 (wake at five corners 50, wake_strong 74, the ten mismatch samples of wake at ss_cold 89) and the model bench 16 (about 3 minutes a corner), and the last two mismatch samples ran alone for their final minutes. Its figures are those of the tables in sections 3 and 4.
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` and `make settled_tone` (the two-tone rows and the settled single-tone cubic of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results` and `benches/linearity/settled`), `make level_sweep` (the largest Vce from -30 to -8 dBm, recorded in `doc/level_sweep.md`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). The clean-clone run of `.ci/run` on commit c0c6ef9 had not ended after 46 minutes of `make check`, so the sign-off still takes longer than the 30 minutes that the project allows (section 9). The last run that ended, on commit 848b4d1 before T2's sink and the new rows, took 1948 s. The new rows add ten wake runs at ss_hot with mismatch, forty S-parameter runs with mismatch, and six strong-input wake runs.
 
 ## 9 Open items
 
-Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. The specification's programmable-gain version is not built. Three findings of the design review on the constant-gm design are open: the rail damper's rhigh resistors, which the specification does not allow (DR31), the wake-up Vce that passes 1.5 V under mismatch at ss_hot (DR30), and VREG's peak above 2.05 V in every ordinary wake-up (DR32). The clamp's knee misses its margin when hot, after three recorded attempts, and the aims for compression and for S11 at ss_hot follow from it and from RF's centring. Of the crossing record, the rows that the last run missed or could not measure stand there with their cause: the VREG peak of the two rail-ramp stress runs, the stress runs with VREF low or stepping and the large-signal steps, whose decks have been mended since, and the -20 dBm run at ff_cold. The settled single-tone record has not been run whole, and the sign-off takes longer than 30 minutes. Two budgets of the regulator (its crossover window and its own rejection) are missed, though no specification row checks them, and a row marked 'tool:' covers the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The stretch row for IIP3 is printed by every sign-off run and gates nothing, and it stands in the list as well. The design review's DR20 to DR22 and DR24 to DR33 are later work, each named in `doc/design_review.rst`. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
+Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. The specification's programmable-gain version is not built. The -8 dBm row gives no figure on the extracted core, because ngspice stops at the PTAT cell's QB as the cell starts under that input, and the level sweep has not been run, so the largest input is not stated. T2 still cuts off for part of each cycle under a strong input, which the design review asked to avoid, though its Vce no longer rises with it. The crossing record has not been run on the present design, and its rows from the last run stand there with their cause. The settled single-tone record has not been run whole, and the sign-off takes longer than 30 minutes. Two budgets of the regulator (its crossover window and its own rejection) are missed, though no specification row checks them, and a row marked 'tool:' covers the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The aims of an input 1 dB compression of -20 dBm and an IIP3 of -10 dBm (the stretch row) are missed by the model at the corners that had ended (-20.0 to -21.1 dBm and -10.4 to -11.7 dBm), since T2's 2.1 to 3.2 mA bounds the output swing in RC2 and the load. The design review's DR20 to DR22, DR24 to DR28 (beyond T2's sink) and DR33 are later work, each named in `doc/design_review.rst`. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
