@@ -176,7 +176,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The largest input is set by the high setting, and a receiver steps the gain down under a strong signal.
      - serious
      - Every Vce at or below 1.5 V up to -8 dBm in the high setting, with T2 on its sink and a clamp of Nx=4 on c1. No clamp on ve2, since none can keep T2 conducting once c1 falls below ve2 plus a Vbe (signoff/pending, t2_cutoff). The other settings are open.
-     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm (wake_levels, ff_hot, ss_hot, ff_cold): in the clean-clone CI run of commit c0c6ef9 the -20 dBm row read 1.337 to 1.490 V at the five corners and the -24 dBm run 1.449 V at ff_hot (ss_hot and ff_cold had not ended when this was written); the -8 dBm runs stop at QB on the extracted core (signoff/pending, lna:spec:hbt_vce_m8dbm). The level sweep (make level_sweep, doc/level_sweep.md). The other settings: signoff/pending, gain_settings.
+     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm (wake_levels, ff_hot, ss_hot, ff_cold): in the clean-clone CI run of commit c0c6ef9 the -20 dBm row read 1.337 to 1.490 V at the five corners and the -24 dBm row 1.337 to 1.490 V at ff_hot, ss_hot and ff_cold; the -8 dBm runs stop at QB on the extracted core (signoff/pending, lna:spec:hbt_vce_m8dbm). The level sweep (make level_sweep, doc/level_sweep.md). The other settings: signoff/pending, gain_settings.
    * - DR27
      - A switch at fb or on the base spoils S11 and kicks the base with its gate charge.
      - serious
@@ -191,12 +191,12 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The largest Vce peaks near -24 dBm (1.498 V at ff_hot), where T2 is cut off for part of each cycle, not at the -20 dBm of the row.
      - serious
      - T2's own sink and AC-coupled RE bound T2's Vce while it is cut off, rows at -24 and -8 dBm through wake-up when hot and fast-cold, and a level sweep from -30 to -8 dBm. T2 still cuts off for part of each cycle (signoff/pending, t2_cutoff).
-     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm: in the clean-clone CI run of commit c0c6ef9 the -20 dBm row read 1.337 to 1.490 V at the five corners and the -24 dBm run 1.449 V at ff_hot (ss_hot and ff_cold had not ended when this was written); the -8 dBm runs stop at QB on the extracted core (signoff/pending, lna:spec:hbt_vce_m8dbm). The level sweep (make level_sweep, doc/level_sweep.md).
+     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm: in the clean-clone CI run of commit c0c6ef9 the -20 dBm row read 1.337 to 1.490 V at the five corners and the -24 dBm row 1.337 to 1.490 V at ff_hot, ss_hot and ff_cold; the -8 dBm runs stop at QB on the extracted core (signoff/pending, lna:spec:hbt_vce_m8dbm). The level sweep (make level_sweep, doc/level_sweep.md).
    * - DR30
      - When hot, T2's bias is what VREG - Ic1·RC1 leaves at c1, so T1-to-replica mismatch moves it steeply. The wake bench's largest Vce passed 1.5 V in 3 of 10 mismatch samples at ss_hot on the core's schematic.
      - serious
      - T2's current from a sink at ve2 whose reference is fed from VREG through a resistor (fed from the PTAT mirror, it made the wake-up sag, doc/failures.md, section 1.16), so Ic1's error moves only c1, and the mismatch rows at ss_hot and ff_hot.
-     - Project rows s21_mismatch_hot, s11_mismatch_hot and hbt_vce_mismatch_hot (20 samples, ss_hot and ff_hot) and hbt_vce_wake_mismatch_hot (10 samples, ss_hot), on the extracted core: in the clean-clone CI run of commit c0c6ef9, S21 of 15.17 dB or more, S11 of -10.57 dB or less (ss_hot) and a settled Vce of 1.019 V or less at ss_hot and ff_hot. The wake samples at ss_hot had not ended when this was written.
+     - Project rows s21_mismatch_hot, s11_mismatch_hot and hbt_vce_mismatch_hot (20 samples, ss_hot and ff_hot) and hbt_vce_wake_mismatch_hot (10 samples, ss_hot), on the extracted core: in the clean-clone CI run of commit c0c6ef9, S21 of 15.17 dB or more, S11 of -10.57 dB or less (ss_hot) and a settled Vce of 1.019 V or less at ss_hot and ff_hot. Five of the ten wake samples at ss_hot had ended at 15:02 UTC, reading 1.328 to 1.345 V.
    * - DR31
      - The rail damper's resistors are rhigh, which the specification does not allow.
      - serious

@@ -74,7 +74,7 @@ The present design, with T2 on its own sink, was run through `.ci/run` on a clea
 | mu, lowest from 1 MHz to 30 GHz | ≥ 1 | 1.0005 | 1.0007 | 1.0007 | 1.0004 | 1.0003 |
 | Settled Vce (V) | ≤ 1.5 | 0.888 | 0.931 | 0.905 | 0.864 | 0.953 |
 
-The power-down current at ff_hot read 0.0116 uA (limit 2 uA). The -24 dBm run at ff_hot read 1.449 V, and the -8 dBm run at ff_hot gave no figure (section 9). With 20 mismatch samples, S21 read 15.17 dB or more at ss_hot and 15.83 dB at ff_hot, S11 -10.57 dB or less at ss_hot and -12.31 dB at ff_hot, and the settled Vce 1.019 V or less. The mismatch rows at tt (20 samples) read S21 of 15.80 dB or more, S11 of -12.72 dB or less and a settled Vce of 0.984 V or less, and nine of the ten wake samples at ss_cold that had ended read 1.405 to 1.434 V. The model bench's IIP3 read -10.62 dBm at tt, -11.69 dBm at ss_hot and -10.43 dBm at ff_cold, and its input 1 dB compression -20.03, -21.06 and -19.89 dBm at the same corners (the other two corners had not ended). The largest Vce at every corner is QB of the PTAT cell while the rail ramps and the cell has not yet started, 1.490 V at ff_cold, 10 mV inside the limit. The active power at 3.6 V exceeds 32 mW at ff_hot, where the specification does not hold it.
+The power-down current at ff_hot read 0.0116 uA (limit 2 uA). The -24 dBm runs read 1.337 V (ss_hot), 1.449 V (ff_hot) and 1.490 V (ff_cold), and the -8 dBm runs gave no figure (section 9). Five of the ten wake runs with mismatch at ss_hot had ended at 15:02 UTC, reading 1.328 to 1.345 V. With 20 mismatch samples, S21 read 15.17 dB or more at ss_hot and 15.83 dB at ff_hot, S11 -10.57 dB or less at ss_hot and -12.31 dB at ff_hot, and the settled Vce 1.019 V or less. The mismatch rows at tt (20 samples) read S21 of 15.80 dB or more, S11 of -12.72 dB or less and a settled Vce of 0.984 V or less, and nine of the ten wake samples at ss_cold that had ended read 1.405 to 1.434 V. The model bench's IIP3 read -10.62 dBm at tt, -11.69 dBm at ss_hot and -10.43 dBm at ff_cold, and its input 1 dB compression -20.03, -21.06 and -19.89 dBm at the same corners (the other two corners had not ended). The largest Vce at every corner is QB of the PTAT cell while the rail ramps and the cell has not yet started, 1.490 V at ff_cold, 10 mV inside the limit. The active power at 3.6 V exceeds 32 mW at ff_hot, where the specification does not hold it.
 
 The table that follows is still that of the clean-clone CI run of commit 848b4d1, on the constant-gm design before T2's sink, and is kept until a whole run of the present design has ended.
 
@@ -196,7 +196,7 @@ The settled single-tone record (`make settled_tone`) is the configuration `bench
 
 The 1 MHz spacing reads 0.9 to 1.5 dB above the 10 MHz one when cold and at tt, where the beat moves the bias and the rail, and the two agree within 0.02 dB when hot, where the clamp near c1 sets the intercept. The stretch row (-10 dBm) is met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot (section 9). The two-tone intercept lies 1.4 to 8.5 dB below the cubic when cold and at tt, where the cubic misses the clip, and within 0.2 dB of it when hot.
 
-The largest input has not been swept on the present design. `make level_sweep` steps a 1 GHz tone from -30 to -8 dBm in 2 dB steps through wake-up at ff_hot, ss_hot and ff_cold and copies its table to `doc/level_sweep.md`, and it was not run (section 9). The sign-off configuration holds every Vce at or below 1.5 V at -20 dBm at every corner and at -24 and -8 dBm at ff_hot, ss_hot and ff_cold. In the clean-clone run of commit c0c6ef9 the -20 dBm run read 1.337 V (ss_hot) to 1.490 V (ff_cold), the largest again QB while the rail ramps, and the -24 dBm run at ff_hot 1.449 V (ss_hot and ff_cold had not ended when this was written). Its -8 dBm runs give no figure on the extracted core, because ngspice stops at QB of the PTAT cell as the cell starts (section 9). On the core's schematic a run through -24 and then -8 dBm at ff_hot read 1.348 and 1.409 V.
+The largest input has not been swept on the present design. `make level_sweep` steps a 1 GHz tone from -30 to -8 dBm in 2 dB steps through wake-up at ff_hot, ss_hot and ff_cold and copies its table to `doc/level_sweep.md`, and it was not run (section 9). The sign-off configuration holds every Vce at or below 1.5 V at -20 dBm at every corner and at -24 and -8 dBm at ff_hot, ss_hot and ff_cold. In the clean-clone run of commit c0c6ef9 the -20 dBm run read 1.337 V (ss_hot) to 1.490 V (ff_cold), the largest again QB while the rail ramps, and the -24 dBm runs 1.337 V (ss_hot), 1.449 V (ff_hot) and 1.490 V (ff_cold). Its -8 dBm runs give no figure on the extracted core, because ngspice stops at QB of the PTAT cell as the cell starts (section 9). On the core's schematic a run through -24 and then -8 dBm at ff_hot read 1.348 and 1.409 V.
 
 ## 6 Layout
 
