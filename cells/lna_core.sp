@@ -84,7 +84,7 @@ XRSR   ser    VSS    VSS   rppd  w=1u l=4.75u
 * added 1 dB to the noise figure at 0.3 GHz.
 XRSF   sr     sb     VSS   rppd  w=1u l=7.7u
 XCSB   sb     VSS    cap_cmim  w=52u l=52u
-* 186 ohm, 0.66 V drop at 3.5 mA
+* 186 ohm, 0.48 V drop at 2.6 mA
 XRC2   VREG   c2     VSS   rppd  w=4u l=2.6u
 * 22 pF in three units of 7.46 pF, bottom plates on RFOUT. More buys no gain
 * at 0.3 GHz and costs MIM area.

@@ -22,7 +22,7 @@ XCORE  vreg   rfin   rfout  fast  0  lna_core
 op
 
 *--- settled headroom ----------------------------------------------------------
-let vce = vector(12)
+let vce = vector(11)
 let vce[0] = v(xcore.e1c)
 let vce[1] = v(xcore.c1) - v(xcore.e1c)
 let vce[2] = v(xcore.c2) - v(xcore.ve2)
@@ -34,7 +34,6 @@ let vce[7] = v(xcore.pg) - v(xcore.ne)
 let vce[8] = v(xcore.ve2) - v(xcore.se1)
 let vce[9] = v(xcore.ve2) - v(xcore.se2)
 let vce[10] = v(xcore.sr) - v(xcore.ser)
-let vce[11] = v(xcore.e1c)
 let vce_max = vecmax(vce)
 let ivreg_ma = -i(vreg)*1e3
 echo "vce_max_v = $&vce_max"
