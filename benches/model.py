@@ -121,6 +121,12 @@ VREG   vreg   0  dc {vreg_v}{supply_ac}
 VFAST  fast   0  0
 {ports}
 XCORE  vreg   rfin   rfout  fast  0  lna_core
+
+* The PTAT cell's settled values at tt keep the solver off the cell's
+* zero-current state, as in the core's own S-parameter bench. Without them
+* the extracted pair found no operating point at ss_cold.
+.nodeset v(xcore.na)=0.77 v(xcore.pg)=0.94 v(xcore.ne)=0.075 v(xcore.nsd)=1.07
+.options rshunt=1e12
 {options}
 
 {control}

@@ -139,6 +139,12 @@ def wake_strong(run_dir):
     return {name: figures[name] for name in ("gain_db", "vce_max_v", "vreg_v", "bias_error_pct")}
 
 
+def wake_mismatch(run_dir):
+    # The 50 ps step reads the gain about 0.08 dB low, so only the headroom
+    figures = wake(run_dir, "wake_mismatch.raw")
+    return {"vce_max_v": figures["vce_max_v"]}
+
+
 def power_down(run_dir):
     vectors = measure.read_raw(os.path.join(run_dir, "power_down.raw"))
     time = measure.column(vectors, "time")
@@ -184,6 +190,7 @@ BENCHES = {
     "ripple": ripple,
     "wake": wake,
     "wake_strong": wake_strong,
+    "wake_mismatch": wake_mismatch,
     "power_down": power_down,
     "power_up": power_up,
 }

@@ -84,12 +84,13 @@ XCB39  VREG  VSS  cap_cmim w=50u l=50u
 *--- rail damper ----------------------------------------------------------------
 * Above the loop's crossover the rail is only the bank, and the pair's current
 * on it closes a loop through RC1 that lowered mu below 1 near 9 MHz. MDMP
-* is a 0.27 mA transconductor whose gate follows VREG above 1.4 MHz, so the rail
-* sees about 250 ohm of real load from 2 to 30 MHz. It is held off while PRE
+* is a transconductor of about 0.24 mA whose gate follows VREG above 1.4 MHz,
+* so the rail sees a few hundred ohm of real load from 2 to 30 MHz. It is held off while PRE
 * ramps the rail and in power-down, since the coupled ramp would turn it fully
-* on. A slower ramp with EN tied high still lifts its gate, so RDD caps its
-* current at about twice the bias, which holds the overshoot below 2.03 V.
-* The bias string is rppd, which holds MDMP within 0.24 to 0.32 mA over the
+* on. A slower ramp with EN tied high still lifts its gate, and the current
+* that it lets go as the ramp ends lifts the rail, so RDD caps it at about 1.5
+* times the bias.
+* The bias string is rppd, which holds MDMP within 0.20 to 0.28 mA over the
 * corners.
 * 3.75 pF, one unit taken from the bank
 XCDC   VREG  dgate cap_cmim w=50u l=50u
@@ -108,8 +109,10 @@ XRDR5  dr4   dref  VSS   rppd  w=1u l=90u
 XMDR   dref  dref  VSS   VSS   sg13_hv_nmos w=20u l=0.5u ng=2
 * 31 kohm, 1.4 MHz with XCDC
 XRDB   dref  dgate VSS   rppd  w=1u l=120u
-* 3 kohm, 0.9 V at the bias
-XRDD   VREG  ddrain VSS   rppd  w=1u l=11.5u
+* 5.2 kohm, a divider unit: it drops 1.15 to 1.32 V at the bias, leaving MDMP
+* 0.68 V or more, and 3 kohm let the rail reach 2.051 V on a 10 us ramp at
+* ff_hot
+XRDD   VREG  ddrain VSS   rppd  w=1u l=20u
 * 1:20 to the reference
 XMDMP  ddrain dgate VSS   VSS   sg13_hv_nmos w=400u l=0.5u ng=40
 * small, it discharges XCDC only

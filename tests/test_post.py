@@ -194,6 +194,21 @@ def test_wake_from_main_prints_the_peak(wake_dir, capsys):
     assert "vreg_peak_v = 2.06\n" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("t2_collector, expected", [(2.05, 1.45), (1.5, 1.1)])
+def test_wake_mismatch_prints_the_headroom_alone(wake_dir, capsys, t2_collector, expected):
+    # T2 (c2 - ve2) is the larger Vce in the first case, T1 (c1) in the second
+    vectors = wake_vectors([(450e-9, 0.06)])
+    vectors["v(xdut.xcore.c2)"] = t2_collector * np.ones_like(vectors["time"])
+    write_raw(wake_dir / "wake_mismatch.raw", vectors)
+    assert post.main(["post.py", "wake_mismatch"]) == 0
+    assert capsys.readouterr().out == f"vce_max_v = {expected:.6g}\n"
+
+
+def test_wake_mismatch_reads_its_own_file(wake_dir):
+    write_raw(wake_dir / "wake.raw", wake_vectors([(450e-9, 0.06)]))
+    assert post.main(["post.py", "wake_mismatch"]) == 1
+
+
 def test_wake_without_the_rail_fails(wake_dir):
     vectors = wake_vectors([(450e-9, 0.06)])
     del vectors["v(xdut.vreg)"]

@@ -34,7 +34,7 @@ T2's sink is two npn13G2 halves with 130 ohm of emitter degeneration, mirrored 7
 
 While FAST is high (during the precharge and in power-down) RB1 is bypassed and a second replica, eight diode-connected devices fed 1 mA by the same mirror, holds the T1 base on the replica voltage. It has no loop, so it cannot overshoot while the rail ramps.
 
-Above the regulator's loop crossover the rail is only its bank, and the pair's signal current on it closed a loop through RC1 that lowered mu below 1 between 4 and 9 MHz. A damper in the output stage, a 0.27 mA NMOS transconductor whose gate follows VREG above 1.5 MHz and whose bias comes from rppd strings, puts about 250 ohm of real load on the rail from 2 to 30 MHz, and the row stability_wide holds mu at 1 or more from 1 MHz to 30 GHz. Its coupling capacitor is one unit of the bank, so the MIM total is unchanged. PRE and power-down hold it off, and a drain resistor caps its current at about twice its bias during a slow supply ramp.
+Above the regulator's loop crossover the rail is only its bank, and the pair's signal current on it closed a loop through RC1 that lowered mu below 1 between 4 and 9 MHz. A damper in the output stage, an NMOS transconductor of 0.20 to 0.28 mA whose gate follows VREG above 1.5 MHz and whose bias comes from rppd strings, puts a few hundred ohm of real load on the rail from 2 to 30 MHz, and the row stability_wide holds mu at 1 or more from 1 MHz to 30 GHz. Its coupling capacitor is one unit of the bank, so the MIM total is unchanged. PRE and power-down hold it off, and a 5.2 kohm drain resistor caps its current at about 1.5 times its bias during a slow supply ramp (with 3 kohm VREG reached 2.051 V at ff_hot and 3.6 V, `doc/failures.md` section 2.12).
 
 The error amplifier owns the pass gate at every moment. On wake-up its loop follows a soft-start reference, with a feed-forward during PRE, so the rail ramps through the pass device and there is no hand-over step when PRE ends. PRE ends once FB passes about 90 % of VREF and 20 ns more, or after a timeout of about 500 ns, and it can never outlive ENA. The soft start is held at zero until 5/11 of VDD33 passes VREF (about 2.64 V), so with EN tied to a slowly rising VDD33 the rail starts only with headroom and does not overshoot.
 
@@ -224,7 +224,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 |------------------|-----------------------------------------|------------------------|
 | lna_core         | VREG RFIN RFOUT FAST VSS                | about 6.6 mA from VREG |
 | ldo_error_amp    | VDD33 INP INN OUT ENA PRE VSS           | about 0.23 mA          |
-| ldo_output_stage | VDD33 GATE VREG FB ENA PRE VSS          | 38 uA in the divider, 0.27 mA in the damper |
+| ldo_output_stage | VDD33 GATE VREG FB ENA PRE VSS          | 38 uA in the divider, 0.20 to 0.28 mA in the damper |
 | power_control    | VDD33 EN FB VREF ENA PRE FAST VSS       | about 12 uA            |
 
 Block benches used while designing are in `benches/blocks`, each run with `signoff sim benches/blocks/BLOCK.toml BENCH --corner CORNER`. They drive one block from bench fixtures, measure with ngspice's own `meas` and `let` lines, and are not part of sign-off, so none of their figures appears in section 3 and their measures have no tests of their own.
@@ -242,6 +242,7 @@ The benches are plain ngspice decks through `lna_top`. RFIN sees a 50 ohm source
 | ripple      | AC on VDD33 with EN high                                               |
 | stability   | Tian's method, the pair's loop cut at the feedback capacitor's base side (found by its nets) with the source at 50 ohm and open, the regulator's loop cut at FB |
 | wake        | transient with a -40 dBm tone at 1 GHz, EN high from 100 to 1400 ns, 25 ps steps to 1620 ns, and the PTAT cell's current from its emitter node |
+| wake_mismatch | the wake bench at a 50 ps step, for the Vce of the mismatch samples alone (`doc/failures.md`, section 5.10) |
 | wake_strong | the wake bench with a -20 dBm tone                                     |
 | wake_level  | the wake bench with the tone's level set by each row, -24 and -8 dBm at ff_hot, ss_hot and ff_cold |
 | power_down  | transient, VDD33 ramps with EN low, then a 150 ns EN pulse             |

@@ -101,6 +101,9 @@ The core's fast-start feed stops drawing from VREG when FAST falls, which lifts 
 ### 2.11 Rail damper lifted by a slow supply ramp
 The damper's gate follows VREG through 3.75 pF above 1.5 MHz. With EN tied to a 10 us VDD33 ramp the rail rose at about 2.5 V/us once the soft start let go, the coupled ramp turned the damper on hard, and VREG peaked at 2.113 V at ff_hot and 3.6 V once it let go again (2.072 V with a 50 ns gate time constant). Holding its gate low until the rail comparator had tripped took the peak to 2.008 V, but the operating point of the macro then failed at ss_cold in every stepping method, because the comparator closed a DC loop through the damper. A 3 kohm drain resistor now caps the damper's current at about twice its bias, and PRE and power-down hold it off. The peak is 2.025 V. The crossing configuration's rail-ramp stress runs at ss_cold, with EN toggled on a 10 us or a 100 ns ramp, still peak at 2.0545 and 2.0547 V, and stand in signoff/pending.
 
+### 2.12 Power-up overshoot with the damper's rppd bias
+With the damper's bias string in rppd instead of rhigh (design review DR31), the clean-clone CI run of commit 82db9a1 read VREG at 2.0507 V at ff_hot and 3.6 V on the 10 us supply ramp with EN tied high, against 2.05 V. The damper's gate rides up with the rail, RDD let it draw 0.66 mA, and it let 0.38 mA go as the rail arrived, while the error amplifier was still slewing the pass gate up behind the rising supply. RDD is now 5.2 kohm, one unit of the feedback divider, which caps the damper at about 1.5 times its 0.20 to 0.28 mA bias. The peak is 2.0397 V (3.6 V) and 2.0334 V (3.0 V), signoff sim of the power_up bench on 2026-12-26, with mu at 1.0003 or more and the supply rejection at 44.5 dB or more at the five corners. 4.5 and 6 kohm read 2.0421 and 2.0377 V, but 6 kohm would leave the damper's drain near 0.1 V at its largest bias.
+
 ## 3. Power control
 
 ### 3.1 Timeout short at tt
@@ -136,6 +139,12 @@ The crossing decks wake_level, wake_vref_low and wake_vref_step start with VDD33
 
 ### 5.8 Strong-input runs past the bench time-out
 In a clean-clone run of `.ci/run` on commit aa175ad, made while the crossing run shared the machine (thirteen simulations on eight cores), two of the five wake_strong runs had not ended after signoff's 30-minute time-out, and the row hbt_vce_strong failed for want of a figure. The macro's transient benches (wake, wake_strong, and the crossing wake decks) now have a 60-minute time-out. A run that hangs still fails.
+
+### 5.9 The model's pair without an operating-point start
+The same CI run gave no model figures at ss_cold: the pair's operating point in the model bench stopped with 'timestep too small' at QB of the PTAT cell, whose zero-current state the extracted core can fall into. The core's own S-parameter bench already started from the PTAT cell's settled values; the model's pair decks did not. They have the same start now, and the model bench at ss_cold reads a gain error of 0.0005 dB (signoff sim, 2026-12-26).
+
+### 5.10 Mismatch wake runs at the wake bench's step
+The twenty wake runs with mismatch (ten at ss_cold, ten at ss_hot) took about 10 minutes each at the wake bench's 25 ps step, and `make check` took 5739 s on a clean clone of commit 82db9a1. They read only the largest Vce, which a 50 ps step reads within 0.1 mV at tt (1.41982 against 1.41980 V) in 6.4 minutes against 11.0 (two runs beside each other), while the gain comes out 0.08 dB low (16.769 against 16.845 dB, and 16.862 dB from the S-parameters). They run on their own bench, wake_mismatch, at 50 ps; the wake bench keeps 25 ps and the gain rows. A trapezoidal 50 ps step read the gain 0.05 dB low and took as long.
 
 ## 6. Limits missed after three attempts
 
