@@ -200,8 +200,8 @@ The table below lists every finding, its severity, the fix and the test or run t
    * - DR31
      - The rail damper's resistors are rhigh, which the specification does not allow.
      - serious
-     - rppd strings: five 23 kohm units for the reference and one 31 kohm unit for the gate filter. The damper's bias now spreads 0.237 to 0.317 mA over the corners (0.192 to 0.399 mA with rhigh).
-     - tests/test_kit_devices.py (every resistor in cells/ rppd or rsil, every capacitor cap_cmim). Project row stability_wide at every corner: 1.0003 at worst (ff_cold, at 1 MHz) in the clean-clone CI run of commit c0c6ef9.
+     - rppd strings: five 23 kohm units for the reference and one 31 kohm unit for the gate filter, which moved the damper's bias to 0.237 to 0.317 mA over the corners (0.192 to 0.399 mA with rhigh). With rppd the power-up row read 2.0507 V at ff_hot and 3.6 V in the clean-clone CI run of commit 82db9a1, so the damper's drain resistor went from 3 to 5.2 kohm, one divider unit (doc/failures.md, section 2.12), and the bias is now 0.20 to 0.28 mA.
+     - tests/test_kit_devices.py (every resistor in cells/ rppd or rsil, every capacitor cap_cmim). Project row stability_wide at every corner: 1.0003 at worst (ff_cold, at 1 MHz) in the clean-clone CI run of commit c0c6ef9, and the same with 5.2 kohm (signoff sim of the sparam bench, 2026-12-26). Project row regulator_power_up: 2.0397 V (3.6 V) and 2.0334 V (3.0 V) at ff_hot with 5.2 kohm (signoff sim of the power_up bench, 2026-12-26).
    * - DR32
      - VREG peaks at 2.057 to 2.098 V in every ordinary wake-up as the precharge ends.
      - serious

@@ -102,7 +102,7 @@ The core's fast-start feed stops drawing from VREG when FAST falls, which lifts 
 The damper's gate follows VREG through 3.75 pF above 1.5 MHz. With EN tied to a 10 us VDD33 ramp the rail rose at about 2.5 V/us once the soft start let go, the coupled ramp turned the damper on hard, and VREG peaked at 2.113 V at ff_hot and 3.6 V once it let go again (2.072 V with a 50 ns gate time constant). Holding its gate low until the rail comparator had tripped took the peak to 2.008 V, but the operating point of the macro then failed at ss_cold in every stepping method, because the comparator closed a DC loop through the damper. A 3 kohm drain resistor now caps the damper's current at about twice its bias, and PRE and power-down hold it off. The peak is 2.025 V. The crossing configuration's rail-ramp stress runs at ss_cold, with EN toggled on a 10 us or a 100 ns ramp, still peak at 2.0545 and 2.0547 V, and stand in signoff/pending.
 
 ### 2.12 Power-up overshoot with the damper's rppd bias
-With the damper's bias string in rppd instead of rhigh (design review DR31), the clean-clone CI run of commit 82db9a1 read VREG at 2.0507 V at ff_hot and 3.6 V on the 10 us supply ramp with EN tied high, against 2.05 V. The damper's gate rides up with the rail, RDD let it draw 0.66 mA, and it let 0.38 mA go as the rail arrived, while the error amplifier was still slewing the pass gate up behind the rising supply. RDD is now 5.2 kohm, one unit of the feedback divider, which caps the damper at about 1.5 times its 0.20 to 0.28 mA bias. The peak is 2.0397 V (3.6 V) and 2.0334 V (3.0 V), signoff sim of the power_up bench on 2026-12-26, with mu at 1.0003 or more and the supply rejection at 44.5 dB or more at the five corners. 4.5 and 6 kohm read 2.0421 and 2.0377 V, but 6 kohm would leave the damper's drain near 0.1 V at its largest bias.
+With the damper's bias string in rppd instead of rhigh (design review DR31), the clean-clone CI run of commit 82db9a1 read VREG at 2.0507 V at ff_hot and 3.6 V on the 10 us supply ramp with EN tied high, against 2.05 V. The damper's gate rides up with the rail, RDD let it draw about 0.65 mA, and it let about 0.35 mA go as the rail arrived, while the error amplifier was still slewing the pass gate up behind the rising supply. RDD is now 5.2 kohm, one unit of the feedback divider, which caps the damper at about 1.5 times its 0.20 to 0.28 mA bias. The peak is 2.0397 V (3.6 V) and 2.0334 V (3.0 V), signoff sim of the power_up bench on 2026-12-26, with mu at 1.0003 or more and the supply rejection at 44.5 dB or more at the five corners. 4.5 and 6 kohm read 2.0421 and 2.0377 V, but 6 kohm would leave the damper's drain near 0.1 V at its largest bias.
 
 ## 3. Power control
 
