@@ -196,7 +196,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - When hot, T2's bias is what VREG - Ic1·RC1 leaves at c1, so T1-to-replica mismatch moves it steeply. The wake bench's largest Vce passed 1.5 V in 3 of 10 mismatch samples at ss_hot on the core's schematic.
      - serious
      - T2's current from a sink at ve2 whose reference is fed from VREG through a resistor (fed from the PTAT mirror, it made the wake-up sag, doc/failures.md, section 1.16), so Ic1's error moves only c1, and the mismatch rows at ss_hot and ff_hot.
-     - Project rows s21_mismatch_hot, s11_mismatch_hot and hbt_vce_mismatch_hot (20 samples, ss_hot and ff_hot) and hbt_vce_wake_mismatch_hot (10 samples, ss_hot), on the extracted core: in the clean-clone CI run of commit c0c6ef9, S21 of 15.17 dB or more, S11 of -10.57 dB or less (ss_hot) and a settled Vce of 1.019 V or less at ss_hot and ff_hot. Five of the ten wake samples at ss_hot had ended at 15:02 UTC, reading 1.328 to 1.345 V.
+     - Project rows s21_mismatch_hot, s11_mismatch_hot and hbt_vce_mismatch_hot (20 samples, ss_hot and ff_hot) and hbt_vce_wake_mismatch_hot (10 samples, ss_hot, wake_mismatch bench), on the extracted core: in the clean-clone CI run of commit a778f78, S21 of 15.17 dB or more, S11 of -10.57 dB or less (ss_hot), a settled Vce of 1.019 V or less, and a wake Vce of 1.315 to 1.348 V at ss_hot. On the core's schematic (record make schematic_mismatch, commit 6c23ec2, doc/schematic_mismatch.md) the ten wake samples at ss_hot read 1.230 to 1.259 V; one S-parameter sample at ff_hot found no operating point there, so the schematic's S-parameter rows have no figure (signoff/pending, schematic_mismatch_record).
    * - DR31
      - The rail damper's resistors are rhigh, which the specification does not allow.
      - serious
@@ -206,7 +206,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - VREG peaks at 2.057 to 2.098 V in every ordinary wake-up as the precharge ends.
      - serious
      - T2's current now rises with the rail during the precharge, so PRE ends with the core near its full current, and the fast-start feed's step no longer carries the rail over. A fading feed was tried and made the rail sag instead (doc/failures.md, section 1.16). A row holds VREG's peak through wake-up.
-     - Project row vreg_wake_peak (wake bench, every corner): 2.004 V (ss_hot) to 2.015 V (ss_cold) in the clean-clone CI run of commit c0c6ef9.
+     - Project row vreg_wake_peak (wake bench, every corner): 2.006 V (ff_hot) to 2.015 V (ss_cold) in the clean-clone CI run of commit a778f78 (2.004 to 2.015 V on c0c6ef9).
    * - DR33
      - The output is not matched: S22 is -4.0 to -4.8 dB in band, the output being RC2 with T2's collector.
      - minor

@@ -116,7 +116,7 @@ def table(rows, values, schematic=None):
             found = measured.get(corner)
             cells.append(f"{worst(found, low, high):.4g}" if found else "")
         if not any(cells):
-            cells = ["not run"] + [""] * (len(CORNERS) - 1)
+            cells = ["no figure"] + [""] * (len(CORNERS) - 1)
         about = row.get("about", row["name"])
         if row.get("samples"):
             about += f" ({row['samples']} samples, worst)"

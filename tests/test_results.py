@@ -38,7 +38,7 @@ def test_worst_of_each_kind_in_either_order(tmp_path, order):
     assert "| Gain | ≥ 13 | dB | extracted | 14 |" in text
     assert "| Vce | ≤ 1.5 | V | extracted | 1.4 |" in text
     assert "| Rail | 1.95 to 2.05 | V | extracted | 1.96 |" in text
-    assert "| Model | ≤ 0.5 | dB | model against extracted | not run |" in text
+    assert "| Model | ≤ 0.5 | dB | model against extracted | no figure |" in text
 
 
 def test_samples_and_vdd_points_fall_under_their_corner(tmp_path):
