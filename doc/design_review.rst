@@ -191,7 +191,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The largest Vce peaks near -24 dBm (1.498 V at ff_hot), where T2 is cut off for part of each cycle, not at the -20 dBm of the row.
      - serious
      - T2's own sink and AC-coupled RE bound T2's Vce while it is cut off, rows at -24 and -8 dBm through wake-up when hot and fast-cold, and a level sweep from -30 to -8 dBm. T2 still cuts off for part of each cycle (signoff/pending, t2_cutoff).
-     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm: in the clean-clone CI run of commit c0c6ef9 the -20 dBm row read 1.337 to 1.490 V at the five corners and the -24 dBm row 1.337 to 1.490 V at ff_hot, ss_hot and ff_cold; the -8 dBm runs stop at QB on the extracted core (signoff/pending, lna:spec:hbt_vce_m8dbm). The level sweep (make level_sweep, doc/level_sweep.md).
+     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm: in the clean-clone CI run of commit a778f78 the -20 dBm row read 1.337 to 1.490 V at the five corners and the -24 dBm row 1.337 to 1.490 V at ff_hot, ss_hot and ff_cold; the -8 dBm run read 1.490 V at ff_cold and stopped at QB at ff_hot and ss_hot, where VREG sags under the tone during the precharge (signoff/pending, lna:spec:hbt_vce_m8dbm). The level sweep (make level_sweep, doc/level_sweep.md) has no record yet (signoff/pending, level_sweep_record).
    * - DR30
      - When hot, T2's bias is what VREG - Ic1·RC1 leaves at c1, so T1-to-replica mismatch moves it steeply. The wake bench's largest Vce passed 1.5 V in 3 of 10 mismatch samples at ss_hot on the core's schematic.
      - serious

@@ -55,64 +55,52 @@ VREF must be present before EN rises. With VREF late, the precharge ends at once
 
 ## 3 Results
 
-The present design, with T2 on its own sink, was run through `.ci/run` on a clean clone of commit c0c6ef9 (started 2026-12-26 at 13:50 UTC, empty HOME, CI=true). The core's configuration ended SIGNOFF PASS (section 6). The macro's run had not ended when this datasheet was written, because the new mismatch and strong-input rows made it longer than the session left, so its verdict and the rows still running at 14:47 UTC (the wake runs with mismatch at ss_hot, and the -24 and -8 dBm runs at ss_hot and ff_cold) are not given here. The table below holds the figures of that run's benches that had ended, read from their post scripts' output at each corner on the extracted core.
+The table below comes from the run of `signoff run signoff/lna.toml` in the clean-clone CI run of commit a778f78 on 2026-12-26 (`.ci/run` with an empty HOME and CI=true, started 17:29 UTC), at the five corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and ff_cold (3.6 V, -40 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The macro's run ended SIGNOFF OPEN, open only on the -8 dBm row (section 9), and the core's configuration SIGNOFF PASS (section 6). The table is written by `python3 doc/results.py build/signoff/lna` from the run's spec/values.csv. No run of the whole configuration on the core's schematic was made for this commit, so the table has no schematic column; the hot mismatch rows on the schematic are a record of their own (below).
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| Gain at 1 GHz after wake-up (dB) | ≥ 13 | 16.85 | 16.59 | 16.44 | 17.08 | 17.25 |
-| S21, 0.3 to 3 GHz (dB) | ≥ 13 | 16.49 | 16.28 | 15.94 | 16.54 | 16.68 |
-| S11, 0.3 to 3 GHz (dB) | ≤ -10 | -14.86 | -13.56 | -12.48 | -13.64 | -13.04 |
-| Noise figure, 0.3 to 3 GHz (dB) | ≤ 4 | 2.16 | 1.98 | 2.78 | 2.42 | 1.72 |
-| Supply rejection, 1 to 100 MHz (dB) | ≥ 26 | 46.08 | 46.76 | 46.12 | 45.43 | 44.45 |
-| Wake-up time (ns) | ≤ 1000 | 479.5 | 556.5 | 626.5 | 418.5 | 303.5 |
-| Largest Vce through wake-up and power-down (V) | ≤ 1.5 | 1.420 | 1.419 | 1.337 | 1.449 | 1.490 |
-| VREG after wake-up (V) | 1.95 to 2.05 | 1.995 | 1.992 | 2.001 | 2.003 | 2.005 |
-| VREG's peak through wake-up (V) | ≤ 2.05 | 2.007 | 2.015 | 2.004 | 2.006 | 2.010 |
-| Active power (mW) | ≤ 32 at tt | 26.49 | 18.33 | 24.34 | 36.39 | 27.90 |
-| Largest Vce with a -20 dBm input (V) | ≤ 1.5 | 1.420 | 1.419 | 1.337 | 1.449 | 1.490 |
-| Phase margin, pair / regulator (deg) | ≥ 45 | 70.0 / 71.0 | 69.6 / 72.3 | 70.9 / 66.5 | 70.4 / 70.4 | 69.9 / 76.5 |
-| mu, lowest from 1 MHz to 30 GHz | ≥ 1 | 1.0005 | 1.0007 | 1.0007 | 1.0004 | 1.0003 |
-| Settled Vce (V) | ≤ 1.5 | 0.888 | 0.931 | 0.905 | 0.864 | 0.953 |
-
-The power-down current at ff_hot read 0.0116 uA (limit 2 uA). The -24 dBm runs read 1.337 V (ss_hot), 1.449 V (ff_hot) and 1.490 V (ff_cold), and the -8 dBm runs gave no figure (section 9). Five of the ten wake runs with mismatch at ss_hot had ended at 15:02 UTC, reading 1.328 to 1.345 V. With 20 mismatch samples, S21 read 15.17 dB or more at ss_hot and 15.83 dB at ff_hot, S11 -10.57 dB or less at ss_hot and -12.31 dB at ff_hot, and the settled Vce 1.019 V or less. The mismatch rows at tt (20 samples) read S21 of 15.80 dB or more, S11 of -12.72 dB or less and a settled Vce of 0.984 V or less, and nine of the ten wake samples at ss_cold that had ended read 1.405 to 1.434 V. The model bench's IIP3 read -10.62 dBm at tt, -11.69 dBm at ss_hot and -10.43 dBm at ff_cold, and its input 1 dB compression -20.03, -21.06 and -19.89 dBm at the same corners (the other two corners had not ended). The largest Vce at every corner is QB of the PTAT cell while the rail ramps and the cell has not yet started, 1.490 V at ff_cold, 10 mV inside the limit. The active power at 3.6 V exceeds 32 mW at ff_hot, where the specification does not hold it.
-
-The table that follows is still that of the clean-clone CI run of commit 848b4d1, on the constant-gm design before T2's sink, and is kept until a whole run of the present design has ended.
-
-The table below comes from the run of `signoff run signoff/lna.toml` in the clean-clone CI run of commit 848b4d1 on 2026-12-26 (`.ci/run` with an empty HOME), at the five corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and ff_cold (3.6 V, -40 C). Every bench simulated the drawn core's extracted netlist (capacitance only) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The run ended SIGNOFF PASS, and the items still open are in section 9. The table is written by `python3 doc/results.py build/signoff/lna` from the run's spec/values.csv. No run of the whole configuration on the core's schematic was made for this commit, so the table has no schematic column.
+The -8 dBm row has no figure in the table because two of its three runs stopped (section 9); the third, at ff_cold, ran through in about 60 minutes and its post script read 1.490 V (the run's `spec/wake_level/ff_cold_pin_dbm_-8/post.log`). At each corner the largest Vce is the same at every level that gave a figure, 1.490 V at ff_cold, 10 mV inside the limit; in the run of commit c0c6ef9 it was traced to QB of the PTAT cell while the rail ramps and the cell has not yet started. The active power at 3.6 V exceeds 32 mW at ff_hot (36.2 mW), where the specification does not hold it. The power-up row read 2.0334 V at 3.0 V and 2.0397 V at 3.6 V, the table giving the worse.
 
 <!-- results table, written by doc/results.py -->
 | Figure | Limit | Unit | From | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|
-| Gain at 1 GHz after wake-up, typical corner | ≥ 13 | dB | extracted | 16.97 |  |  |  |  |
-| Gain at 1 GHz after wake-up | ≥ 13 | dB | extracted | 16.97 | 16.75 | 16.33 | 17.02 | 17.39 |
-| S21, 0.3 to 3 GHz | ≥ 13 | dB | extracted | 16.61 | 16.34 | 15.92 | 16.75 | 17.1 |
-| S11, 0.3 to 3 GHz | ≤ -10 | dB | extracted | -13.29 | -12.65 | -11.73 | -12.82 | -12.27 |
-| Noise figure from .noise, 0.3 to 3 GHz | ≤ 4 | dB | extracted | 1.985 | 1.811 | 2.579 | 2.233 | 1.57 |
-| Output ripple below ripple on the 3.3 V pin, 1 to 100 MHz | ≥ 26 | dB | extracted | 52 | 52.5 | 52.56 | 51.31 | 49.58 |
-| Enable edge to gain at 1 GHz within 0.5 dB of final | ≤ 1000 | ns | extracted | 408.5 | 529.5 | 597.5 | 387.5 | 280.5 |
-| Largest HBT collector-emitter voltage, settled and during wake-up and power-down | ≤ 1.5 | V | extracted | 1.294 | 1.191 | 1.429 | 1.42 | 1.245 |
-| Power-down current from the 3.3 V pin | ≤ 2 | uA | extracted |  |  |  | 0.01174 |  |
-| Active power from the 3.3 V pin | ≤ 32 | mW | extracted | 24.73 |  |  |  |  |
-| Regulated rail after wake-up | 1.95 to 2.05 | V | extracted | 1.993 | 1.995 | 1.992 | 1.997 | 1.998 |
-| Phase margin of the feedback pair's loop, source open and 50 ohm | ≥ 45 | deg | extracted | 77.99 | 77.72 | 78.94 | 78.88 | 77.88 |
-| Phase margin of the regulator loop | ≥ 45 | deg | extracted | 91.05 | 92.89 | 89.91 | 89.63 | 91.8 |
-| Model gain at 1 GHz against the transistors | ≤ 0.5 | dB | model against extracted | 0.002035 | 0.001872 | 0.002319 | 0.002371 | 0.001969 |
-| Input IP3 at 1 GHz, from the model (stretch) | ≥ -10 | dBm | model | -8.503 | -9.999 | -15.6 | -18.03 | -8.906 |
-| S21, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≥ 13 | dB | extracted | 15.83 |  |  |  |  |
-| S11, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≤ -10 | dB | extracted | -12.1 |  |  |  |  |
-| Largest settled HBT collector-emitter voltage, mismatch (20 samples, worst) | ≤ 1.5 | V | extracted | 1.295 |  |  |  |  |
-| Largest HBT collector-emitter voltage through wake-up and power-down with a -20 dBm input at 1 GHz | ≤ 1.5 | V | extracted | 1.454 | 1.403 | 1.478 | 1.478 | 1.406 |
-| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and cold (10 samples, worst) | ≤ 1.5 | V | extracted |  | 1.226 |  |  |  |
-| Edwards-Sinsky mu of the macro, lowest from 1 MHz to 30 GHz | ≥ 1 |  | extracted | 1 | 1 | 1 | 1 | 1 |
-| Largest error of the PTAT cell's current from 1 us after EN rises to EN falling | ≤ 10 | % | extracted | 0.1806 | 0.2399 | 0.1418 | 0.1418 | 0.2369 |
-| Largest VREG through a 10 us VDD33 ramp with EN tied to VDD33 | ≤ 2.05 | V | extracted |  |  |  | 2.026 |  |
+| Gain at 1 GHz after wake-up, typical corner | ≥ 13 | dB | extracted | 16.85 |  |  |  |  |
+| Gain at 1 GHz after wake-up | ≥ 13 | dB | extracted | 16.85 | 16.59 | 16.44 | 17.08 | 17.25 |
+| S21, 0.3 to 3 GHz | ≥ 13 | dB | extracted | 16.49 | 16.28 | 15.94 | 16.54 | 16.68 |
+| S11, 0.3 to 3 GHz | ≤ -10 | dB | extracted | -14.86 | -13.56 | -12.48 | -13.64 | -13.04 |
+| Noise figure from .noise, 0.3 to 3 GHz | ≤ 4 | dB | extracted | 2.159 | 1.977 | 2.785 | 2.417 | 1.721 |
+| Output ripple below ripple on the 3.3 V pin, 1 to 100 MHz | ≥ 26 | dB | extracted | 46.09 | 46.78 | 46.13 | 45.44 | 44.47 |
+| Enable edge to gain at 1 GHz within 0.5 dB of final | ≤ 1000 | ns | extracted | 479.5 | 556.5 | 626.5 | 418.5 | 303.5 |
+| Largest HBT collector-emitter voltage, settled and during wake-up and power-down | ≤ 1.5 | V | extracted | 1.42 | 1.419 | 1.337 | 1.449 | 1.49 |
+| Power-down current from the 3.3 V pin | ≤ 2 | uA | extracted |  |  |  | 0.01163 |  |
+| Active power from the 3.3 V pin | ≤ 32 | mW | extracted | 26.39 |  |  |  |  |
+| Regulated rail after wake-up | 1.95 to 2.05 | V | extracted | 1.996 | 1.993 | 2.003 | 2.003 | 2.006 |
+| Phase margin of the feedback pair's loop, source open and 50 ohm | ≥ 45 | deg | extracted | 69.99 | 69.59 | 70.87 | 70.38 | 69.86 |
+| Phase margin of the regulator loop | ≥ 45 | deg | extracted | 73.05 | 74.56 | 68.21 | 72.29 | 78.74 |
+| Model gain at 1 GHz against the transistors | ≤ 0.5 | dB | model against extracted | 0.0002048 | 0.0004498 | 0.0007173 | 0.0001475 | 0.0003455 |
+| Input IP3 at 1 GHz, from the model (stretch) | ≥ -10 | dBm | model | -10.62 | -12 | -11.69 | -9.506 | -10.43 |
+| S21, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≥ 13 | dB | extracted | 15.8 |  |  |  |  |
+| S11, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≤ -10 | dB | extracted | -12.72 |  |  |  |  |
+| Largest settled HBT collector-emitter voltage, mismatch (20 samples, worst) | ≤ 1.5 | V | extracted | 0.9841 |  |  |  |  |
+| Largest HBT collector-emitter voltage through wake-up and power-down with a -24 dBm input at 1 GHz | ≤ 1.5 | V | extracted |  |  | 1.337 | 1.449 | 1.49 |
+| Largest HBT collector-emitter voltage through wake-up and power-down with a -8 dBm input at 1 GHz | ≤ 1.5 | V | extracted | no figure |  |  |  |  |
+| Largest HBT collector-emitter voltage through wake-up and power-down with a -20 dBm input at 1 GHz | ≤ 1.5 | V | extracted | 1.42 | 1.419 | 1.337 | 1.449 | 1.49 |
+| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and cold (10 samples, worst) | ≤ 1.5 | V | extracted |  | 1.434 |  |  |  |
+| Largest VREG from EN rising to EN falling | ≤ 2.05 | V | extracted | 2.007 | 2.015 | 2.007 | 2.006 | 2.01 |
+| S21, 0.3 to 3 GHz, mismatch, hot (20 samples, worst) | ≥ 13 | dB | extracted |  |  | 15.17 | 15.83 |  |
+| S11, 0.3 to 3 GHz, mismatch, hot (20 samples, worst) | ≤ -10 | dB | extracted |  |  | -10.57 | -12.31 |  |
+| Largest settled HBT collector-emitter voltage, mismatch, hot (20 samples, worst) | ≤ 1.5 | V | extracted |  |  | 1.019 | 1.014 |  |
+| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and hot (10 samples, worst) | ≤ 1.5 | V | extracted |  |  | 1.348 |  |  |
+| Edwards-Sinsky mu of the macro, lowest from 1 MHz to 30 GHz | ≥ 1 |  | extracted | 1 | 1.001 | 1.001 | 1 | 1 |
+| Largest error of the PTAT cell's current from 1 us after EN rises to EN falling | ≤ 10 | % | extracted | 0.1418 | 0.1883 | 0.1453 | 0.1223 | 0.268 |
+| Largest VREG through a 10 us VDD33 ramp with EN tied to VDD33 | ≤ 2.05 | V | extracted |  |  |  | 2.04 |  |
 <!-- end of results table -->
 
-Rows of the project's own close the table: the -20 dBm wake run, the wake run with mismatch at ss_cold, mu from 1 MHz to 30 GHz, the PTAT cell's start-up, and the power-up with EN tied to VDD33 (ff_hot at 3.0 and 3.6 V). The mismatch rows run 20 fixed-seed samples at tt. Outside CI, the sparam bench was also run at ss_hot with 20 samples on the core's schematic (circuits as at commit e2dbed1, 2026-12-25): S11 was -14.58 dB or less and S21 16.03 dB or more. The same run on the extracted core was not made for this design. The extracted netlist holds the replica's four instances as one device with one mismatch draw (section 9), so it would overstate the spread.
+Rows of the project's own close the table: the -24 and -8 dBm wake runs at ff_hot, ss_hot and ff_cold, the -20 dBm wake run, the wake runs with mismatch at ss_cold and ss_hot (ten samples each, on the wake_mismatch bench at a 50 ps step), VREG's peak through wake-up, the hot mismatch rows (20 samples at ss_hot and ff_hot), mu from 1 MHz to 30 GHz, the PTAT cell's start-up, and the power-up with EN tied to VDD33 (ff_hot at 3.0 and 3.6 V). The locked mismatch rows run 20 fixed-seed samples at tt. The extracted netlist holds the replica's four instances as one device with one mismatch draw (section 9), so its mismatch rows overstate the replica's spread.
+
+The same hot mismatch rows on the core's schematic, where every npn13G2 instance draws its own mismatch, are the record `make schematic_mismatch` (`doc/schematic_mismatch.md`, started 2026-12-26 18:38 UTC on commit 6c23ec2, ended SIGNOFF FAIL). Its ten wake samples at ss_hot read 1.230 to 1.259 V, against 1.315 to 1.348 V on the extracted core. One S-parameter sample (ff_hot, sample 5) found no operating point on the schematic, so its three S-parameter rows have no figure (section 9).
 
 The wake-up time is set by the soft-start ramp. The rail starts to move about 60 ns after the EN edge, and then approaches its final value slowly, so at ss_hot PRE ends (FB near 90 % of VREF) about 590 ns after the edge. When FAST falls, VREG steps up by about 0.1 V and the gain is within 0.5 dB of final some 10 ns later.
 
-The curves below come from the clean-clone sign-off run of commit e2dbed1 on 2026-12-25, whose circuits and layout are the present ones, drawn by `doc/plots.py` (`make plots`) from that run's folder, and the layout plot by `layout/plot_layout.py` from the same GDS. They were not drawn again from the run of the table.
+The curves below come from the run of the table (the clean-clone CI run of commit a778f78), drawn by `doc/plots.py` (`make plots`) from a copy of that run's folder, and the layout plot by `layout/plot_layout.py` from the GDS of the same commit.
 
 ![S-parameters over the five corners](doc/sparam.png)
 
@@ -144,25 +132,25 @@ In the same run the bench simulates the whole macro, with the pads and ports of 
 <!-- model table, written by doc/results.py -->
 | Figure | Unit | From | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| Gain at 1 GHz | dB | model | 16.99 | 16.78 | 16.4 | 17.08 | 17.4 |
-| Gain at 1 GHz, whole macro | dB | extracted | 16.99 | 16.78 | 16.4 | 17.08 | 17.4 |
-| IIP3 at 1 GHz, cubic | dBm | model | -8.503 | -9.999 | -15.6 | -18.03 | -8.906 |
+| Gain at 1 GHz | dB | model | 16.86 | 16.63 | 16.33 | 17.09 | 17.25 |
+| Gain at 1 GHz, whole macro | dB | extracted | 16.86 | 16.63 | 16.33 | 17.09 | 17.25 |
+| IIP3 at 1 GHz, cubic | dBm | model | -10.62 | -12 | -11.69 | -9.506 | -10.43 |
 | IIP3 at 1 GHz, two tones on the whole macro, 1 / 10 MHz apart | dBm | extracted | -7.616 / -8.571 | -8.608 / -9.885 | -15.33 / -15.32 | -17.34 / -17.36 | -7.286 / -8.756 |
-| Input 1 dB compression at 1 GHz, cubic | dBm | model | -18.1 | -19.62 | -25.22 | -27.65 | -18.53 |
-| Input 1 dB compression at 1 GHz, pair alone, single tone | dBm | extracted | -24.46 | -22.63 | -28.39 | -28.85 | -22.09 |
-| Noise figure at 1 GHz | dB | model | 1.623 | 1.465 | 2.098 | 1.73 | 1.172 |
-| Noise figure, worst of 0.3 to 3 GHz | dB | model | 1.834 | 1.677 | 2.388 | 2.074 | 1.459 |
-| Noise figure, worst of 0.3 to 3 GHz, whole macro | dB | extracted | 1.834 | 1.678 | 2.389 | 2.074 | 1.459 |
-| Noise figure at 1 GHz with the mixer | dB | model | 1.965 | 1.819 | 2.43 | 2.073 | 1.535 |
-| Supply rejection, worst of 1 to 100 MHz | dB | model | 53.1 | 53.72 | 53.51 | 52.37 | 50.72 |
-| Supply rejection, worst of 1 to 100 MHz, whole macro | dB | extracted | 52 | 52.5 | 52.56 | 51.31 | 49.58 |
+| Input 1 dB compression at 1 GHz, cubic | dBm | model | -20.03 | -21.4 | -21.06 | -18.91 | -19.89 |
+| Input 1 dB compression at 1 GHz, pair alone, single tone | dBm | extracted | -25.62 | -26.57 | -26.44 | -24.91 | -25.22 |
+| Noise figure at 1 GHz | dB | model | 1.77 | 1.596 | 2.266 | 1.884 | 1.292 |
+| Noise figure, worst of 0.3 to 3 GHz | dB | model | 2.014 | 1.847 | 2.604 | 2.248 | 1.597 |
+| Noise figure, worst of 0.3 to 3 GHz, whole macro | dB | extracted | 2.014 | 1.847 | 2.604 | 2.246 | 1.596 |
+| Noise figure at 1 GHz with the mixer | dB | model | 2.11 | 1.951 | 2.591 | 2.215 | 1.657 |
+| Supply rejection, worst of 1 to 100 MHz | dB | model | 47.2 | 47.96 | 47.04 | 46.42 | 45.52 |
+| Supply rejection, worst of 1 to 100 MHz, whole macro | dB | extracted | 46.09 | 46.78 | 46.13 | 45.44 | 44.47 |
 <!-- end of model table -->
 
-The model's gain is within 0.002 dB of the whole macro at every corner, because the macro's RF path is the pair between its pads, and the pair's rail in its block run is the regulator block's own output (1.998 V at every corner). The model's noise figure matches the macro's within 0.001 dB. Both leave out the load's noise, as a cascade needs, while the sign-off noise bench of section 3 counts the 50 ohm load at the bench temperature and reads higher. The model's supply rejection reads 0.9 to 1.2 dB above the macro's. The regulator's block run drives ENA and PRE from sources where the macro has the control block, and the difference was not traced further.
+The model's gain is within 0.001 dB of the whole macro at every corner, because the macro's RF path is the pair between its pads, and the pair's rail in its block run is the regulator block's own output (1.998 V within 1 mV at every corner). The model's noise figure matches the macro's within 0.002 dB. Both leave out the load's noise, as a cascade needs, while the sign-off noise bench of section 3 counts the 50 ohm load at the bench temperature and reads higher. The model's supply rejection reads 0.9 to 1.2 dB above the macro's. The regulator's block run drives ENA and PRE from sources where the macro has the control block, and the difference was not traced further.
 
-The cubic comes from the pair's own tone runs, read within 30 ns of the tone's start, before the bias network (T1's base settles in about 1 us) can follow the tone. It is the pair's nonlinearity with its bias held at the operating point, and it describes the macro near small signal only. The same cubic fitted to settled runs of the whole macro, in which the bias and the rail follow the tone, is the record `make settled_tone` of section 5, since those runs take about 12 minutes each. When cold and at tt the gain stays nearly flat up to -32 dBm and then falls steeply, more like a clip than a cubic, so the cubic's compression point lies far above the pair's own single-tone compression. When hot the clamp on c1 sits close to its bias (section 1). The pair's own compression point is the one to design with, and the two-tone record of section 5 is the intercept measured on the transistors. With the bias held, the cubic's IIP3 lies 2.3 dB (tt), 4.6 dB (ss_cold) and 8.6 dB (ff_cold) below that of the settled tones of the same circuits (section 5). When hot the two cubics agree within 0.5 dB. The two-tone intercepts lie between the two cubics when cold and at tt, and all three agree within 0.7 dB when hot. The stretch row for IIP3 (-10 dBm) is met by the model at tt, ss_cold (by 0.001 dB) and ff_cold, and missed at ss_hot and ff_hot.
+The cubic comes from the pair's own tone runs, read within 30 ns of the tone's start, before the bias network (T1's base settles in about 1 us) can follow the tone. It is the pair's nonlinearity with its bias held at the operating point, and it describes the macro near small signal only. The same cubic fitted to settled runs of the whole macro, in which the bias and the rail follow the tone, is the record `make settled_tone` of section 5, since those runs take about 12 minutes each. The pair's gain stays nearly flat up to about -32 dBm and then falls more steeply than a cubic, so the cubic's compression point (-18.9 to -21.4 dBm) lies 5.2 to 6.0 dB above the pair's own single-tone compression (-24.9 to -26.6 dBm). The pair's own compression point is the one to design with. With T2's current from its sink, the output swing is bounded by that current (section 9). The stretch row for IIP3 (-10 dBm) is met by the model at ff_hot (-9.51 dBm) and missed at tt (-10.62 dBm), ss_cold (-12.00 dBm), ss_hot (-11.69 dBm) and ff_cold (-10.43 dBm). The settled-tone and two-tone records of section 5 were made on the design before T2's sink and are not compared here.
 
-The curves below sweep the mixer's noise figure for the macro at each corner, from the run of commit e2dbed1, whose model differs from the present one only in its cubic. The dashed line is the 10 dB that the table assumes.
+The curves below sweep the mixer's noise figure for the macro at each corner, from the run of the table. The dashed line is the 10 dB that the table assumes.
 
 ![Cascaded noise figure against the mixer's](doc/cascade.png)
 
@@ -196,11 +184,11 @@ The settled single-tone record (`make settled_tone`) is the configuration `bench
 
 The 1 MHz spacing reads 0.9 to 1.5 dB above the 10 MHz one when cold and at tt, where the beat moves the bias and the rail, and the two agree within 0.02 dB when hot, where the clamp near c1 sets the intercept. The stretch row (-10 dBm) is met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot (section 9). The two-tone intercept lies 1.4 to 8.5 dB below the cubic when cold and at tt, where the cubic misses the clip, and within 0.2 dB of it when hot.
 
-The largest input has not been swept on the present design. `make level_sweep` steps a 1 GHz tone from -30 to -8 dBm in 2 dB steps through wake-up at ff_hot, ss_hot and ff_cold and copies its table to `doc/level_sweep.md`, and it was not run (section 9). The sign-off configuration holds every Vce at or below 1.5 V at -20 dBm at every corner and at -24 and -8 dBm at ff_hot, ss_hot and ff_cold. In the clean-clone run of commit c0c6ef9 the -20 dBm run read 1.337 V (ss_hot) to 1.490 V (ff_cold), the largest again QB while the rail ramps, and the -24 dBm runs 1.337 V (ss_hot), 1.449 V (ff_hot) and 1.490 V (ff_cold). Its -8 dBm runs give no figure on the extracted core, because ngspice stops at QB of the PTAT cell as the cell starts (section 9). On the core's schematic a run through -24 and then -8 dBm at ff_hot read 1.348 and 1.409 V.
+The largest input has not yet been swept whole on the present design. `make level_sweep` steps a 1 GHz tone from -30 to -8 dBm in 2 dB steps through wake-up at ff_hot, ss_hot and ff_cold and copies its table to `doc/level_sweep.md`. A run started on 2026-12-26 at 18:47 UTC on commit 6c23ec2 had not ended when this was written, its runs from -20 dBm up taking 30 minutes and more each with five sharing the machine, so there is no record yet (section 9). The sign-off configuration holds every Vce at or below 1.5 V at -20 dBm at every corner and at -24 and -8 dBm at ff_hot, ss_hot and ff_cold. In the clean-clone CI run of commit a778f78 the -20 dBm run read 1.337 V (ss_hot) to 1.490 V (ff_cold), the largest again QB while the rail ramps, and the -24 dBm runs 1.337 V (ss_hot), 1.449 V (ff_hot) and 1.490 V (ff_cold). Of its -8 dBm runs the one at ff_cold read 1.490 V, and those at ff_hot and ss_hot stopped at QB of the PTAT cell, where VREG sags under the tone during the precharge (section 9). On the core's schematic a run through -24 and then -8 dBm at ff_hot read 1.348 and 1.409 V.
 
 ## 6 Layout
 
-The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit c0c6ef9 ended SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match (88 devices and 5 ports), S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.91 dB or more (ss_hot) at every corner on the extracted netlist, and the c1 clamp's knee 0.449 V (ff_hot) to 0.692 V (ss_cold) below c1's bias against the 0.4 V of the row clamp_knee.
+The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit a778f78 ended SIGNOFF PASS, as it had on commit c0c6ef9: zero DRC errors in the kit's deck, an LVS match (88 devices and 5 ports), S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.91 dB or more (ss_hot) at every corner on the extracted netlist, and the c1 clamp's knee 0.449 V (ff_hot) to 0.692 V (ss_cold) below c1's bias against the 0.4 V of the row clamp_knee.
 
 ![Drawn core, 462.5 by 286.9 um](doc/layout.png)
 
@@ -269,8 +257,8 @@ Two commands set up and run everything on a fresh machine.
 | `make`       | installs the Python packages, draws the core, runs the nine macro benches at tt side by side without the mismatch samples, and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations side by side, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` and `make settled_tone` (the two-tone rows and the settled single-tone cubic of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results` and `benches/linearity/settled`), `make level_sweep` (the largest Vce from -30 to -8 dBm, recorded in `doc/level_sweep.md`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). The clean-clone run of `.ci/run` on commit c0c6ef9 had not ended after 46 minutes of `make check`, so the sign-off still takes longer than the 30 minutes that the project allows (section 9). The last run that ended, on commit 848b4d1 before T2's sink and the new rows, took 1948 s. The new rows add ten wake runs at ss_hot with mismatch, forty S-parameter runs with mismatch, and six strong-input wake runs.
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` and `make settled_tone` (the two-tone rows and the settled single-tone cubic of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results` and `benches/linearity/settled`), `make level_sweep` (the largest Vce from -30 to -8 dBm, recorded in `doc/level_sweep.md`), `make schematic_mismatch` (the hot mismatch rows on the core's schematic, recorded in `doc/schematic_mismatch.md`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). The clean-clone run of `.ci/run` on commit a778f78 took 6314 s for `make check`, over the 30 minutes that the project allows (section 9). Its transient runs of the whole macro took 7 to 60 minutes each with eight runs sharing the machine, and the -8 dBm run at ff_cold, started 47 minutes in, ended it. The strong-input rows now come first among the project's rows, so that their runs start early; that order was not yet run whole.
 
 ## 9 Open items
 
-Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. The specification's programmable-gain version is not built. The -8 dBm row gives no figure on the extracted core, because ngspice stops at the PTAT cell's QB as the cell starts under that input, and the level sweep has not been run, so the largest input is not stated. T2 still cuts off for part of each cycle under a strong input, which the design review asked to avoid, though its Vce no longer rises with it. The crossing record has not been run on the present design, and its rows from the last run stand there with their cause. The settled single-tone record has not been run whole, and the sign-off takes longer than 30 minutes. Two budgets of the regulator (its crossover window and its own rejection) are missed, though no specification row checks them, and a row marked 'tool:' covers the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The aims of an input 1 dB compression of -20 dBm and an IIP3 of -10 dBm (the stretch row) are missed by the model at the corners that had ended (-20.0 to -21.1 dBm and -10.4 to -11.7 dBm), since T2's 2.1 to 3.2 mA bounds the output swing in RC2 and the load. The design review's DR20 to DR22, DR24 to DR28 (beyond T2's sink) and DR33 are later work, each named in `doc/design_review.rst`. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
+Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. The specification's programmable-gain version is not built. The -8 dBm row gives a figure at ff_cold only (1.490 V): at ff_hot and ss_hot ngspice stops at the PTAT cell's QB, where VREG sags under the tone during the precharge and leaves QB at the edge of saturation. The level sweep was started but had not ended when this was written, so the largest input is not yet stated. T2 still cuts off for part of each cycle under a strong input, which the design review asked to avoid, though its Vce no longer rises with it. The hot mismatch record on the core's schematic lacks its S-parameter figures, because one sample at ff_hot found no operating point. The crossing record has not been run on the present design, and its rows from the last run stand there with their cause. The settled single-tone record has not been run whole, and the sign-off takes longer than 30 minutes (6314 s on a clean clone). Two budgets of the regulator (its crossover window and its own rejection) are missed, though no specification row checks them, and a row marked 'tool:' covers the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The aims of an input 1 dB compression of -20 dBm and an IIP3 of -10 dBm (the stretch row) are missed by the model at three and four of the five corners (down to -21.4 dBm and -12.0 dBm), since T2's 2.1 to 3.2 mA bounds the output swing in RC2 and the load. The design review's DR20 to DR22, DR24 to DR28 (beyond T2's sink) and DR33 are later work, each named in `doc/design_review.rst`. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
