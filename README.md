@@ -184,7 +184,7 @@ The settled single-tone record (`make settled_tone`) is the configuration `bench
 
 The 1 MHz spacing reads 0.9 to 1.5 dB above the 10 MHz one when cold and at tt, where the beat moves the bias and the rail, and the two agree within 0.02 dB when hot, where the clamp near c1 sets the intercept. The stretch row (-10 dBm) is met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot (section 9). The two-tone intercept lies 1.4 to 8.5 dB below the cubic when cold and at tt, where the cubic misses the clip, and within 0.2 dB of it when hot.
 
-The largest input has not yet been swept whole on the present design. `make level_sweep` steps a 1 GHz tone from -30 to -8 dBm in 2 dB steps through wake-up at ff_hot, ss_hot and ff_cold and copies its table to `doc/level_sweep.md`. A run started on 2026-12-26 at 18:47 UTC on commit 6c23ec2 had not ended when this was written, its runs from -20 dBm up taking 30 minutes and more each with five sharing the machine, so there is no record yet (section 9). The sign-off configuration holds every Vce at or below 1.5 V at -20 dBm at every corner and at -24 and -8 dBm at ff_hot, ss_hot and ff_cold. In the clean-clone CI run of commit a778f78 the -20 dBm run read 1.337 V (ss_hot) to 1.490 V (ff_cold), the largest again QB while the rail ramps, and the -24 dBm runs 1.337 V (ss_hot), 1.449 V (ff_hot) and 1.490 V (ff_cold). Of its -8 dBm runs the one at ff_cold read 1.490 V, and those at ff_hot and ss_hot stopped at QB of the PTAT cell, where VREG sags under the tone during the precharge (section 9). On the core's schematic a run through -24 and then -8 dBm at ff_hot read 1.348 and 1.409 V.
+The largest input has not yet been swept whole on the present design. `make level_sweep` steps a 1 GHz tone from -30 to -8 dBm in 2 dB steps through wake-up at ff_hot, ss_hot and ff_cold and copies its table to `doc/level_sweep.md`. A run started on 2026-12-26 at 18:47 UTC on commit 6c23ec2 was stopped after 2 h 18 min, when 25 of its 36 runs had read a figure and one had stopped, its runs from -20 dBm up taking 30 to 40 minutes each with five sharing the machine, so there is no record yet. The runs that had ended read the same largest Vce at every level at each corner (1.449 V at ff_hot to -14 dBm, 1.337 V at ss_hot and 1.490 V at ff_cold to -16 dBm), and the -12 dBm run at ff_hot stopped at QB as the -8 dBm runs do (section 9). The sign-off configuration holds every Vce at or below 1.5 V at -20 dBm at every corner and at -24 and -8 dBm at ff_hot, ss_hot and ff_cold. In the clean-clone CI run of commit a778f78 the -20 dBm run read 1.337 V (ss_hot) to 1.490 V (ff_cold), the largest again QB while the rail ramps, and the -24 dBm runs 1.337 V (ss_hot), 1.449 V (ff_hot) and 1.490 V (ff_cold). Of its -8 dBm runs the one at ff_cold read 1.490 V, and those at ff_hot and ss_hot stopped at QB of the PTAT cell, where VREG sags under the tone during the precharge (section 9). On the core's schematic a run through -24 and then -8 dBm at ff_hot read 1.348 and 1.409 V.
 
 ## 6 Layout
 
@@ -261,4 +261,4 @@ Longer runs are make targets outside CI: `make schematic` (every macro bench on 
 
 ## 9 Open items
 
-Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. The specification's programmable-gain version is not built. The -8 dBm row gives a figure at ff_cold only (1.490 V): at ff_hot and ss_hot ngspice stops at the PTAT cell's QB, where VREG sags under the tone during the precharge and leaves QB at the edge of saturation. The level sweep was started but had not ended when this was written, so the largest input is not yet stated. T2 still cuts off for part of each cycle under a strong input, which the design review asked to avoid, though its Vce no longer rises with it. The hot mismatch record on the core's schematic lacks its S-parameter figures, because one sample at ff_hot found no operating point. The crossing record has not been run on the present design, and its rows from the last run stand there with their cause. The settled single-tone record has not been run whole, and the sign-off takes longer than 30 minutes (6314 s on a clean clone). Two budgets of the regulator (its crossover window and its own rejection) are missed, though no specification row checks them, and a row marked 'tool:' covers the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The aims of an input 1 dB compression of -20 dBm and an IIP3 of -10 dBm (the stretch row) are missed by the model at three and four of the five corners (down to -21.4 dBm and -12.0 dBm), since T2's 2.1 to 3.2 mA bounds the output swing in RC2 and the load. The design review's DR20 to DR22, DR24 to DR28 (beyond T2's sink) and DR33 are later work, each named in `doc/design_review.rst`. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
+Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. The specification's programmable-gain version is not built. The -8 dBm row gives a figure at ff_cold only (1.490 V): at ff_hot and ss_hot ngspice stops at the PTAT cell's QB, where VREG sags under the tone during the precharge and leaves QB at the edge of saturation. The level sweep was stopped before it ended, so the largest input is not yet stated. T2 still cuts off for part of each cycle under a strong input, which the design review asked to avoid, though its Vce no longer rises with it. The hot mismatch record on the core's schematic lacks its S-parameter figures, because one sample at ff_hot found no operating point. The crossing record has not been run on the present design, and its rows from the last run stand there with their cause. The settled single-tone record has not been run whole, and the sign-off takes longer than 30 minutes (6314 s on a clean clone). Two budgets of the regulator (its crossover window and its own rejection) are missed, though no specification row checks them, and a row marked 'tool:' covers the extracted netlist, which merges the replica's four instances into one device and so one mismatch draw. The aims of an input 1 dB compression of -20 dBm and an IIP3 of -10 dBm (the stretch row) are missed by the model at three and four of the five corners (down to -21.4 dBm and -12.0 dBm), since T2's 2.1 to 3.2 mA bounds the output swing in RC2 and the load. The design review's DR20 to DR22, DR24 to DR28 (beyond T2's sink) and DR33 are later work, each named in `doc/design_review.rst`. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
