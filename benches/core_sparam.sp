@@ -19,11 +19,7 @@ XCORE  vreg   rfin   rfout  fast  0  lna_core
 IKNEE  vreg   knee   25u
 XQKNEE knee   knee   0      0      npn13G2  Nx=4
 
-* The PTAT cell's settled values at tt, which keep the solver off the cell's
-* zero-current state. The extracted core found no operating point at ff_hot
-* without them, and none at ff_cold with the rest of the core set as well.
-.nodeset v(xcore.na)=0.77 v(xcore.pg)=0.94 v(xcore.ne)=0.075 v(xcore.nsd)=1.07
-.options rshunt=1e12
+.include $ROOT/benches/core_settled.inc
 
 .control
 op

@@ -28,6 +28,7 @@ import measure  # noqa: E402
 
 TOP_FILE = "cells/lna_top.sp"
 SETTLED_FILE = "benches/settled.inc"
+CORE_SETTLED_FILE = "benches/core_settled.inc"
 
 # FB over VREG at the regulator's divider
 FEEDBACK_RATIO = 0.6
@@ -122,11 +123,7 @@ VFAST  fast   0  0
 {ports}
 XCORE  vreg   rfin   rfout  fast  0  lna_core
 
-* The PTAT cell's settled values at tt keep the solver off the cell's
-* zero-current state, as in the core's own S-parameter bench. Without them
-* the extracted pair found no operating point at ss_cold.
-.nodeset v(xcore.na)=0.77 v(xcore.pg)=0.94 v(xcore.ne)=0.075 v(xcore.nsd)=1.07
-.options rshunt=1e12
+{core_settled}
 {options}
 
 {control}
@@ -286,6 +283,7 @@ def series_line(series):
 
 def pair_deck(context, name, vreg_v, ports, analysis, supply_ac="", options=""):
     return PAIR_DECK.format(name=name, header=context["header"], cells=context["cells"],
+                            core_settled=context["core_settled"],
                             vreg_v=f"{vreg_v:.6g}", supply_ac=supply_ac, ports=ports,
                             options=options, control=CONTROL_START, analysis=analysis)
 
@@ -536,7 +534,8 @@ def main():
 
     try:
         context = {"run_dir": run_dir, "header": read(header), "cells": read(netlist),
-                   "top": read(TOP_FILE), "settled": read(SETTLED_FILE)}
+                   "top": read(TOP_FILE), "settled": read(SETTLED_FILE),
+                   "core_settled": read(CORE_SETTLED_FILE)}
         model, fit = build_model(context)
         transistors = macro(context)
         values = figures(model, fit, transistors)

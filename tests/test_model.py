@@ -331,7 +331,8 @@ def test_pair_cubic_gives_its_intercept(tmp_path, monkeypatch):
         return ""
 
     monkeypatch.setattr(model_bench, "simulate", fake_simulate)
-    context = {"run_dir": str(tmp_path), "header": "* header", "cells": "* cells"}
+    context = {"run_dir": str(tmp_path), "header": "* header", "cells": "* cells",
+               "core_settled": "* core settled"}
     amplitudes, gains = model_bench.pair_tones(context, 2.0)
     cubic_levels = len(model_bench.TONE_DBM)
     cubic = lna_model.fit_cubic(amplitudes[:cubic_levels], gains[:cubic_levels])
