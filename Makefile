@@ -25,11 +25,15 @@ $(BENCHES): layout
 test: setup layout
 	$(PYTHON) -m pytest -q tests
 
-# drawn core, built and never committed
+# drawn core, built and never committed. The macro's benches simulate signoff's
+# own extraction of it with each device's parallel fingers merged into one
+# (layout/merge_fingers.py), which runs about twice as fast as the 164 fingers.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna_core.py
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
 
 # the project's own measure of LU.b and the wide-metal spacing rules
 rules: layout

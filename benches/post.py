@@ -100,7 +100,7 @@ def ripple(run_dir):
     return {"rejection_min_db": float(np.min(-measure.db20(ratio)))}
 
 
-def wake(run_dir, raw_name="wake.raw", source_dbm=SOURCE_DBM):
+def wake(run_dir, raw_name="wake.raw", source_dbm=SOURCE_DBM, bias_error=True):
     vectors = measure.read_raw(os.path.join(run_dir, raw_name))
     time = measure.column(vectors, "time")
     enable = measure.column(vectors, "v(en)")
@@ -121,27 +121,30 @@ def wake(run_dir, raw_name="wake.raw", source_dbm=SOURCE_DBM):
     rail = measure.column(vectors, "v(xdut.vreg)")
     supply_current = -measure.column(vectors, "i(vdd)")
     power = measure.window_mean(time, supply * supply_current, start, fall)
-    bias_error = measure.settled_error_pct(time, measure.column(vectors, BIAS_NODE),
-                                           start, fall, rise + WAKE_WINDOW_S)
-    return {
+    figures = {
         "gain_db": final,
         "t_wake_ns": settle * 1e9,
         "vce_max_v": measure.vce_max(macro_hbts(run_dir), vectors),
         "vreg_v": measure.window_mean(time, rail, start, fall),
         "vreg_peak_v": measure.window_max(time, rail, rise, fall),
         "p_active_mw": power * 1e3,
-        "bias_error_pct": bias_error,
     }
+    # The bias error is judged after the wake-up limit, so only the wake bench,
+    # whose EN stays high well past it, reads it
+    if bias_error:
+        figures["bias_error_pct"] = measure.settled_error_pct(
+            time, measure.column(vectors, BIAS_NODE), start, fall, rise + WAKE_WINDOW_S)
+    return figures
 
 
 def wake_strong(run_dir):
-    figures = wake(run_dir, "wake_strong.raw", STRONG_DBM)
-    return {name: figures[name] for name in ("gain_db", "vce_max_v", "vreg_v", "bias_error_pct")}
+    figures = wake(run_dir, "wake_strong.raw", STRONG_DBM, bias_error=False)
+    return {name: figures[name] for name in ("gain_db", "vce_max_v", "vreg_v")}
 
 
 def wake_mismatch(run_dir):
     # The 50 ps step reads the gain about 0.08 dB low, so only the headroom
-    figures = wake(run_dir, "wake_mismatch.raw")
+    figures = wake(run_dir, "wake_mismatch.raw", bias_error=False)
     return {"vce_max_v": figures["vce_max_v"]}
 
 

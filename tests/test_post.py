@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
 import post  # noqa: E402
 import stability  # noqa: E402
 from synthetic import signoff_dir, write_raw  # noqa: E402
@@ -221,3 +222,21 @@ def test_wake_with_a_rail_not_finite_fails(wake_dir):
     vectors["v(xdut.vreg)"][30000] = np.nan
     write_raw(wake_dir / "wake.raw", vectors)
     assert post.main(["post.py", "wake"]) == 1
+
+
+def test_wake_strong_reads_a_run_whose_en_falls_before_the_wake_limit(wake_dir, capsys):
+    # EN high from 100 to 1000 ns, as the headroom benches run it: there is no
+    # settled window past the 1 us wake-up limit, and no bias error is asked for
+    vectors = wake_vectors([(450e-9, 0.06)])
+    keep = vectors["time"] < 1220e-9
+    vectors = {name: values[keep] for name, values in vectors.items()}
+    awake = (vectors["time"] >= 100e-9) & (vectors["time"] < 1000e-9)
+    vectors["v(en)"] = np.where(awake, 3.0, 0.0)
+    vectors["v(xdut.vreg)"] = np.where(awake, vectors["v(xdut.vreg)"], 0.0)
+    write_raw(wake_dir / "wake_strong.raw", vectors)
+    with pytest.raises(measure.MeasureError):
+        post.wake(str(wake_dir), "wake_strong.raw", post.STRONG_DBM)
+    assert post.main(["post.py", "wake_strong"]) == 0
+    out = capsys.readouterr().out
+    assert "vce_max_v = 1.3\n" in out
+    assert "bias_error_pct" not in out

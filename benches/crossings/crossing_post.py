@@ -111,7 +111,7 @@ def wake_level(run_dir, environment=None):
     level = source_level_dbm(environment)
     vectors = measure.read_raw(os.path.join(run_dir, "wake_level.raw"))
     check_source(vectors, level)
-    figures = post.wake(run_dir, "wake_level.raw", level)
+    figures = post.wake(run_dir, "wake_level.raw", level, bias_error=False)
     return {name: figures[name] for name in ("gain_db", "t_wake_ns", "vce_max_v", "vreg_v")}
 
 
