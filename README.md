@@ -188,7 +188,7 @@ The largest input has not yet been swept whole on the present design. `make leve
 
 ## 6 Layout
 
-The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit a778f78 ended SIGNOFF PASS, as it had on commit c0c6ef9: zero DRC errors in the kit's deck, an LVS match (88 devices and 5 ports), S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.91 dB or more (ss_hot) at every corner on the extracted netlist, and the c1 clamp's knee 0.449 V (ff_hot) to 0.692 V (ss_cold) below c1's bias against the 0.4 V of the row clamp_knee.
+The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `make layout` then has signoff extract the core (capacitance only, `signoff extract`) and merges each set of parallel MOS fingers of that netlist into one device with the fingers' total width, their count and their summed diffusion (`layout/merge_fingers.py`, 164 fingers into 17 devices). The macro's benches simulate that merged netlist, which signoff matches against the schematic; it reads the same wake-up as Magic's 164 fingers (the output tone within 0.02 %, VREG within 0.3 mV at tt) in about half the time (`doc/failures.md`, section 5.11). The core's own configuration keeps Magic's netlist as it is. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit a778f78 ended SIGNOFF PASS, as it had on commit c0c6ef9: zero DRC errors in the kit's deck, an LVS match (88 devices and 5 ports), S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.91 dB or more (ss_hot) at every corner on the extracted netlist, and the c1 clamp's knee 0.449 V (ff_hot) to 0.692 V (ss_cold) below c1's bias against the 0.4 V of the row clamp_knee.
 
 ![Drawn core, 462.5 by 286.9 um](doc/layout.png)
 
@@ -230,7 +230,7 @@ The benches are plain ngspice decks through `lna_top`. RFIN sees a 50 ohm source
 | ripple      | AC on VDD33 with EN high                                               |
 | stability   | Tian's method, the pair's loop cut at the feedback capacitor's base side (found by its nets) with the source at 50 ohm and open, the regulator's loop cut at FB |
 | wake        | transient with a -40 dBm tone at 1 GHz, EN high from 100 to 1400 ns, 25 ps steps to 1620 ns, and the PTAT cell's current from its emitter node |
-| wake_mismatch | the wake bench at a 50 ps step, for the Vce of the mismatch samples alone (`doc/failures.md`, section 5.10) |
+| wake_mismatch | the wake bench at a 50 ps step with EN high from 100 to 1000 ns, for the Vce of the mismatch samples alone (`doc/failures.md`, sections 5.10 and 5.11) |
 | wake_strong | the wake bench with a -20 dBm tone                                     |
 | wake_level  | the wake bench with the tone's level set by each row, -24 and -8 dBm at ff_hot, ss_hot and ff_cold |
 | power_down  | transient, VDD33 ramps with EN low, then a 150 ns EN pulse             |
