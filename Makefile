@@ -9,29 +9,34 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := sparam noise ripple stability model wake wake_strong power_down power_up
 
-.PHONY: all setup $(BENCHES) test layout rules signoff check pending plots schematic crossings clean
+.PHONY: all setup $(BENCHES) test layout extracted rules signoff check pending plots schematic crossings clean
 
 # main benches at one corner, on the extracted core, side by side and without
 # the mismatch samples, figures printed
-all: setup layout
+all: setup extracted
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-$(BENCHES): layout
+$(BENCHES): extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests
 
-# drawn core, built and never committed. The macro's benches simulate signoff's
-# own extraction of it with each device's parallel fingers merged into one
-# (layout/merge_fingers.py), which runs about twice as fast as the 164 fingers.
+# drawn core, built and never committed
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/lna_core.py
+
+# The macro's benches simulate signoff's own extraction of the drawn core with
+# each device's parallel fingers merged into one (layout/merge_fingers.py),
+# which runs about twice as fast as the 164 fingers. signoff extract refuses a
+# layout that does not match, so the core's own configuration, whose LVS fault
+# rebuilds the layout alone, does not depend on it.
+extracted: layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
 
@@ -39,13 +44,13 @@ layout:
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/lna_core.gds
 
-signoff: layout
+signoff: extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # what CI runs; the open items are printed whatever the verdict. The core's
 # configuration is mostly its serial DRC, LVS and extraction, so it runs beside
 # the macro's and its output follows the macro's.
-check: test rules
+check: test rules extracted
 	@mkdir -p build; status=0; \
 	signoff run signoff/lna_core.toml > build/lna_core.signoff.log 2>&1 & core=$$!; \
 	signoff run signoff/lna.toml || status=1; \
@@ -65,7 +70,7 @@ clean:
 # as they go.
 CROSSINGS      := crossings crossings_core
 CROSSINGS_JOBS ?= 5
-crossings: layout
+crossings: extracted
 	@status=0; commit=$$(git describe --always --dirty); started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
 	for name in $(CROSSINGS); do \
 	  signoff run benches/crossings/$$name.toml -j $(CROSSINGS_JOBS) --out build/signoff/$$name || status=1; \
@@ -87,7 +92,7 @@ LINEARITY_JOBS ?= 5
 two_tone_LOG     := benches/linearity/results
 settled_tone_LOG := benches/linearity/settled
 .PHONY: $(LINEARITY)
-$(LINEARITY): layout
+$(LINEARITY): extracted
 	@status=0; commit=$$(git describe --always --dirty); started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
 	signoff run benches/linearity/$@.toml -j $(LINEARITY_JOBS) || status=$$?; \
 	out=build/signoff/$@; mkdir -p $($@_LOG); \
@@ -110,7 +115,7 @@ RECORDS_JOBS ?= 5
 level_sweep_CONFIG        := benches/levels/level_sweep.toml
 schematic_mismatch_CONFIG := benches/mismatch/schematic_hot.toml
 .PHONY: $(RECORDS)
-$(RECORDS): layout
+$(RECORDS): extracted
 	@status=0; commit=$$(git describe --always --dirty); started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
 	out=build/signoff/$@; \
 	signoff run $($@_CONFIG) -j $(RECORDS_JOBS) --out $$out || status=1; \

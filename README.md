@@ -184,11 +184,11 @@ The settled single-tone record (`make settled_tone`) is the configuration `bench
 
 The 1 MHz spacing reads 0.9 to 1.5 dB above the 10 MHz one when cold and at tt, where the beat moves the bias and the rail, and the two agree within 0.02 dB when hot, where the clamp near c1 sets the intercept. The stretch row (-10 dBm) is met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot (section 9). The two-tone intercept lies 1.4 to 8.5 dB below the cubic when cold and at tt, where the cubic misses the clip, and within 0.2 dB of it when hot.
 
-The largest input has not yet been swept whole on the present design. `make level_sweep` steps a 1 GHz tone from -30 to -8 dBm in 2 dB steps through wake-up at ff_hot, ss_hot and ff_cold and copies its table to `doc/level_sweep.md`. A run started on 2026-12-26 at 18:47 UTC on commit 6c23ec2 was stopped after 2 h 18 min, when 25 of its 36 runs had read a figure and one had stopped, its runs from -20 dBm up taking 30 to 40 minutes each with five sharing the machine, so there is no record yet. The runs that had ended read the same largest Vce at every level at each corner (1.449 V at ff_hot to -14 dBm, 1.337 V at ss_hot and 1.490 V at ff_cold to -16 dBm), and the -12 dBm run at ff_hot stopped at QB as the -8 dBm runs do (section 9). The sign-off configuration holds every Vce at or below 1.5 V at -20 dBm at every corner and at -24 and -8 dBm at ff_hot, ss_hot and ff_cold. In the clean-clone CI run of commit a778f78 the -20 dBm run read 1.337 V (ss_hot) to 1.490 V (ff_cold), the largest again QB while the rail ramps, and the -24 dBm runs 1.337 V (ss_hot), 1.449 V (ff_hot) and 1.490 V (ff_cold). Of its -8 dBm runs the one at ff_cold read 1.490 V, and those at ff_hot and ss_hot stopped at QB of the PTAT cell, where VREG sags under the tone during the precharge (section 9). On the core's schematic a run through -24 and then -8 dBm at ff_hot read 1.348 and 1.409 V.
+The largest input comes from the level sweep (`make level_sweep`, record `doc/level_sweep.md`), which steps a 1 GHz tone from -30 to -8 dBm in 2 dB steps through wake-up and power-down at ff_hot, ss_hot and ff_cold, one run a level and corner, judged by `signoff run` on `benches/levels/level_sweep.toml`. The run started on 2026-12-26 at 23:03 UTC on commit a634c8b (the circuits of the present design, on the merged extraction of section 6), five simulations at a time, and ended SIGNOFF PASS about 2 h 20 min later: every HBT stays at or below 1.5 V at every level up to -8 dBm, the top of the sweep, which is the datasheet's largest input. The largest Vce reads 1.447 V at ff_hot at every level and 1.488 to 1.489 V at ff_cold, both set by QB of the PTAT cell while the rail ramps, and at ss_hot 1.336 V up to -18 dBm, rising to 1.377 V at -14 dBm, 1.416 V at -12 dBm, 1.435 V at -10 dBm and 1.450 V at -8 dBm, where the tone's own swing sets it in the settled state. Every run of the sweep ran through, among them the -12 to -8 dBm runs at ff_hot that stopped at QB on Magic's unmerged netlist in the earlier, stopped sweep.
 
 ## 6 Layout
 
-The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `make layout` then has signoff extract the core (capacitance only, `signoff extract`) and merges each set of parallel MOS fingers of that netlist into one device with the fingers' total width, their count and their summed diffusion (`layout/merge_fingers.py`, 164 fingers into 17 devices). The macro's benches simulate that merged netlist, which signoff matches against the schematic; it reads the same wake-up as Magic's 164 fingers (the output tone within 0.02 %, VREG within 0.3 mV at tt) in about half the time (`doc/failures.md`, section 5.11). The core's own configuration keeps Magic's netlist as it is. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit a778f78 ended SIGNOFF PASS, as it had on commit c0c6ef9: zero DRC errors in the kit's deck, an LVS match (88 devices and 5 ports), S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.91 dB or more (ss_hot) at every corner on the extracted netlist, and the c1 clamp's knee 0.449 V (ff_hot) to 0.692 V (ss_cold) below c1's bias against the 0.4 V of the row clamp_knee.
+The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `make extracted` then has signoff extract the core (capacitance only, `signoff extract`) and merges each set of parallel MOS fingers of that netlist into one device with the fingers' total width, their count and their summed diffusion (`layout/merge_fingers.py`, 164 fingers into 17 devices). The macro's benches simulate that merged netlist, which signoff matches against the schematic; it reads the same wake-up as Magic's 164 fingers (the output tone within 0.02 %, VREG within 0.3 mV at tt) in about half the time (`doc/failures.md`, section 5.11). The core's own configuration keeps Magic's netlist as it is. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit a778f78 ended SIGNOFF PASS, as it had on commit c0c6ef9: zero DRC errors in the kit's deck, an LVS match (88 devices and 5 ports), S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.91 dB or more (ss_hot) at every corner on the extracted netlist, and the c1 clamp's knee 0.449 V (ff_hot) to 0.692 V (ss_cold) below c1's bias against the 0.4 V of the row clamp_knee.
 
 ![Drawn core, 462.5 by 286.9 um](doc/layout.png)
 

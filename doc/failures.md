@@ -147,7 +147,7 @@ The same CI run gave no model figures at ss_cold: the pair's operating point in 
 The twenty wake runs with mismatch (ten at ss_cold, ten at ss_hot) took about 10 minutes each at the wake bench's 25 ps step, and `make check` took 5739 s on a clean clone of commit 82db9a1. They read only the largest Vce, which a 50 ps step reads within 0.1 mV at tt (1.41982 against 1.41980 V) in 6.4 minutes against 11.0 (two runs beside each other), while the gain comes out 0.08 dB low (16.769 against 16.845 dB, and 16.862 dB from the S-parameters). They run on their own bench, wake_mismatch, at 50 ps; the wake bench keeps 25 ps and the gain rows. A trapezoidal 50 ps step read the gain 0.05 dB low and took as long.
 
 ### 5.11 Sign-off still over its time budget with a faster step
-With the mismatch wake runs at 50 ps and the strong-input rows started first, `make check` took 6314 s on a clean clone of commit a778f78, and the -8 dBm runs at ff_hot and ss_hot stopped with 'timestep too small' at QB of the PTAT cell as VREG sagged under the tone during the precharge. Most of each transient run was the extracted core's 164 MOS fingers, each its own PSP instance. `make layout` now merges signoff's own extraction into one device for each set of parallel fingers (same device, gate, bulk, length, finger width and the same two nets), with the fingers' total width, their count as ng and their summed diffusion (layout/merge_fingers.py, with its tests), and the macro's benches simulate that netlist, which signoff matches against the schematic. On the wake bench at tt to 700 ns the merged netlist ran in 155 s against 285 s, with the output tone within 0.02 % and VREG within 0.3 mV, and the 1.9 V crossing of VREG 0.7 ns apart (ngspice on the signoff deck, 2026-12-26). On the merged netlist the -8 dBm run at ss_hot ran through in 18 minutes and read 1.450 V, its largest Vce in the settled state after 1000 ns. The mismatch wake runs now hold EN for 900 ns, since at -40 dBm every wake run read its peak before 1000 ns; the strong-input benches keep 1400 ns.
+With the mismatch wake runs at 50 ps and the strong-input rows started first, `make check` took 6314 s on a clean clone of commit a778f78, and the -8 dBm runs at ff_hot and ss_hot stopped with 'timestep too small' at QB of the PTAT cell as VREG sagged under the tone during the precharge. Most of each transient run was the extracted core's 164 MOS fingers, each its own PSP instance. `make extracted` now merges signoff's own extraction into one device for each set of parallel fingers (same device, gate, bulk, length, finger width and the same two nets), with the fingers' total width, their count as ng and their summed diffusion (layout/merge_fingers.py, with its tests), and the macro's benches simulate that netlist, which signoff matches against the schematic. On the wake bench at tt to 700 ns the merged netlist ran in 155 s against 285 s, with the output tone within 0.02 % and VREG within 0.3 mV, and the 1.9 V crossing of VREG 0.7 ns apart (ngspice on the signoff deck, 2026-12-26). On the merged netlist the -8 dBm run at ss_hot ran through in 18 minutes and read 1.450 V, its largest Vce in the settled state after 1000 ns. The mismatch wake runs now hold EN for 900 ns, since at -40 dBm every wake run read its peak before 1000 ns; the strong-input benches keep 1400 ns.
 
 ## 6. Limits missed after three attempts
 
