@@ -109,7 +109,7 @@ def merge(text, source="the input"):
         raise MergeError(f"{source} holds no subcircuit")
     if not any(line.lower().startswith(".ends") for line in lines):
         raise MergeError(f"{source} has no .ends")
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         device = parse_mos(line)
         if device is None:
@@ -118,7 +118,6 @@ def merge(text, source="the input"):
         key = group_key(device)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append(device)
     if not groups:

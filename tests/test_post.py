@@ -225,8 +225,9 @@ def test_wake_with_a_rail_not_finite_fails(wake_dir):
 
 
 def test_wake_strong_reads_a_run_whose_en_falls_before_the_wake_limit(wake_dir, capsys):
-    # EN high from 100 to 1000 ns, as the headroom benches run it: there is no
-    # settled window past the 1 us wake-up limit, and no bias error is asked for
+    # EN high from 100 to 1000 ns, as the mismatch wake bench runs it: there is
+    # no settled window past the 1 us wake-up limit, and wake_strong asks for
+    # no bias error either
     vectors = wake_vectors([(450e-9, 0.06)])
     keep = vectors["time"] < 1220e-9
     vectors = {name: values[keep] for name, values in vectors.items()}
