@@ -149,6 +149,9 @@ The twenty wake runs with mismatch (ten at ss_cold, ten at ss_hot) took about 10
 ### 5.11 Sign-off still over its time budget with a faster step
 With the mismatch wake runs at 50 ps and the strong-input rows started first, `make check` took 6314 s on a clean clone of commit a778f78, and the -8 dBm runs at ff_hot and ss_hot stopped with 'timestep too small' at QB of the PTAT cell as VREG sagged under the tone during the precharge. Most of each transient run was the extracted core's 164 MOS fingers, each its own PSP instance. `make extracted` now merges signoff's own extraction into one device for each set of parallel fingers (same device, gate, bulk, length, finger width and the same two nets), with the fingers' total width, their count as ng and their summed diffusion (layout/merge_fingers.py, with its tests), and the macro's benches simulate that netlist, which signoff matches against the schematic. On the wake bench at tt to 700 ns the merged netlist ran in 155 s against 285 s, with the output tone within 0.02 % and VREG within 0.3 mV, and the 1.9 V crossing of VREG 0.7 ns apart (ngspice on the signoff deck, 2026-12-26). On the merged netlist the -8 dBm run at ss_hot ran through in 18 minutes and read 1.450 V, its largest Vce in the settled state after 1000 ns. The mismatch wake runs now hold EN for 900 ns, since at -40 dBm every wake run read its peak before 1000 ns; the strong-input benches keep 1400 ns.
 
+### 5.12 The core's LVS fault with the merge in make layout
+The first clean-clone CI run of the merged extraction (commit fb9c551, 2026-12-27) ended red: the macro's configuration passed, but the core's planted layout fault (the via from T2's base to c1 left out) failed as 'no catch', because its build, `make layout`, then also ran `signoff extract`, which refuses a layout that does not match its schematic. The extraction and merge moved to a make target of their own, `make extracted`, which the macro's configuration, its resistor fault and the records use; the core's fault rebuilds the layout alone. The clean-clone CI run of commit 8c3cd35 ended SIGNOFF PASS on both configurations.
+
 ## 6. Limits missed after three attempts
 
 ### 6.1 S11 at fast and cold
