@@ -151,10 +151,20 @@ XMPK   ok     pg     VREG  VREG  sg13_hv_pmos  w=10u l=1u ng=1
 XMNK   ok     VREG   VSS   VSS   sg13_hv_nmos  w=0.5u l=20u
 XMSUP  su     ok     VREG  VREG  sg13_hv_pmos  w=1u l=0.5u
 XMSUN  su     ok     VSS   VSS   sg13_hv_nmos  w=1u l=0.5u
-* QB holds the whole rail until the cell starts, and pg carries some 6 pF of
-* mirror gates, so the pull-down is 4 um wide. At 1 um QB reached 1.51 V at
-* ff_cold as the rail ramped.
+* pg carries some 6 pF of mirror gates, so the pull-down is 4 um wide
 XMSU   pg     su     VSS   VSS   sg13_hv_nmos  w=4u l=1u
+
+*--- wake-up start -------------------------------------------------------------
+* The start-up above runs from VREG itself, so on a fast rail ramp it acted
+* only near 1.7 V, and until then QB held the rail (1.51 V with slow MOS and
+* fast passives when cold). FAST is at VDD33 from the first instant of a
+* wake-up, so this pull-down holds pg low from there until the flag on ok
+* rises, and the cell starts as VREG passes about 0.9 V.
+* A few uA from FAST into sf, and only while ok is up during the precharge
+XMSFL  FAST   FAST   sf    VSS   sg13_hv_nmos  w=0.5u l=20u
+XMSFN  sf     ok     VSS   VSS   sg13_hv_nmos  w=1u l=0.5u
+* same size as MSU, with some 1.8 V of gate drive from FAST
+XMSF   pg     sf     VSS   VSS   sg13_hv_nmos  w=4u l=1u
 
 *--- precharge buffer -----------------------------------------------------------
 * The buffer is a second replica with twice the current at the same density and

@@ -30,8 +30,9 @@
 #   output row   the COUT units and CSB, right above the sink, and right of
 #                them the constant-gm cell (zone E): the PMOS mirror in one row
 #                on the VREG rail, the bleed MPE among its units, a channel
-#                of Metal3 tracks, the start-up and the QA/QB common-centroid
-#                group
+#                of Metal3 tracks, the start-up with the wake-up start beside
+#                it, and the QA/QB common-centroid group. FAST reaches the
+#                wake-up start on its Metal4 track through the band
 #   ring         ptap1 under a Metal3 VSS ring around everything
 # Layers: Metal1 device wiring, Metal2 tracks in the arrays, Metal3 verticals
 # and rails, Metal4 long tracks between zones, Metal5 and TopMetal1 the MIM
@@ -163,6 +164,8 @@ PLACEMENT = {
     "XMPE": ("pmosHV", ("mirror", 6)), "XMSUP": ("pmosHV", ("mirror", 7)),
     # zone E: start-up from the left
     "XMSU": ("nmosHV", ("start", 0)), "XMSUN": ("nmosHV", ("start", 1)), "XMNK": ("nmosHV", ("start", 2)),
+    # zone E: the wake-up start right of the start-up, FAST's follower last
+    "XMSF": ("nmosHV", ("wake", 0)), "XMSFN": ("nmosHV", ("wake", 1)), "XMSFL": ("nmosHV", ("wake", 2)),
     # zone E: QA in the middle column of two rows of five QB
     "XQB1": ("npn", ("ptat", 1, 0)), "XQB2": ("npn", ("ptat", 1, 1)), "XQA1": ("npn", ("ptat", 1, 2)),
     "XQB3": ("npn", ("ptat", 1, 3)), "XQB4": ("npn", ("ptat", 1, 4)),
@@ -204,6 +207,7 @@ EXPECT = {
     "XMPF": "feed pg VREG VREG", "XMPO": "repc pg VREG VREG", "XMPA": "na pg VREG VREG", "XMPB": "pg pg VREG VREG",
     "XMPS": "nsd pg VREG VREG", "XMPK": "ok pg VREG VREG", "XMSUP": "su ok VREG VREG",
     "XMSU": "pg su VSS VSS", "XMSUN": "su ok VSS VSS", "XMNK": "ok VREG VSS VSS",
+    "XMSF": "pg sf VSS VSS", "XMSFN": "sf ok VSS VSS", "XMSFL": "FAST FAST sf VSS",
 }
 for name, wanted in EXPECT.items():
     if name not in NETLIST:
@@ -1384,7 +1388,47 @@ for net, (x1, x2) in channel.items():
     y_ = {"na": Y_NA, "pg": Y_PG, "ok": Y_OK, "su": Y_SU}[net]
     hwire("Metal3", x1, x2, y_, 0.4)
     label(net, "Metal3", snap((x1 + x2) / 2), y_)
-if START_RIGHT > X_TIE_END or MIRROR_RIGHT + 0.8 > x_hi - RING_W - 0.5:
+
+# the wake-up start: the pull-down and its flag with sources on the tie strip,
+# then FAST's follower, whose gate and drain meet FAST's Metal4 riser
+wake = slotted("nmosHV", "wake")
+if sorted(wake) != [0, 1, 2] or [nets(wake[k])[:3] for k in range(3)] != [["pg", "sf", "VSS"], ["sf", "ok", "VSS"], ["FAST", "FAST", "sf"]]:
+    fail("the wake-up start wants a pull-down on pg, its flag on sf and FAST's follower, in that order")
+Y_SF = snap(YM + 14.2 + 0.8 * 4)
+x_ = snap(START_RIGHT + 2.0)
+msf = mos(wake[0], x_, YS, top="pg")
+x_ = snap(x_ + mos_width(msf.name) + 2.0)
+msfn = mos(wake[1], x_, YS, top="sf")
+for d in (msf, msfn):
+    vwire("Metal1", snap(d.bottom.left + 0.3), Y_TIE_E + 0.5, cy(d.bottom), 0.6)
+# FAST comes up right of the nsd line's end
+x_ = snap(max(x_ + mos_width(msfn.name) + 2.5, X_NSD_E + 3.0))
+msfl = mos(wake[2], x_, YS, top="sf")
+WAKE_RIGHT = snap(x_ + mos_width(msfl.name))
+start_devices = list(S.values()) + [msf, msfn, msfl]
+box("ThickGateOx", min(d.bbox.left for d in start_devices), min(d.bbox.bottom for d in start_devices),
+    max(d.bbox.right for d in start_devices), max(d.bbox.top for d in start_devices))
+# pg and ok from the channel, sf on a track of its own under it
+rise_to(snap(msf.top.right - 0.15), cy(msf.top), Y_PG)
+rise_to(msf.gate[0], msf.gate[1], Y_SF)
+rise_to(snap(msfn.top.right - 0.15), cy(msfn.top), Y_SF)
+rise_to(msfn.gate[0], msfn.gate[1], Y_OK)
+X_SF_END = snap(msfl.top.right - 0.15)
+rise_to(X_SF_END, cy(msfl.top), Y_SF)
+hwire("Metal3", msf.gate[0], X_SF_END, Y_SF, 0.4)
+label("sf", "Metal3", snap((msf.gate[0] + X_SF_END) / 2), Y_SF)
+if snap(msf.top.right - 0.15) > X_PGB or msfn.gate[0] > msup.gate[0]:
+    fail("the wake-up start lies beyond the pg or ok track")
+# FAST: the follower's gate to its drain comb, and up from the band on Metal4
+X_FAST_E = msfl.gate[0]
+box("Metal1", X_FAST_E - 0.18, msfl.bottom.bottom, msfl.bottom.left + 0.1, msfl.bottom.top)
+box("Metal1", X_FAST_E - 0.18, msfl.bottom.bottom, X_FAST_E + 0.18, msfl.gate[1])
+via(X_FAST_E, msfl.gate[1], "Metal1", "Metal4")
+if X_FAST_E < X_NSD_E + 1.5 or X_FAST_E > X_E1C_DROP - 1.5:
+    fail("FAST's riser to the wake-up start would cross the nsd line or the e1c drop")
+vwire("Metal4", X_FAST_E, fast_y, msfl.gate[1], 0.4)
+hwire("Metal4", mbyp.gate[0], X_FAST_E, fast_y, 0.4)
+if WAKE_RIGHT > X_TIE_END or MIRROR_RIGHT + 0.8 > x_hi - RING_W - 0.5:
     fail("zone E no longer fits inside the ring")
 
 # ---- the MIM units' wiring -------------------------------------------------------
