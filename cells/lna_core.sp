@@ -155,11 +155,11 @@ XMSUN  su     ok     VSS   VSS   sg13_hv_nmos  w=1u l=0.5u
 XMSU   pg     su     VSS   VSS   sg13_hv_nmos  w=4u l=1u
 
 *--- wake-up start -------------------------------------------------------------
-* The start-up above runs from VREG itself, so on a fast rail ramp it acted
-* only near 1.7 V, and until then QB held the rail (1.51 V with slow MOS and
-* fast passives when cold). FAST is at VDD33 from the first instant of a
-* wake-up, so this pull-down holds pg low from there until the flag on ok
-* rises, and the cell starts as VREG passes about 0.9 V.
+* The start-up above runs from VREG itself, so on a fast rail ramp it acts
+* only near 1.7 V, while pg follows the rail and QB holds it. FAST is at VDD33
+* from the first instant of a wake-up, so this pull-down holds pg low from
+* there until the flag on ok rises, and the cell starts as VREG passes about
+* 0.9 V.
 * A few uA from FAST into sf, and only while ok is up during the precharge
 XMSFL  FAST   FAST   sf    VSS   sg13_hv_nmos  w=0.5u l=20u
 XMSFN  sf     ok     VSS   VSS   sg13_hv_nmos  w=1u l=0.5u

@@ -10,7 +10,7 @@ Design review
 1 Scope
 =======
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan. They worked concrete cases by hand and with small numerical solves, without circuit simulation. A second review of the plan gave four more cases (R1 to R4). The first cut on transistors was then reviewed with short simulations on a copy, which gave DR9 to DR15. A review of the drawn core and the model, with short runs on a copy, gave DR16 to DR23. A review of the gain-settings plan, by hand calculation, gave DR24 to DR28, and a review of the constant-gm design, with short runs on a copy, gave DR29 to DR33. Every finding is listed below with its fix and the run that covers it, or, where it is not yet worked, with the open item that stands for it. Findings not yet worked have the state "open". States are those of the sign-off run named in the README.
+The plan was reviewed before design by reviewers who had only the requirements and the plan. They worked concrete cases by hand and with small numerical solves, without circuit simulation. A second review of the plan gave four more cases (R1 to R4). The first cut on transistors was then reviewed with short simulations on a copy, which gave DR9 to DR15. A review of the drawn core and the model, with short runs on a copy, gave DR16 to DR23. A review of the gain-settings plan, by hand calculation, gave DR24 to DR28, a review of the constant-gm design, with short runs on a copy, gave DR29 to DR33, and a review of T2's own bias gave DR34 to DR41. DR35 to DR41 are not yet worked or listed (signoff/pending, review_t2_bias). Every other finding is listed below with its fix and the run that covers it, or, where it is not yet worked, with the open item that stands for it. Findings not yet worked have the state "open". States are those of the sign-off run named in the README.
 
 2 Findings
 ==========
@@ -121,7 +121,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - VREF arriving after EN skips the fast start and VREG follows VREF up.
      - minor
      - None in the circuit. The datasheet states that VREF must be present before EN rises.
-     - Datasheet, section 2. The late-VREF stress run of the crossing configuration wakes in 1244.5 ns at ss_cold, run alone on the present design.
+     - Datasheet, section 2. The late-VREF stress run of the crossing configuration wakes in 991.5 ns at ss_cold, run alone with signoff sim on the circuits of commit 985889b.
    * - DR16
      - Settled, the c1 clamp sat at a Vbe of 0.58 to 0.66 V, so at 85 C it conducted and clipped c1 0.1 to 0.2 V below its bias, which set the compression and the IIP3 when hot.
      - serious
@@ -212,6 +212,11 @@ The table below lists every finding, its severity, the fix and the test or run t
      - minor
      - open. S22 and the output impedance stated in the datasheet and the Touchstone views.
      - None yet.
+   * - DR34
+     - QB reached 1.506 V in wake-up under mismatch at ff_cold.
+     - serious
+     - A pull-down on pg held from FAST until the cell runs (doc/failures.md, section 1.18).
+     - Crossing row hbt_vce_passives_cold, and ten wake_mismatch samples at ff_cold (README, section 3).
 
 3 Phantom-zero placement
 ========================

@@ -143,8 +143,8 @@ MODEL_ROWS = [
     ("iip3_dbm", "IIP3 at 1 GHz, cubic", "dBm", "model"),
     ("settled_iip3_dbm", "IIP3 at 1 GHz, cubic of settled tones on the whole macro", "dBm",
      EXTRACTED),
-    ("two_tone", "IIP3 at 1 GHz, two tones on the whole macro, 1 / 10 MHz apart", "dBm",
-     EXTRACTED),
+    ("two_tone", "IIP3 at 1 GHz, two tones on the whole macro, design before T2's own sink, "
+     "1 / 10 MHz apart", "dBm", EXTRACTED),
     ("p1db_dbm", "Input 1 dB compression at 1 GHz, cubic", "dBm", "model"),
     ("settled_p1db_dbm", "Input 1 dB compression at 1 GHz, cubic of settled tones on the whole "
      "macro", "dBm", EXTRACTED),

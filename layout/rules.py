@@ -163,9 +163,13 @@ def wide_spaces(metal, width, run, reach):
     wide = metal.sized(-half).sized(half) & metal
 
     # Metal first: with the wide part first, the metal around it shields every
-    # pair and nothing is found.
-    return metal.separation_check(wide, reach, False, db.Region.Projection,
-                                  None, run + 1, None)
+    # pair and nothing is found. Each wide line's own copy in metal also
+    # shields it from a wide neighbour, so wide lines are checked among
+    # themselves as well.
+    beside = metal.separation_check(wide, reach, False, db.Region.Projection,
+                                    None, run + 1, None)
+    between = wide.space_check(reach, False, db.Region.Projection, None, run + 1, None)
+    return beside + between
 
 
 def check_layer(layout, cell, name):

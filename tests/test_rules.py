@@ -200,6 +200,18 @@ def test_space_threshold(tmp_path, capsys, name, layer, width, run, space, neigh
 
 
 @pytest.mark.parametrize("name, layer, width, run, space, neighbour", TIERS)
+@pytest.mark.parametrize("offset, code", [(-STEP, 1), (STEP, 0)])
+def test_two_wide_lines(tmp_path, capsys, name, layer, width, run, space, neighbour, offset, code):
+    # a wide neighbour, which its own copy among the wide lines once hid
+    shapes = line_pair(layer, width + STEP, space + offset, run + STEP, neighbour=width + STEP)
+    result, figures = measure(tmp_path, capsys, shapes)
+    figure = figures[name]
+    assert result == code
+    assert figure["value"] == pytest.approx(space + offset, abs=1e-3)
+    assert figure["violation"] == (code == 1)
+
+
+@pytest.mark.parametrize("name, layer, width, run, space, neighbour", TIERS)
 @pytest.mark.parametrize("short", ["width", "run"])
 def test_narrow_or_short_line_not_flagged(tmp_path, capsys, name, layer, width, run, space, neighbour, short):
     line_width = width - STEP if short == "width" else width + STEP

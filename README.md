@@ -24,7 +24,7 @@ EN┤ power_control ├──────►│ ldo_error_amp  ├────�
 
 The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode. T2 takes its DC current from a sink of its own at its emitter (ve2), and its series feedback RE is AC-coupled through 12.3 pF, so T2's current and headroom follow neither Ic1 nor the drop on RC1. Together they keep every collector-emitter voltage near 1.0 V from a 2.0 V rail, settled and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds to the loop's margin with the source open (the placement sweep in `doc/design_review.rst`).
 
-The replica bias is a 1:5 copy of T1 fed with a constant-gm current. A PTAT cell sets the delta-Vbe of two npn13G2 groups (QA at four times QB's current in a quarter of its area, so ln 16) across RPTAT, five units of RC1's own resistor, and a PMOS mirror passes 0.5 mA of it to the replica. The loop gain gm1·RC1 is then the ratio 100·ln 16·RC1/RPTAT, about 27.7, at every corner and temperature, and the match moves only with RF's own corner. The RC1 drop is PTAT instead, 0.57 V at -40 C to 0.88 V at 85 C. The cell also rests at zero current, so an all-MOS start-up pulls the mirror gate down until one mirror unit outruns a 2 uA sink. It starts as VREG passes about 1.3 to 1.5 V, and until then QB carries the whole rail, which is the largest Vce of the wake-up at every corner (1.49 V at ff_cold). The row bias_startup holds its current within 10 % of final from 1 us after EN at every corner.
+The replica bias is a 1:5 copy of T1 fed with a constant-gm current. A PTAT cell sets the delta-Vbe of two npn13G2 groups (QA at four times QB's current in a quarter of its area, so ln 16) across RPTAT, five units of RC1's own resistor, and a PMOS mirror passes 0.5 mA of it to the replica. The loop gain gm1·RC1 is then the ratio 100·ln 16·RC1/RPTAT, about 27.7, at every corner and temperature, and the match moves only with RF's own corner. The RC1 drop is PTAT instead, 0.57 V at -40 C to 0.88 V at 85 C. The cell also rests at zero current, and two all-MOS start-ups pull the mirror gate (pg) down until one mirror unit outruns a 2 uA sink. One runs from VREG and acts whenever the cell is off with the rail up. The other takes its gate drive from FAST, which is at VDD33 from the enable edge, so it holds pg low from the first instant of a wake-up whatever the rail's ramp rate, and QB never holds the ramping rail. The cell's current then follows the rail's headroom up, so Ic1 does not lead the rail. The row bias_startup holds the current within 10 % of final from 1 us after EN at every corner.
 
 A PMOS unit of the same mirror feeds 1 mA of Ic1 into the cascode's emitter, where T1C's low impedance hides its 0.4 pF, so RC1 carries 40 % less DC and c1 sits 0.2 to 0.35 V higher while RC1 keeps its AC value. A diode-connected npn13G2 from the cascode's emitter to VSS, off by 0.2 V or more when settled, takes that current whenever a strong input cuts T1 off, which would otherwise pull the node up to VREG.
 
@@ -51,7 +51,7 @@ The macro has six pins.
 | RFIN  | input     | 50 ohm RF input, AC-coupled inside                           |
 | RFOUT | output    | RF output into 50 ohm, AC-coupled inside                     |
 
-VREF must be present before EN rises. With VREF late, the precharge ends at once and VREG follows VREF up at the loop's pace. In the stress run at ss_cold with VREF rising from 200 to 300 ns after the EN edge, the gain was back within 0.5 dB only 1244.5 ns after the edge (the deck wake_vref_low run alone with `signoff sim` on commit 9e86af4), with every Vce at or below 1.24 V and VREG at or below 2.03 V. EN may be tied to VDD33, and the rail then starts once VDD33 passes about 2.64 V.
+VREF must be present before EN rises. With VREF late, the precharge ends at once and VREG follows VREF up at the loop's pace. In the stress run at ss_cold with VREF rising from 200 to 300 ns after the EN edge, the gain was back within 0.5 dB 991.5 ns after the edge, 8.5 ns inside the wake-up limit (the deck wake_vref_low run alone with `signoff sim` on 2026-12-27, circuits of commit 985889b), with every Vce at or below 1.22 V and VREG at or below 2.025 V. EN may be tied to VDD33, and the rail then starts once VDD33 passes about 2.64 V.
 
 ## 3 Results
 
@@ -112,7 +112,9 @@ The curves below come from the run of the table (the clean-clone CI run of commi
 
 The crossing corners (fast and hot at 3.0 V, slow and cold at 3.6 V, and passives against transistors), the stress runs at ss_cold (slowest and fastest rail ramps, EN toggled during the precharge, VREF stepping after PRE) and the large-signal steps are judged outside CI by `signoff run` on `benches/crossings/crossings.toml`. That configuration includes the macro's sign-off configuration, so each row of the specification and of the project that holds at every corner is held at the crossings too, and adds the stress and large-signal rows and the PTAT cell's start-up under the slowest and fastest rail ramps. `benches/crossings/crossings_core.toml` does the same for the drawn core alone. `make crossings` runs both and copies their tables to `doc/crossings.md`, failures included.
 
-Both configurations were run whole by `make crossings`, started on 2026-12-26 at 05:02 UTC on commit 1e349c0, with the circuits of the present design. The core-alone configuration ended SIGNOFF PASS, with S21 of 15.84 dB or more at the nine corners. The macro configuration ended SIGNOFF FAIL, and every row that it missed or could not measure stands in section 9. Every locked row, and every row of the project's own that the sign-off configuration holds, was met at all nine corners, except the -20 dBm row at ff_cold, whose run passed signoff's 30-minute time-out with up to thirteen simulations sharing the machine's eight cores (the other eight corners read 1.370 to 1.485 V). The supply-ramp and power-down stress runs held every limit except the VREG peak of the two rail ramps (2.0545 and 2.0547 V against 2.05 V). The stress runs with VREF low or stepping and every large-signal step at ss_cold gave no figure, because those three decks lacked the powered-down operating-point start that the wake bench has, and at ff_cold the steps from -21 dBm up passed the time-out. The decks have the start and a 60-minute time-out now. Of them only wake_vref_low was run again, alone at ss_cold with `signoff sim` (section 2). The model bench of that run still fitted its cubic from 1 ps tone runs at five corners, and took the 10 ps runs at the four crossing corners, because the bench changed in the working tree while the run went on.
+Both configurations were last run whole by `make crossings`, started on 2026-12-26 at 05:02 UTC on commit 1e349c0, on the design before T2's own sink, and the paragraph below gives that run. The macro configuration now also holds slow transistors against best-case passives when cold, at 3.0 V (ss_rcbcs_cold) and 3.6 V (ss_rcbcs_cold_high), where the rail ramps fastest against the PTAT cell's start-up, with the row hbt_vce_passives_cold on the wake bench. On the present design that row reads 1.110 V and 1.141 V (signoff sim of the wake bench at the two corners on 2026-12-27, circuits of commit 985889b). The stress decks wake_ramp_fast, wake_ramp_slow, wake_vref_low, power_down_ramp_fast and power_down_toggle_fast were run alone at ss_cold in the same way and met every row of theirs, VREG peaking at 2.019 V on both rail ramps. The crossing configuration has not been run whole on the present design (section 9).
+
+In the run on 1e349c0 the core-alone configuration ended SIGNOFF PASS, with S21 of 15.84 dB or more at the nine corners. The macro configuration ended SIGNOFF FAIL, and every row that it missed or could not measure stands in section 9. Every locked row, and every row of the project's own that the sign-off configuration holds, was met at all nine corners, except the -20 dBm row at ff_cold, whose run passed signoff's 30-minute time-out with up to thirteen simulations sharing the machine's eight cores (the other eight corners read 1.370 to 1.485 V). The supply-ramp and power-down stress runs held every limit except the VREG peak of the two rail ramps (2.0545 and 2.0547 V against 2.05 V). The stress runs with VREF low or stepping and every large-signal step at ss_cold gave no figure, because those three decks lacked the powered-down operating-point start that the wake bench has, and at ff_cold the steps from -21 dBm up passed the time-out. The decks have the start and a 60-minute time-out now. Of them only wake_vref_low was run again on that design. The model bench of that run still fitted its cubic from 1 ps tone runs at five corners, and took the 10 ps runs at the four crossing corners, because the bench changed in the working tree while the run went on.
 
 ## 4 Behavioural model
 
@@ -135,7 +137,7 @@ In the same run the bench simulates the whole macro, with the pads and ports of 
 | Gain at 1 GHz | dB | model | 16.85 | 16.61 | 16.32 | 17.08 | 17.25 |
 | Gain at 1 GHz, whole macro | dB | extracted | 16.85 | 16.61 | 16.32 | 17.08 | 17.25 |
 | IIP3 at 1 GHz, cubic | dBm | model | -10.64 | -12.02 | -11.7 | -9.514 | -10.46 |
-| IIP3 at 1 GHz, two tones on the whole macro, 1 / 10 MHz apart | dBm | extracted | -7.616 / -8.571 | -8.608 / -9.885 | -15.33 / -15.32 | -17.34 / -17.36 | -7.286 / -8.756 |
+| IIP3 at 1 GHz, two tones on the whole macro, design before T2's own sink, 1 / 10 MHz apart | dBm | extracted | -7.616 / -8.571 | -8.608 / -9.885 | -15.33 / -15.32 | -17.34 / -17.36 | -7.286 / -8.756 |
 | Input 1 dB compression at 1 GHz, cubic | dBm | model | -20.05 | -21.43 | -21.08 | -18.92 | -19.92 |
 | Input 1 dB compression at 1 GHz, pair alone, single tone | dBm | extracted | -25.62 | -26.57 | -26.43 | -24.91 | -25.22 |
 | Noise figure at 1 GHz | dB | model | 1.786 | 1.61 | 2.285 | 1.9 | 1.302 |
@@ -175,16 +177,16 @@ The record below is `make two_tone` of 2026-12-25, started on the working tree o
 | ff_cold | 1 MHz | -7.29 dBm | 3.139 | 1.0000 | 65.0 dB |
 | ff_cold | 10 MHz | -8.76 dBm | 3.083 | 0.9999 | 76.6 dB |
 
-The settled single-tone record (`make settled_tone`) is the configuration `benches/linearity/settled_tone.toml`, which shares the five corners of the two-tone record and judges three rows of its own: the gain at -50 dBm (at least 13 dB), and, as stretch rows, the IIP3 (-10 dBm) and the input 1 dB compression (-20 dBm) of the cubic G(A) = G0 (1 + k A²) fitted to single tones at -50, -41 and -32 dBm on the whole macro. Each tone is read after 1.5 us, with `reltol=1e-6` and a 10 ps step, so the bias network and the rail have followed it. These are the runs that fitted the model's cubic until the model bench moved to the pair's short runs to fit the sign-off within its time. `make settled_tone` copies the run's tables into `benches/linearity/settled`, whatever the verdict. The record has not yet been run whole on this design. The one run that ended (started 2026-12-26 05:58 UTC on commit a681ba9, beside the crossing run, ten simulations sharing eight cores) ended SIGNOFF FAIL with no figure, because the first tone at every corner outlasted a 30-minute limit that the bench then set on each simulation. The bench now leaves the time-out to signoff, and the committed record is that failed run. Three other runs were stopped partway, to free the cores for the crossing record and the sign-off. The same three settled tones, with the same settling, step and levels, fitted the model's cubic in the clean-clone sign-off run of commit e2dbed1, whose circuits are the present ones. That run's cubic read the following.
+The settled single-tone record (`make settled_tone`) is the configuration `benches/linearity/settled_tone.toml`, which shares the five corners of the two-tone record and judges three rows of its own: the gain at -50 dBm (at least 13 dB), and, as stretch rows, the IIP3 (-10 dBm) and the input 1 dB compression (-20 dBm) of the cubic G(A) = G0 (1 + k A²) fitted to single tones at -50, -41 and -32 dBm on the whole macro. Each tone is read after 1.5 us, with `reltol=1e-6` and a 10 ps step, so the bias network and the rail have followed it. These are the runs that fitted the model's cubic until the model bench moved to the pair's short runs to fit the sign-off within its time. `make settled_tone` copies the run's tables into `benches/linearity/settled`, whatever the verdict. The record has not yet been run whole on this design. The one run that ended (started 2026-12-26 05:58 UTC on commit a681ba9, beside the crossing run, ten simulations sharing eight cores) ended SIGNOFF FAIL with no figure, because the first tone at every corner outlasted a 30-minute limit that the bench then set on each simulation. The bench now leaves the time-out to signoff, and the committed record is that failed run. Three other runs were stopped partway, to free the cores for the crossing record and the sign-off. The same three settled tones, with the same settling, step and levels, fitted the model's cubic in the clean-clone sign-off run of commit e2dbed1, on the design before T2's own sink. That run's cubic read the following.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | IIP3 at 1 GHz, cubic of settled tones (dBm) | -6.19 | -5.37 | -15.32 | -17.54 | -0.28 |
 | Input 1 dB compression at 1 GHz, same cubic (dBm) | -15.79 | -15.00 | -24.94 | -27.16 | -9.57 |
 
-The 1 MHz spacing reads 0.9 to 1.5 dB above the 10 MHz one when cold and at tt, where the beat moves the bias and the rail, and the two agree within 0.02 dB when hot, where the clamp near c1 sets the intercept. The stretch row (-10 dBm) is met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot (section 9). The two-tone intercept lies 1.4 to 8.5 dB below the cubic when cold and at tt, where the cubic misses the clip, and within 0.2 dB of it when hot.
+The 1 MHz spacing reads 0.9 to 1.5 dB above the 10 MHz one when cold and at tt, where the beat moves the bias and the rail, and the two agree within 0.02 dB when hot, where the clamp near c1 sets the intercept. In that earlier record the stretch row (-10 dBm) is met at tt, ss_cold and ff_cold and missed at ss_hot and ff_hot. The two-tone intercept lies 1.4 to 8.5 dB below the cubic when cold and at tt, where the cubic misses the clip, and within 0.2 dB of it when hot.
 
-The largest input comes from the level sweep (`make level_sweep`, record `doc/level_sweep.md`), which steps a 1 GHz tone from -30 to -8 dBm in 2 dB steps through wake-up and power-down at ff_hot, ss_hot and ff_cold, one run a level and corner, judged by `signoff run` on `benches/levels/level_sweep.toml`. The run started on 2026-12-26 at 23:03 UTC on commit a634c8b (the circuits of the present design, on the merged extraction of section 6), five simulations at a time, and ended SIGNOFF PASS about 2 h 20 min later: every HBT stays at or below 1.5 V at every level up to -8 dBm, the top of the sweep, which is the datasheet's largest input. The largest Vce reads 1.447 V at ff_hot at every level and 1.488 to 1.489 V at ff_cold, both set by QB of the PTAT cell while the rail ramps, and at ss_hot 1.336 V up to -18 dBm, rising to 1.377 V at -14 dBm, 1.416 V at -12 dBm, 1.435 V at -10 dBm and 1.450 V at -8 dBm, where the tone's own swing sets it in the settled state. Every run of the sweep ran through, among them the -12 to -8 dBm runs at ff_hot that stopped at QB on Magic's unmerged netlist in the earlier, stopped sweep.
+The largest input comes from the level sweep (`make level_sweep`, record `doc/level_sweep.md`), which steps a 1 GHz tone from -30 to -8 dBm in 2 dB steps through wake-up and power-down at ff_hot, ss_hot and ff_cold, one run a level and corner, judged by `signoff run` on `benches/levels/level_sweep.toml`. The run started on 2026-12-26 at 23:03 UTC on commit a634c8b (on the merged extraction of section 6, but before the PTAT cell's start from FAST of section 1), five simulations at a time, and ended SIGNOFF PASS about 2 h 20 min later: every HBT stays at or below 1.5 V at every level up to -8 dBm, the top of the sweep, which is the datasheet's largest input. It has not been run on the present design, whose -24 and -8 dBm rows at the same three corners are in section 3 (section 9). In that record the largest Vce reads 1.447 V at ff_hot at every level and 1.488 to 1.489 V at ff_cold, both set by QB of the PTAT cell while the rail ramped before the cell started, and at ss_hot 1.336 V up to -18 dBm, rising to 1.377 V at -14 dBm, 1.416 V at -12 dBm, 1.435 V at -10 dBm and 1.450 V at -8 dBm, where the tone's own swing sets it in the settled state. Every run of the sweep ran through, among them the -12 to -8 dBm runs at ff_hot that stopped at QB on Magic's unmerged netlist in the earlier, stopped sweep.
 
 ## 6 Layout
 
@@ -200,9 +202,9 @@ The drawn figures are the following.
 | MIM in the core                         | 67,514 um2 in 22 units, about 101 pF |
 | MIM in the macro                        | 179,105 um2, of which 97,500 um2 is the regulator's bank and 2,500 um2 the rail damper's coupling capacitor |
 | Farthest N+ area from a substrate tie   | 16.5 um (LU.b allows 20 um) |
-| Smallest space beside a wide line       | 0.39 um on Metal1 (0.22 um needed), 0.46 um on Metal2 (0.24 um needed), none within reach on Metal3 to TopMetal2 |
+| Smallest space beside a wide line       | 0.39 um on Metal1 (0.22 um needed), 1.065 um on Metal2, 0.40 um on Metal3 and 0.76 um on Metal4 (0.24 um needed on each), none within reach on Metal5 and TopMetal2 |
 
-The macro's MIM now exceeds the 174,800 um2 that the kit's rule MIM.gR recommends for a whole chip, by the 12,868 um2 that RE's coupling capacitors, the sink's filter, the clamp tap's capacitor and the feed switch's capacitor added. The core's own DRC does not run that rule, and it is left to the chip's integrator. The last two rows come from `make rules` (`layout/rules.py`), which measures LU.b and the wide-metal spacing on the drawn GDS. It counts a substrate tie only where the p+ active carries a contact. T1's four instances and the replica's four form one common-centroid block, with the fast-start diodes beside them. The PTAT cell's ten npn13G2 instances stand in two rows of five with QA at the centre of each, so QA's centroid sits on QB's, and RPTAT's five units are interleaved with RC1's two in one row at the same width and orientation. The PMOS mirror, the cascode's bleed included, is one row of separate instances in a shared n-well, all fingers the same way. T2's sink and its reference diode stand in T2's row beside it, the reference between the sink's two halves, so that ve2's wiring stays short (13.6 fF extracted on ve2, 9.7 fF before the sink). The bottom plates of Cin sit on RFIN and those of Cout on RFOUT, so the base carries only the top plates. Every net of the core is labelled in its top cell, because the benches probe and cut inner nets by name. No MIM unit exceeds 5,625 um2 or 8 pF.
+The macro's MIM now exceeds the 174,800 um2 that the kit's rule MIM.gR recommends for a whole chip, by the 12,868 um2 that RE's coupling capacitors, the sink's filter, the clamp tap's capacitor and the feed switch's capacitor added. The core's own DRC does not run that rule, and it is left to the chip's integrator. The last two rows come from `make rules` (`layout/rules.py`), which measures LU.b and the wide-metal spacing on the drawn GDS. It counts a substrate tie only where the p+ active carries a contact. T1's four instances and the replica's four form one common-centroid block, with the fast-start diodes beside them. The PTAT cell's ten npn13G2 instances stand in two rows of five with QA at the centre of each, so QA's centroid sits on QB's, and RPTAT's five units are interleaved with RC1's two in one row at the same width and orientation. The PMOS mirror, the cascode's bleed included, is one row of separate instances in a shared n-well, all fingers the same way. The start-up and the wake-up start stand in one row beside the QA/QB group, and FAST reaches the wake-up start on its own Metal4 track through the band. T2's sink and its reference diode stand in T2's row beside it, the reference between the sink's two halves, so that ve2's wiring stays short (13.6 fF extracted on ve2, 9.7 fF before the sink). The bottom plates of Cin sit on RFIN and those of Cout on RFOUT, so the base carries only the top plates. Every net of the core is labelled in its top cell, because the benches probe and cut inner nets by name. No MIM unit exceeds 5,625 um2 or 8 pF.
 
 ## 7 Blocks
 

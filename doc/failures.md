@@ -66,6 +66,16 @@ The reference now comes from VREG through 4.6 kohm, so T2's current rises with t
 ### 1.17 PTAT cell late on a heavier mirror gate, and the feed's step back
 The first clean-clone CI run of the sink design (commit c9143f7, stopped after 53 minutes once the wake runs had ended) failed two rows on the extracted core. QB of the PTAT cell reached 1.508 V at ff_cold (1.445 V at tt) 144 ns after EN, before the start-up had pulled pg down. QB holds the whole rail until the cell starts, and the bleed had added 400 um of gate to pg. VREG peaked at 2.112 V at tt and 2.097 V at ss_cold as the fast-start feed left the rail, since with T2's current rising with the rail again the precharge ends as it did before the sink. The start-up's pull-down is now 4 um wide instead of 1 um, and the feed switch's pull-up is a 1 uA source into 1 pF, so the feed's 1 mA leaves over some 300 ns.
 
+### 1.18 PTAT cell late on a fast rail ramp
+With slow MOS and HBT against best-case passives at -40 C, the wake bench read a largest Vce of 1.507 V at 3.0 V and 1.595 V at 3.6 V on the extracted core (signoff sim of the crossing configuration at ss_rcbcs_cold and ss_rcbcs_cold_high, 2026-12-27, on the circuits of commit 069640d), both QB of the PTAT cell while VREG ramped. While the cell is off, pg follows VREG at about 0.94 of its value through the mirror's gate capacitance. The start-up's flag and inverter run from VREG itself, so it pulled pg down only as VREG passed about 1.7 V, and the faster the rail rose the more of it QB held. The same cause set QB's 1.488 V at ff_cold and the 1.506 V of a mismatch sample there. The attempts below were ngspice runs of the wake deck to 450 ns on that extracted netlist with the new devices added to it, and give QB's largest Vce in the run.
+
+| Attempt | Change | ss_rcbcs_cold | ss_rcbcs_cold_high | ff_cold |
+|---------|--------|---------------|--------------------|---------|
+| 1 | 0.15 pF from VREG to su, so that the inverter's output follows the ramp | 1.469 V | 1.580 V | 1.507 V |
+| 2 | a second pull-down on pg whose gate FAST drives through a follower, released by the flag on ok | 0.69 V | 0.80 V | 0.94 V |
+
+With the first, ok rose with the ramp as well and the inverter still waited for VREG, and at ff_cold the extra load on su made it later. The second is in the core. FAST is at VDD33 from the first instant of a wake-up, so pg stays low while the rail comes up, and the cell reached half its current as VREG passed 0.98 V and 1.00 V at the two crossings. On the drawn core the wake bench then read 1.110 V and 1.141 V there, the largest Vce now the cascode's during the precharge, and ten wake_mismatch samples at ff_cold read 1.129 to 1.154 V (signoff sim, 2026-12-27).
+
 ## 2. Regulator
 
 ### 2.1 Rail ramp lagged the soft-start reference
@@ -151,6 +161,9 @@ With the mismatch wake runs at 50 ps and the strong-input rows started first, `m
 
 ### 5.12 The core's LVS fault with the merge in make layout
 The first clean-clone CI run of the merged extraction (commit fb9c551, 2026-12-27) ended red: the macro's configuration passed, but the core's planted layout fault (the via from T2's base to c1 left out) failed as 'no catch', because its build, `make layout`, then also ran `signoff extract`, which refuses a layout that does not match its schematic. The extraction and merge moved to a make target of their own, `make extracted`, which the macro's configuration, its resistor fault and the records use; the core's fault rebuilds the layout alone. The clean-clone CI run of commit 8c3cd35 ended SIGNOFF PASS on both configurations.
+
+### 5.13 Space between two wide lines not measured
+The rule script measured a wide line only against the metal beside it, and that metal holds every wide line's own copy, which shielded a wide neighbour from the check. Two 0.5 um Metal2 lines 0.2 um apart passed as 'none', and on the drawn core the 0.40 um between the channel tracks on Metal3 and the 0.76 um between FAST and repb on Metal4 went unreported. The wide lines are now also checked among themselves, with a known-answer test of two wide lines at every tier.
 
 ## 6. Limits missed after three attempts
 
