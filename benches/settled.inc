@@ -13,6 +13,8 @@
 .nodeset v(xdut.xcore.sb)=1.07 v(xdut.xcore.sr)=1.08
 .nodeset v(xdut.xcore.na)=0.77 v(xdut.xcore.pg)=0.94 v(xdut.xcore.ne)=0.075
 .nodeset v(xdut.xcore.nsd)=1.07 v(xdut.xcore.ok)=1.99 v(xdut.xcore.su)=0
+* sf has no path to a rail but the flag's NMOS, so it is started with it
+.nodeset v(xdut.xcore.sf)=0
 .nodeset v(xdut.xout.dgate)=0.68 v(xdut.xout.dref)=0.68 v(xdut.xout.ddrain)=1.2 v(xdut.gate)=1.45
 
 * A teraohm from every node to ground keeps the first Newton steps finite

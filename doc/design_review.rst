@@ -196,7 +196,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - When hot, T2's bias is what VREG - Ic1·RC1 leaves at c1, so T1-to-replica mismatch moves it steeply. The wake bench's largest Vce passed 1.5 V in 3 of 10 mismatch samples at ss_hot on the core's schematic.
      - serious
      - T2's current from a sink at ve2 whose reference is fed from VREG through a resistor (fed from the PTAT mirror, it made the wake-up sag, doc/failures.md, section 1.16), so Ic1's error moves only c1, and the mismatch rows at ss_hot and ff_hot.
-     - Project rows s21_mismatch_hot, s11_mismatch_hot and hbt_vce_mismatch_hot (20 samples, ss_hot and ff_hot) and hbt_vce_wake_mismatch_hot (10 samples, ss_hot, wake_mismatch bench), on the extracted core: in the clean-clone CI run of commit 8c3cd35, S21 of 15.41 dB or more, S11 of -11.10 dB or less (ss_hot), a settled Vce of 1.190 V or less (ff_hot), and a wake Vce of 1.324 to 1.349 V at ss_hot. On the core's schematic (record make schematic_mismatch, commit 6c23ec2, doc/schematic_mismatch.md) the ten wake samples at ss_hot read 1.230 to 1.259 V; one S-parameter sample at ff_hot found no operating point there, so the schematic's S-parameter rows have no figure (signoff/pending, schematic_mismatch_record).
+     - Project rows s21_mismatch_hot, s11_mismatch_hot and hbt_vce_mismatch_hot (20 samples, ss_hot and ff_hot) and hbt_vce_wake_mismatch_hot (10 samples, ss_hot, wake_mismatch bench), on the extracted core: in the clean-clone CI run of commit 8c3cd35, S21 of 15.41 dB or more, S11 of -11.10 dB or less (ss_hot), a settled Vce of 1.190 V or less (ff_hot), and a wake Vce of 1.324 to 1.349 V at ss_hot. On the core's schematic (record make schematic_mismatch, commit 6c23ec2, before the PTAT cell's start from FAST, doc/schematic_mismatch.md) the ten wake samples at ss_hot read 1.230 to 1.259 V; one S-parameter sample at ff_hot found no operating point there, so the schematic's S-parameter rows have no figure (signoff/pending, schematic_mismatch_record).
    * - DR31
      - The rail damper's resistors are rhigh, which the specification does not allow.
      - serious

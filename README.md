@@ -96,7 +96,7 @@ The -8 dBm row reads 1.450 V at ss_hot, 1.447 V at ff_hot and 1.489 V at ff_cold
 
 Rows of the project's own close the table: the -24 and -8 dBm wake runs at ff_hot, ss_hot and ff_cold, the -20 dBm wake run, the wake runs with mismatch at ss_cold and ss_hot (ten samples each, on the wake_mismatch bench at a 50 ps step), VREG's peak through wake-up, the hot mismatch rows (20 samples at ss_hot and ff_hot), mu from 1 MHz to 30 GHz, the PTAT cell's start-up, and the power-up with EN tied to VDD33 (ff_hot at 3.0 and 3.6 V). The locked mismatch rows run 20 fixed-seed samples at tt. The extracted netlist holds the replica's four instances as one device with one mismatch draw (section 9), so its mismatch rows overstate the replica's spread.
 
-The same hot mismatch rows on the core's schematic, where every npn13G2 instance draws its own mismatch, are the record `make schematic_mismatch` (`doc/schematic_mismatch.md`, started 2026-12-26 18:38 UTC on commit 6c23ec2, ended SIGNOFF FAIL). Its ten wake samples at ss_hot read 1.230 to 1.259 V, against 1.315 to 1.348 V on the extracted core. One S-parameter sample (ff_hot, sample 5) found no operating point on the schematic, so its three S-parameter rows have no figure (section 9).
+The same hot mismatch rows on the core's schematic, where every npn13G2 instance draws its own mismatch, are the record `make schematic_mismatch` (`doc/schematic_mismatch.md`, started 2026-12-26 18:38 UTC on commit 6c23ec2, before the PTAT cell's start from FAST, ended SIGNOFF FAIL). Its ten wake samples at ss_hot read 1.230 to 1.259 V, against 1.315 to 1.348 V on the extracted core in the CI run of that design. One S-parameter sample (ff_hot, sample 5) found no operating point on the schematic, so its three S-parameter rows have no figure (section 9).
 
 The wake-up time is set by the soft-start ramp. The rail starts to move about 60 ns after the EN edge, and then approaches its final value slowly, so at ss_hot PRE ends (FB near 90 % of VREF) about 590 ns after the edge. When FAST falls, VREG steps up by about 0.1 V and the gain is within 0.5 dB of final some 10 ns later.
 

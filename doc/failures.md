@@ -165,6 +165,9 @@ The first clean-clone CI run of the merged extraction (commit fb9c551, 2026-12-2
 ### 5.13 Space between two wide lines not measured
 The rule script measured a wide line only against the metal beside it, and that metal holds every wide line's own copy, which shielded a wide neighbour from the check. Two 0.5 um Metal2 lines 0.2 um apart passed as 'none', and on the drawn core the 0.40 um between the channel tracks on Metal3 and the 0.76 um between FAST and repb on Metal4 went unreported. The wide lines are now also checked among themselves, with a known-answer test of two wide lines at every tier.
 
+### 5.14 No operating point with the wake-up start's gate unset
+In the first clean-clone CI run of the start from FAST (commit f1ff146, 2026-12-27), mismatch sample 15 of the sparam bench at ss_hot found no operating point (gmin and source stepping and the transient start all failed), so the three hot mismatch rows had no figure. With FAST low, the wake-up start's gate node sf is tied only to the flag's NMOS, and the bench's start set every other node of the PTAT cell. The start now sets sf to 0 V, its settled value, and the same sample's deck converges at once (ngspice on that run's deck).
+
 ## 6. Limits missed after three attempts
 
 ### 6.1 S11 at fast and cold
