@@ -9,7 +9,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := sparam noise ripple stability model wake wake_strong power_down power_up
 
-.PHONY: all setup $(BENCHES) test layout extracted rules signoff check pending plots schematic crossings clean
+.PHONY: all setup $(BENCHES) test layout extracted settled rules signoff check pending plots schematic crossings clean
 
 # main benches at one corner, on the extracted core, side by side and without
 # the mismatch samples, figures printed
@@ -22,7 +22,7 @@ setup:
 $(BENCHES): extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test: setup layout
+test: setup extracted
 	$(PYTHON) -m pytest -q tests
 
 # drawn core, built and never committed
@@ -39,6 +39,13 @@ layout:
 extracted: layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
+
+# The macro's operating-point start with EN high, written from the sparam
+# bench's operating point at tt and committed. Run it after a change to the
+# circuits or the layout, since it names the extracted core's devices.
+settled: extracted
+	signoff sim $(CONFIG) sparam --corner tt --samples 0 --out build/signoff/settled
+	$(PYTHON) benches/nodesets.py build/signoff/settled/spec/sparam/tt/op.raw benches/settled.inc
 
 # the project's own measure of LU.b and the wide-metal spacing rules
 rules: layout

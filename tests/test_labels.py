@@ -23,14 +23,15 @@ def bench_nets():
     """Every core net that a deck, a save, a nodeset or a script names.
 
     Probe sources (v.xdut.xcore.vtian) and the node that the loop cut makes
-    are the benches' own, not the core's.
+    are the benches' own, not the core's, and a device's inner node
+    (xcore.x205.t in the operating-point start) is no net.
     """
     nets = {net.lower() for net in stability.CUT_NETS}
     for path in glob.glob(os.path.join(ROOT, "benches", "**", "*"), recursive=True):
         if os.path.isfile(path) and path.endswith((".sp", ".inc", ".py")):
             with open(path) as handle:
                 text = re.sub(r"[vi]\.(xdut\.)?xcore\.\w+", "", handle.read())
-            nets |= {name.lower() for name in re.findall(r"xcore\.(\w+)", text)}
+            nets |= {name.lower() for name in re.findall(r"xcore\.(\w+)(?![\w.])", text)}
     return nets - {stability.CUT_RETURN}
 
 

@@ -165,8 +165,8 @@ The first clean-clone CI run of the merged extraction (commit fb9c551, 2026-12-2
 ### 5.13 Space between two wide lines not measured
 The rule script measured a wide line only against the metal beside it, and that metal holds every wide line's own copy, which shielded a wide neighbour from the check. Two 0.5 um Metal2 lines 0.2 um apart passed as 'none', and on the drawn core the 0.40 um between the channel tracks on Metal3 and the 0.76 um between FAST and repb on Metal4 went unreported. The wide lines are now also checked among themselves, with a known-answer test of two wide lines at every tier.
 
-### 5.14 No operating point with the wake-up start's gate unset
-In the first clean-clone CI run of the start from FAST (commit f1ff146, 2026-12-27), mismatch sample 15 of the sparam bench at ss_hot found no operating point (gmin and source stepping and the transient start all failed), so the three hot mismatch rows had no figure. With FAST low, the wake-up start's gate node sf is tied only to the flag's NMOS, and the bench's start set every other node of the PTAT cell. The start now sets sf to 0 V, its settled value, and the same sample's deck converges at once (ngspice on that run's deck).
+### 5.14 Operating point of the sparam bench in some mismatch draws
+In the first clean-clone CI run of the start from FAST (commit f1ff146, 2026-12-27), mismatch sample 15 of the sparam bench at ss_hot found no operating point (gmin and source stepping and the transient start all failed, ngspice's last trouble at QB), so the three hot mismatch rows had no figure. Setting the new node sf to its settled 0 V mended that sample, and in the next run (commit 8e604f2) sample 3 at tt failed instead. The start was fragile before the change too: with the bench's start of 25 main nets, the operating point failed in 6 of 210 further fixed-seed draws (seeds 21 to 90 at tt, ss_hot and ff_hot) on the present core and in 6 of 210 on the core before the start from FAST, always at the hot corners or tt. Skipping the plain Newton start, finer gmin steps, a larger rshunt or KLU each moved the failures to other draws (1 to 32 of 210). With every node of the macro started at its settled value at tt, the HBTs' and resistors' thermal nodes included, and the solver going straight to gmin steps of a third, none of 210 draws failed on either core, nor any of the 65 runs of the CI rows or 80 draws at ss_cold and ff_cold (ngspice on the signoff decks, operating point only). The start is benches/settled.inc, written by benches/nodesets.py from the sparam bench's operating point at tt (make settled), and a test holds every node that it names to the present netlists. Where both starts converged, the core's and the regulator's nodes agreed within 10 uV, and four leakage-held nodes of the power control's latch within 3 mV.
 
 ## 6. Limits missed after three attempts
 
