@@ -191,12 +191,12 @@ The table below lists every finding, its severity, the fix and the test or run t
      - The largest Vce peaks near -24 dBm (1.498 V at ff_hot), where T2 is cut off for part of each cycle, not at the -20 dBm of the row.
      - serious
      - T2's own sink and AC-coupled RE bound T2's Vce while it is cut off, rows at -24 and -8 dBm through wake-up when hot and fast-cold, and a level sweep from -30 to -8 dBm. T2 still cuts off for part of each cycle (signoff/pending, t2_cutoff).
-     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm: in the clean-clone CI run of commit 8c3cd35 the -20 dBm row read 1.336 to 1.488 V at the five corners, the -24 dBm row 1.336 V (ss_hot), 1.447 V (ff_hot) and 1.488 V (ff_cold), and the -8 dBm row 1.450, 1.447 and 1.489 V, every run through on the merged extraction (doc/failures.md, section 5.11). The level sweep (make level_sweep, doc/level_sweep.md, started 2026-12-26 23:03 UTC on commit a634c8b) ended SIGNOFF PASS: every level from -30 to -8 dBm at or below 1.489 V at ff_hot, ss_hot and ff_cold, so the largest input is -8 dBm.
+     - Project rows hbt_vce_m24dbm and hbt_vce_m8dbm: in the clean-clone CI run of commit 2678057 the -20 dBm row read 1.209 to 1.297 V at the five corners, the -24 dBm row 1.239 V (ss_hot), 1.266 V (ff_hot) and 1.211 V (ff_cold), and the -8 dBm row 1.457, 1.417 and 1.386 V, every run through on the merged extraction. The level sweep (make level_sweep, doc/level_sweep.md, started 2026-12-26 23:03 UTC on commit a634c8b, before the PTAT cell's start from FAST) ended SIGNOFF PASS: every level from -30 to -8 dBm at or below 1.489 V at ff_hot, ss_hot and ff_cold, so the largest input is -8 dBm.
    * - DR30
      - When hot, T2's bias is what VREG - Ic1·RC1 leaves at c1, so T1-to-replica mismatch moves it steeply. The wake bench's largest Vce passed 1.5 V in 3 of 10 mismatch samples at ss_hot on the core's schematic.
      - serious
      - T2's current from a sink at ve2 whose reference is fed from VREG through a resistor (fed from the PTAT mirror, it made the wake-up sag, doc/failures.md, section 1.16), so Ic1's error moves only c1, and the mismatch rows at ss_hot and ff_hot.
-     - Project rows s21_mismatch_hot, s11_mismatch_hot and hbt_vce_mismatch_hot (20 samples, ss_hot and ff_hot) and hbt_vce_wake_mismatch_hot (10 samples, ss_hot, wake_mismatch bench), on the extracted core: in the clean-clone CI run of commit 8c3cd35, S21 of 15.41 dB or more, S11 of -11.10 dB or less (ss_hot), a settled Vce of 1.190 V or less (ff_hot), and a wake Vce of 1.324 to 1.349 V at ss_hot. On the core's schematic (record make schematic_mismatch, commit 6c23ec2, before the PTAT cell's start from FAST, doc/schematic_mismatch.md) the ten wake samples at ss_hot read 1.230 to 1.259 V; one S-parameter sample at ff_hot found no operating point there, so the schematic's S-parameter rows have no figure (signoff/pending, schematic_mismatch_record).
+     - Project rows s21_mismatch_hot, s11_mismatch_hot and hbt_vce_mismatch_hot (20 samples, ss_hot and ff_hot) and hbt_vce_wake_mismatch_hot (10 samples, ss_hot, wake_mismatch bench), on the extracted core: in the clean-clone CI run of commit 2678057, S21 of 15.12 dB or more, S11 of -10.53 dB or less (ss_hot), a settled Vce of 0.987 V or less (ff_hot), and a wake Vce of 1.055 to 1.147 V at ss_hot. On the core's schematic (record make schematic_mismatch, commit 6c23ec2, before the PTAT cell's start from FAST, doc/schematic_mismatch.md) the ten wake samples at ss_hot read 1.230 to 1.259 V; one S-parameter sample at ff_hot found no operating point there, so the schematic's S-parameter rows have no figure (signoff/pending, schematic_mismatch_record).
    * - DR31
      - The rail damper's resistors are rhigh, which the specification does not allow.
      - serious
@@ -206,7 +206,7 @@ The table below lists every finding, its severity, the fix and the test or run t
      - VREG peaks at 2.057 to 2.098 V in every ordinary wake-up as the precharge ends.
      - serious
      - T2's current now rises with the rail during the precharge, so PRE ends with the core near its full current, and the fast-start feed's step no longer carries the rail over. A fading feed was tried and made the rail sag instead (doc/failures.md, section 1.16). A row holds VREG's peak through wake-up.
-     - Project row vreg_wake_peak (wake bench, every corner): 2.006 V (ff_hot) to 2.015 V (ss_cold) in the clean-clone CI runs of commits a778f78 and 8c3cd35 (2.004 to 2.015 V on c0c6ef9).
+     - Project row vreg_wake_peak (wake bench, every corner): 2.005 V (ss_hot) to 2.017 V (ss_cold) in the clean-clone CI run of commit 2678057 (2.006 to 2.015 V on 8c3cd35).
    * - DR33
      - The output is not matched: S22 is -4.0 to -4.8 dB in band, the output being RC2 with T2's collector.
      - minor

@@ -24,7 +24,7 @@ EN┤ power_control ├──────►│ ldo_error_amp  ├────�
 
 The pair's DC and RF paths are split. RF is AC-coupled through CF, so the T2 emitter level is free of the T1 base, and T1 carries a common-base cascode. T2 takes its DC current from a sink of its own at its emitter (ve2), and its series feedback RE is AC-coupled through 12.3 pF, so T2's current and headroom follow neither Ic1 nor the drop on RC1. Together they keep every collector-emitter voltage near 1.0 V from a 2.0 V rail, settled and through wake-up and power-down, while the loop still sets the match. A 3 fF phantom-zero capacitor across RF adds to the loop's margin with the source open (the placement sweep in `doc/design_review.rst`).
 
-The replica bias is a 1:5 copy of T1 fed with a constant-gm current. A PTAT cell sets the delta-Vbe of two npn13G2 groups (QA at four times QB's current in a quarter of its area, so ln 16) across RPTAT, five units of RC1's own resistor, and a PMOS mirror passes 0.5 mA of it to the replica. The loop gain gm1·RC1 is then the ratio 100·ln 16·RC1/RPTAT, about 27.7, at every corner and temperature, and the match moves only with RF's own corner. The RC1 drop is PTAT instead, 0.57 V at -40 C to 0.88 V at 85 C. The cell also rests at zero current, and two all-MOS start-ups pull the mirror gate (pg) down until one mirror unit outruns a 2 uA sink. One runs from VREG and acts whenever the cell is off with the rail up. The other takes its gate drive from FAST, which is at VDD33 from the enable edge, so it holds pg low from the first instant of a wake-up whatever the rail's ramp rate, and QB never holds the ramping rail. The cell's current then follows the rail's headroom up, so Ic1 does not lead the rail. The row bias_startup holds the current within 10 % of final from 1 us after EN at every corner.
+The replica bias is a 1:5 copy of T1 fed with a constant-gm current. A PTAT cell sets the delta-Vbe of two npn13G2 groups (QA at four times QB's current in a quarter of its area, so ln 16) across RPTAT, five units of RC1's own resistor, and a PMOS mirror passes 0.5 mA of it to the replica. The loop gain gm1·RC1 is then the ratio 100·ln 16·RC1/RPTAT, about 27.7, at every corner and temperature, and the match moves only with RF's own corner. The RC1 drop is PTAT instead, 0.57 V at -40 C to 0.88 V at 85 C. The cell also rests at zero current, and two all-MOS start-ups pull the mirror gate (pg) down until one mirror unit outruns a 2 uA sink. One runs from VREG and acts whenever the cell is off with the rail up. The other takes its gate drive from FAST, which is at VDD33 from the enable edge, so it holds pg low from the first instant of a wake-up whatever the rail's ramp rate, and QB never holds the ramping rail. The cell's current then follows the rail's headroom up, so Ic1 does not lead the rail. In the wake runs of section 3 it reached half its final value as VREG passed 0.85 to 0.96 V and 90 % by 1.24 to 1.35 V, and QB carried at most 0.97 V. The row bias_startup holds the current within 10 % of final from 1 us after EN at every corner.
 
 A PMOS unit of the same mirror feeds 1 mA of Ic1 into the cascode's emitter, where T1C's low impedance hides its 0.4 pF, so RC1 carries 40 % less DC and c1 sits 0.2 to 0.35 V higher while RC1 keeps its AC value. A diode-connected npn13G2 from the cascode's emitter to VSS, off by 0.2 V or more when settled, takes that current whenever a strong input cuts T1 off, which would otherwise pull the node up to VREG.
 
@@ -55,42 +55,42 @@ VREF must be present before EN rises. With VREF late, the precharge ends at once
 
 ## 3 Results
 
-The table below comes from the run of `signoff run signoff/lna.toml` in the clean-clone CI run of commit 8c3cd35 on 2026-12-27 (`.ci/run` with an empty HOME and CI=true, started 01:55 UTC), at the five corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and ff_cold (3.6 V, -40 C). Every bench simulated the drawn core's extracted netlist (capacitance only, signoff's own extraction with each device's parallel MOS fingers merged, section 6) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The macro's run ended SIGNOFF PASS, every row of the specification and of the project met at every corner, and the core's configuration SIGNOFF PASS (section 6). The table is written by `python3 doc/results.py build/signoff/lna` from the run's spec/values.csv. No run of the whole configuration on the core's schematic was made for this commit, so the table has no schematic column; the hot mismatch rows on the schematic are a record of their own (below).
+The table below comes from the run of `signoff run signoff/lna.toml` in the clean-clone CI run of commit 2678057 on 2026-12-27 (`.ci/run` with an empty HOME and CI=true, started 17:05 UTC), at the five corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and ff_cold (3.6 V, -40 C). Every bench simulated the drawn core's extracted netlist (capacitance only, signoff's own extraction with each device's parallel MOS fingers merged, section 6) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The macro's run ended SIGNOFF PASS, every row of the specification and of the project met at every corner, and the core's configuration SIGNOFF PASS (section 6). The table is written by `python3 doc/results.py build/signoff/lna` from the run's spec/values.csv. No run of the whole configuration on the core's schematic was made for this commit, so the table has no schematic column; the hot mismatch rows on the schematic are a record of their own (below).
 
-The -8 dBm row reads 1.450 V at ss_hot, 1.447 V at ff_hot and 1.489 V at ff_cold. At ff_hot and ff_cold the largest Vce is the same at every level, and it is QB of the PTAT cell while the rail ramps and the cell has not yet started (traced in the run of commit c0c6ef9), 12 mV inside the limit at ff_cold; at ss_hot the tone's own swing sets it from -16 dBm up (section 5). The mismatch samples moved against the run of a778f78 (the settled Vce of the hot samples from 1.019 to 1.190 V at worst, S11 from -10.57 to -11.10 dB): the fixed seeds now draw the MOS mismatch of 17 merged devices instead of 164 fingers, with the same spread for each device, since the kit scales a device's sigma with its total area. The active power at 3.6 V exceeds 32 mW at ff_hot (36.2 mW), where the specification does not hold it. The power-up row read 2.0334 V at 3.0 V and 2.0397 V at 3.6 V, the table giving the worse.
+The largest Vce of an ordinary wake-up is the cascode's (c1 to e1c) during the precharge at every corner but ss_hot, where T2's is 5 mV higher, 1.04 to 1.14 V. QB of the PTAT cell carries at most 0.97 V (ff_cold, as EN falls), since the start from FAST holds the mirror gate low from the enable edge (section 1). The -8 dBm row reads 1.457 V at ss_hot, 1.417 V at ff_hot and 1.386 V at ff_cold. At ss_hot the tone's own swing sets it in the settled state (section 5), 43 mV inside the limit, and ten fixed-seed mismatch samples of that run are recorded below. Ten wake_mismatch samples at ff_cold, where QB had stood 12 mV inside the limit before the start from FAST, read 1.129 to 1.154 V (`signoff sim` with the bench's own seeds, 2026-12-27, circuits of commit 985889b). The mismatch samples moved against the run of 8c3cd35 (S11 of the hot samples from -11.10 to -10.53 dB at worst, the settled Vce from 1.190 to 0.987 V): the fixed seeds now draw the MOS mismatch of 20 merged devices instead of 17. The active power at 3.6 V exceeds 32 mW at ff_hot (36.1 mW), where the specification does not hold it. The power-up row read 2.0335 V at 3.0 V and 2.0398 V at 3.6 V, the table giving the worse.
 
 <!-- results table, written by doc/results.py -->
 | Figure | Limit | Unit | From | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|
 | Gain at 1 GHz after wake-up, typical corner | ≥ 13 | dB | extracted | 16.84 |  |  |  |  |
-| Gain at 1 GHz after wake-up | ≥ 13 | dB | extracted | 16.84 | 16.58 | 16.43 | 17.07 | 17.24 |
+| Gain at 1 GHz after wake-up | ≥ 13 | dB | extracted | 16.84 | 16.58 | 16.35 | 17.07 | 17.24 |
 | S21, 0.3 to 3 GHz | ≥ 13 | dB | extracted | 16.48 | 16.24 | 15.9 | 16.54 | 16.68 |
-| S11, 0.3 to 3 GHz | ≤ -10 | dB | extracted | -14.74 | -13.42 | -12.37 | -13.66 | -13.05 |
-| Noise figure from .noise, 0.3 to 3 GHz | ≤ 4 | dB | extracted | 2.173 | 1.991 | 2.803 | 2.436 | 1.734 |
-| Output ripple below ripple on the 3.3 V pin, 1 to 100 MHz | ≥ 26 | dB | extracted | 46.08 | 46.78 | 46.13 | 45.44 | 44.46 |
-| Enable edge to gain at 1 GHz within 0.5 dB of final | ≤ 1000 | ns | extracted | 480.5 | 556.5 | 626.5 | 418.5 | 303.5 |
-| Largest HBT collector-emitter voltage, settled and during wake-up and power-down | ≤ 1.5 | V | extracted | 1.418 | 1.419 | 1.336 | 1.447 | 1.488 |
-| Power-down current from the 3.3 V pin | ≤ 2 | uA | extracted |  |  |  | 0.01163 |  |
-| Active power from the 3.3 V pin | ≤ 32 | mW | extracted | 26.39 |  |  |  |  |
-| Regulated rail after wake-up | 1.95 to 2.05 | V | extracted | 1.996 | 1.993 | 2.003 | 2.003 | 2.006 |
-| Phase margin of the feedback pair's loop, source open and 50 ohm | ≥ 45 | deg | extracted | 70.46 | 70.06 | 71.31 | 70.84 | 70.34 |
-| Phase margin of the regulator loop | ≥ 45 | deg | extracted | 73.04 | 74.56 | 68.21 | 72.29 | 78.74 |
-| Model gain at 1 GHz against the transistors | ≤ 0.5 | dB | model against extracted | 0.0001278 | 0.000379 | 0.0006493 | 0.0002277 | 0.0004246 |
-| Input IP3 at 1 GHz, from the model (stretch) | ≥ -10 | dBm | model | -10.64 | -12.02 | -11.7 | -9.514 | -10.46 |
-| S21, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≥ 13 | dB | extracted | 16.01 |  |  |  |  |
-| S11, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≤ -10 | dB | extracted | -13.23 |  |  |  |  |
-| Largest settled HBT collector-emitter voltage, mismatch (20 samples, worst) | ≤ 1.5 | V | extracted | 1.097 |  |  |  |  |
-| Largest HBT collector-emitter voltage through wake-up and power-down with a -24 dBm input at 1 GHz | ≤ 1.5 | V | extracted |  |  | 1.336 | 1.447 | 1.488 |
-| Largest HBT collector-emitter voltage through wake-up and power-down with a -8 dBm input at 1 GHz | ≤ 1.5 | V | extracted |  |  | 1.45 | 1.447 | 1.489 |
-| Largest HBT collector-emitter voltage through wake-up and power-down with a -20 dBm input at 1 GHz | ≤ 1.5 | V | extracted | 1.418 | 1.419 | 1.336 | 1.447 | 1.488 |
-| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and cold (10 samples, worst) | ≤ 1.5 | V | extracted |  | 1.436 |  |  |  |
-| Largest VREG from EN rising to EN falling | ≤ 2.05 | V | extracted | 2.007 | 2.015 | 2.007 | 2.006 | 2.01 |
-| S21, 0.3 to 3 GHz, mismatch, hot (20 samples, worst) | ≥ 13 | dB | extracted |  |  | 15.41 | 16.07 |  |
-| S11, 0.3 to 3 GHz, mismatch, hot (20 samples, worst) | ≤ -10 | dB | extracted |  |  | -11.1 | -11.58 |  |
-| Largest settled HBT collector-emitter voltage, mismatch, hot (20 samples, worst) | ≤ 1.5 | V | extracted |  |  | 1.143 | 1.19 |  |
-| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and hot (10 samples, worst) | ≤ 1.5 | V | extracted |  |  | 1.349 |  |  |
+| S11, 0.3 to 3 GHz | ≤ -10 | dB | extracted | -14.74 | -13.42 | -12.37 | -13.65 | -13.04 |
+| Noise figure from .noise, 0.3 to 3 GHz | ≤ 4 | dB | extracted | 2.173 | 1.991 | 2.803 | 2.461 | 1.76 |
+| Output ripple below ripple on the 3.3 V pin, 1 to 100 MHz | ≥ 26 | dB | extracted | 46.07 | 46.77 | 46.12 | 45.43 | 44.45 |
+| Enable edge to gain at 1 GHz within 0.5 dB of final | ≤ 1000 | ns | extracted | 420.5 | 524.5 | 628.5 | 352.5 | 261.5 |
+| Largest HBT collector-emitter voltage, settled and during wake-up and power-down | ≤ 1.5 | V | extracted | 1.092 | 1.125 | 1.08 | 1.038 | 1.139 |
+| Power-down current from the 3.3 V pin | ≤ 2 | uA | extracted |  |  |  | 0.01248 |  |
+| Active power from the 3.3 V pin | ≤ 32 | mW | extracted | 26.41 |  |  |  |  |
+| Regulated rail after wake-up | 1.95 to 2.05 | V | extracted | 1.998 | 1.993 | 2.002 | 2.005 | 2.007 |
+| Phase margin of the feedback pair's loop, source open and 50 ohm | ≥ 45 | deg | extracted | 70.43 | 70.04 | 71.29 | 70.81 | 70.31 |
+| Phase margin of the regulator loop | ≥ 45 | deg | extracted | 73.02 | 74.53 | 68.19 | 72.27 | 78.72 |
+| Model gain at 1 GHz against the transistors | ≤ 0.5 | dB | model against extracted | 1.271e-05 | 0.0002602 | 0.000534 | 0.0003948 | 0.0005812 |
+| Input IP3 at 1 GHz, from the model (stretch) | ≥ -10 | dBm | model | -10.64 | -12.01 | -11.72 | -9.514 | -10.43 |
+| S21, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≥ 13 | dB | extracted | 15.74 |  |  |  |  |
+| S11, 0.3 to 3 GHz, mismatch (20 samples, worst) | ≤ -10 | dB | extracted | -12.6 |  |  |  |  |
+| Largest settled HBT collector-emitter voltage, mismatch (20 samples, worst) | ≤ 1.5 | V | extracted | 1 |  |  |  |  |
+| Largest HBT collector-emitter voltage through wake-up and power-down with a -24 dBm input at 1 GHz | ≤ 1.5 | V | extracted |  |  | 1.239 | 1.266 | 1.211 |
+| Largest HBT collector-emitter voltage through wake-up and power-down with a -8 dBm input at 1 GHz | ≤ 1.5 | V | extracted |  |  | 1.457 | 1.417 | 1.386 |
+| Largest HBT collector-emitter voltage through wake-up and power-down with a -20 dBm input at 1 GHz | ≤ 1.5 | V | extracted | 1.249 | 1.243 | 1.297 | 1.269 | 1.209 |
+| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and cold (10 samples, worst) | ≤ 1.5 | V | extracted |  | 1.141 |  |  |  |
+| Largest VREG from EN rising to EN falling | ≤ 2.05 | V | extracted | 2.008 | 2.017 | 2.005 | 2.008 | 2.012 |
+| S21, 0.3 to 3 GHz, mismatch, hot (20 samples, worst) | ≥ 13 | dB | extracted |  |  | 15.12 | 15.77 |  |
+| S11, 0.3 to 3 GHz, mismatch, hot (20 samples, worst) | ≤ -10 | dB | extracted |  |  | -10.53 | -12.69 |  |
+| Largest settled HBT collector-emitter voltage, mismatch, hot (20 samples, worst) | ≤ 1.5 | V | extracted |  |  | 0.9819 | 0.9872 |  |
+| Largest HBT collector-emitter voltage through wake-up and power-down, mismatch, slow and hot (10 samples, worst) | ≤ 1.5 | V | extracted |  |  | 1.147 |  |  |
 | Edwards-Sinsky mu of the macro, lowest from 1 MHz to 30 GHz | ≥ 1 |  | extracted | 1 | 1.001 | 1.001 | 1 | 1 |
-| Largest error of the PTAT cell's current from 1 us after EN rises to EN falling | ≤ 10 | % | extracted | 0.1408 | 0.1872 | 0.1446 | 0.122 | 0.2672 |
+| Largest error of the PTAT cell's current from 1 us after EN rises to EN falling | ≤ 10 | % | extracted | 0.1464 | 0.1883 | 0.1404 | 0.1245 | 0.2723 |
 | Largest VREG through a 10 us VDD33 ramp with EN tied to VDD33 | ≤ 2.05 | V | extracted |  |  |  | 2.04 |  |
 <!-- end of results table -->
 
@@ -100,7 +100,7 @@ The same hot mismatch rows on the core's schematic, where every npn13G2 instance
 
 The wake-up time is set by the soft-start ramp. The rail starts to move about 60 ns after the EN edge, and then approaches its final value slowly, so at ss_hot PRE ends (FB near 90 % of VREF) about 590 ns after the edge. When FAST falls, VREG steps up by about 0.1 V and the gain is within 0.5 dB of final some 10 ns later.
 
-The curves below come from the run of the table (the clean-clone CI run of commit 8c3cd35), drawn by `doc/plots.py` (`make plots`) from a copy of that run's folder, and the layout plot by `layout/plot_layout.py` from the GDS of the same commit.
+The curves below come from the run of the table (the clean-clone CI run of commit 2678057), drawn by `doc/plots.py` (`make plots`) from a copy of that run's folder, and the layout plot by `layout/plot_layout.py` from the GDS of the same commit.
 
 ![S-parameters over the five corners](doc/sparam.png)
 
@@ -136,21 +136,21 @@ In the same run the bench simulates the whole macro, with the pads and ports of 
 |---|---|---|---|---|---|---|---|
 | Gain at 1 GHz | dB | model | 16.85 | 16.61 | 16.32 | 17.08 | 17.25 |
 | Gain at 1 GHz, whole macro | dB | extracted | 16.85 | 16.61 | 16.32 | 17.08 | 17.25 |
-| IIP3 at 1 GHz, cubic | dBm | model | -10.64 | -12.02 | -11.7 | -9.514 | -10.46 |
+| IIP3 at 1 GHz, cubic | dBm | model | -10.64 | -12.01 | -11.73 | -9.514 | -10.43 |
 | IIP3 at 1 GHz, two tones on the whole macro, design before T2's own sink, 1 / 10 MHz apart | dBm | extracted | -7.616 / -8.571 | -8.608 / -9.885 | -15.33 / -15.32 | -17.34 / -17.36 | -7.286 / -8.756 |
-| Input 1 dB compression at 1 GHz, cubic | dBm | model | -20.05 | -21.43 | -21.08 | -18.92 | -19.92 |
-| Input 1 dB compression at 1 GHz, pair alone, single tone | dBm | extracted | -25.62 | -26.57 | -26.43 | -24.91 | -25.22 |
-| Noise figure at 1 GHz | dB | model | 1.786 | 1.61 | 2.285 | 1.9 | 1.302 |
-| Noise figure, worst of 0.3 to 3 GHz | dB | model | 2.027 | 1.86 | 2.621 | 2.269 | 1.611 |
-| Noise figure, worst of 0.3 to 3 GHz, whole macro | dB | extracted | 2.028 | 1.86 | 2.621 | 2.267 | 1.61 |
-| Noise figure at 1 GHz with the mixer | dB | model | 2.125 | 1.965 | 2.61 | 2.23 | 1.667 |
-| Supply rejection, worst of 1 to 100 MHz | dB | model | 47.2 | 47.96 | 47.04 | 46.42 | 45.51 |
-| Supply rejection, worst of 1 to 100 MHz, whole macro | dB | extracted | 46.08 | 46.78 | 46.13 | 45.44 | 44.46 |
+| Input 1 dB compression at 1 GHz, cubic | dBm | model | -20.05 | -21.42 | -21.09 | -18.91 | -19.9 |
+| Input 1 dB compression at 1 GHz, pair alone, single tone | dBm | extracted | -25.62 | -26.56 | -26.43 | -24.9 | -25.22 |
+| Noise figure at 1 GHz | dB | model | 1.785 | 1.609 | 2.285 | 1.897 | 1.3 |
+| Noise figure, worst of 0.3 to 3 GHz | dB | model | 2.027 | 1.86 | 2.621 | 2.295 | 1.638 |
+| Noise figure, worst of 0.3 to 3 GHz, whole macro | dB | extracted | 2.028 | 1.86 | 2.622 | 2.292 | 1.636 |
+| Noise figure at 1 GHz with the mixer | dB | model | 2.124 | 1.964 | 2.609 | 2.228 | 1.665 |
+| Supply rejection, worst of 1 to 100 MHz | dB | model | 47.2 | 47.96 | 47.04 | 46.42 | 45.52 |
+| Supply rejection, worst of 1 to 100 MHz, whole macro | dB | extracted | 46.07 | 46.77 | 46.12 | 45.43 | 44.45 |
 <!-- end of model table -->
 
-The model's gain is within 0.001 dB of the whole macro at every corner, because the macro's RF path is the pair between its pads, and the pair's rail in its block run is the regulator block's own output (1.998 V within 1 mV at every corner). The model's noise figure matches the macro's within 0.002 dB. Both leave out the load's noise, as a cascade needs, while the sign-off noise bench of section 3 counts the 50 ohm load at the bench temperature and reads higher. The model's supply rejection reads 0.9 to 1.2 dB above the macro's. The regulator's block run drives ENA and PRE from sources where the macro has the control block, and the difference was not traced further.
+The model's gain is within 0.001 dB of the whole macro at every corner, because the macro's RF path is the pair between its pads, and the pair's rail in its block run is the regulator block's own output (1.998 V within 1 mV at every corner). The model's noise figure matches the macro's within 0.003 dB. Both leave out the load's noise, as a cascade needs, while the sign-off noise bench of section 3 counts the 50 ohm load at the bench temperature and reads higher. The model's supply rejection reads 0.9 to 1.2 dB above the macro's. The regulator's block run drives ENA and PRE from sources where the macro has the control block, and the difference was not traced further.
 
-The cubic comes from the pair's own tone runs, read within 30 ns of the tone's start, before the bias network (T1's base settles in about 1 us) can follow the tone. It is the pair's nonlinearity with its bias held at the operating point, and it describes the macro near small signal only. The same cubic fitted to settled runs of the whole macro, in which the bias and the rail follow the tone, is the record `make settled_tone` of section 5, since those runs take about 12 minutes each. The pair's gain stays nearly flat up to about -32 dBm and then falls more steeply than a cubic, so the cubic's compression point (-18.9 to -21.4 dBm) lies 5.2 to 6.0 dB above the pair's own single-tone compression (-24.9 to -26.6 dBm). The pair's own compression point is the one to design with. With T2's current from its sink, the output swing is bounded by that current (section 9). The stretch row for IIP3 (-10 dBm) is met by the model at ff_hot (-9.51 dBm) and missed at tt (-10.62 dBm), ss_cold (-12.00 dBm), ss_hot (-11.69 dBm) and ff_cold (-10.43 dBm). The settled-tone and two-tone records of section 5 were made on the design before T2's sink and are not compared here.
+The cubic comes from the pair's own tone runs, read within 30 ns of the tone's start, before the bias network (T1's base settles in about 1 us) can follow the tone. It is the pair's nonlinearity with its bias held at the operating point, and it describes the macro near small signal only. The same cubic fitted to settled runs of the whole macro, in which the bias and the rail follow the tone, is the record `make settled_tone` of section 5, since those runs take about 12 minutes each. The pair's gain stays nearly flat up to about -32 dBm and then falls more steeply than a cubic, so the cubic's compression point (-18.9 to -21.4 dBm) lies 5.1 to 6.0 dB above the pair's own single-tone compression (-24.9 to -26.6 dBm). The pair's own compression point is the one to design with. With T2's current from its sink, the output swing is bounded by that current (section 9). The stretch row for IIP3 (-10 dBm) is met by the model at ff_hot (-9.51 dBm) and missed at tt (-10.64 dBm), ss_cold (-12.01 dBm), ss_hot (-11.72 dBm) and ff_cold (-10.43 dBm). The settled-tone and two-tone records of section 5 were made on the design before T2's sink and are not compared here.
 
 The curves below sweep the mixer's noise figure for the macro at each corner, from the run of the table. The dashed line is the 10 dB that the table assumes.
 
@@ -190,7 +190,7 @@ The largest input comes from the level sweep (`make level_sweep`, record `doc/le
 
 ## 6 Layout
 
-The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `make extracted` then has signoff extract the core (capacitance only, `signoff extract`) and merges each set of parallel MOS fingers of that netlist into one device with the fingers' total width, their count and their summed diffusion (`layout/merge_fingers.py`, 164 fingers into 17 devices). The macro's benches simulate that merged netlist, which signoff matches against the schematic; it reads the same wake-up as Magic's 164 fingers (the output tone within 0.02 %, VREG within 0.3 mV at tt) in about half the time (`doc/failures.md`, section 5.11). The core's own configuration keeps Magic's netlist as it is. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit 8c3cd35 ended SIGNOFF PASS, as it had on commits a778f78 and c0c6ef9: zero DRC errors in the kit's deck, an LVS match (88 devices and 5 ports), S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.91 dB or more (ss_hot) at every corner on the extracted netlist, and the c1 clamp's knee 0.449 V (ff_hot) to 0.692 V (ss_cold) below c1's bias against the 0.4 V of the row clamp_knee.
+The core (lna_core) is drawn by `layout/lna_core.py` from the kit's PCells, written by `make layout` to build/gds/lna_core.gds. `make extracted` then has signoff extract the core (capacitance only, `signoff extract`) and merges each set of parallel MOS fingers of that netlist into one device with the fingers' total width, their count and their summed diffusion (`layout/merge_fingers.py`, 167 fingers into 20 devices). The macro's benches simulate that merged netlist, which signoff matches against the schematic; it read the same wake-up as Magic's fingers (the output tone within 0.02 %, VREG within 0.3 mV at tt) in about half the time (`doc/failures.md`, section 5.11). The core's own configuration keeps Magic's netlist as it is. `signoff run signoff/lna_core.toml` in the clean-clone CI run of commit 2678057 ended SIGNOFF PASS, as it had on commits 8c3cd35 and a778f78: zero DRC errors in the kit's deck, an LVS match (91 devices and 5 ports), S21 of the core alone from the regulated rail (VREG 1.95 to 2.05 V) of 15.91 dB or more (ss_hot) at every corner on the extracted netlist, and the c1 clamp's knee 0.449 V (ff_hot) to 0.692 V (ss_cold) below c1's bias against the 0.4 V of the row clamp_knee.
 
 ![Drawn core, 462.5 by 286.9 um](doc/layout.png)
 
@@ -223,7 +223,7 @@ Block benches used while designing are in `benches/blocks`, each run with `signo
 
 The sign-off tool `signoff`, installed on the design machines, is required. It runs the benches of `signoff/lna.toml` and `signoff/lna_core.toml` at every corner and holds each figure to the specification's limits, which each configuration includes from its locked limits file. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-The benches are plain ngspice decks through `lna_top`. RFIN sees a 50 ohm source and RFOUT a 50 ohm load, each with 100 fF of pad capacitance, and EN is driven through 100 ohm with 1 ns edges.
+The benches are plain ngspice decks through `lna_top`. RFIN sees a 50 ohm source and RFOUT a 50 ohm load, each with 100 fF of pad capacitance, and EN is driven through 100 ohm with 1 ns edges. The benches with EN high start their operating point from `benches/settled.inc`, every node of the macro at its settled value at tt, the HBTs' thermal nodes included, which `make settled` writes from the sparam bench's operating point (`benches/nodesets.py`, `doc/failures.md` section 5.14). The transient benches start from the powered-down state (`benches/asleep.inc`).
 
 | Bench       | Method                                                                 |
 |-------------|------------------------------------------------------------------------|
@@ -259,8 +259,8 @@ Two commands set up and run everything on a fresh machine.
 | `make`       | installs the Python packages, draws the core, runs the nine macro benches at tt side by side without the mismatch samples, and prints their figures (`make CORNER=ss_cold` for another corner) |
 | `make check` | the test command: installs the Python packages, draws the core, runs the tests and the rule script, then `signoff run` whole on both configurations side by side, and prints the open items; CI runs it through `.ci/run` |
 
-Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` and `make settled_tone` (the two-tone rows and the settled single-tone cubic of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results` and `benches/linearity/settled`), `make level_sweep` (the largest Vce from -30 to -8 dBm, recorded in `doc/level_sweep.md`), `make schematic_mismatch` (the hot mismatch rows on the core's schematic, recorded in `doc/schematic_mismatch.md`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). The clean-clone run of `.ci/run` on commit 8c3cd35 took 2482 s for `make check` (6314 s on a778f78, before the finger merge), over the 30 minutes that the project allows (section 9). Its transient runs of the whole macro, on the merged extraction and with the strong-input rows first among the project's rows, still take most of it.
+Longer runs are make targets outside CI: `make schematic` (every macro bench on the core's schematic), `make crossings` (the crossing corners, stress runs and large-signal steps, judged by `signoff run` and recorded in `doc/crossings.md`), `make two_tone` and `make settled_tone` (the two-tone rows and the settled single-tone cubic of section 5 at the five corners, judged by `signoff run` and recorded in `benches/linearity/results` and `benches/linearity/settled`), `make level_sweep` (the largest Vce from -30 to -8 dBm, recorded in `doc/level_sweep.md`), `make schematic_mismatch` (the hot mismatch rows on the core's schematic, recorded in `doc/schematic_mismatch.md`) and `make plots` (the curves of sections 3 and 4 and the layout plot, from the last sign-off run). The clean-clone run of `.ci/run` on commit 2678057 took 931 s for `make check`, within the 30 minutes that the project allows (2482 s on 8c3cd35, before the PTAT cell's start from FAST). Its transient runs of the whole macro, on the merged extraction and with the strong-input rows first among the project's rows, take most of it, the -8 dBm runs 7 to 13 minutes each.
 
 ## 9 Open items
 
-Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. The specification's programmable-gain version is not built. The sign-off takes longer than 30 minutes (2482 s on a clean clone of commit 8c3cd35, against 6314 s before the finger merge); three recorded attempts (`doc/failures.md`, sections 5.6, 5.10 and 5.11) have not brought it within the limit, so it stands with its best figure. T2 still cuts off for part of each cycle under a strong input, which the design review asked to avoid, though its Vce no longer rises with it. The hot mismatch record on the core's schematic lacks its S-parameter figures, because one sample at ff_hot found no operating point. The crossing record has not been run on the present design, and its rows from the last run stand there with their cause. The settled single-tone and two-tone records have not been run on the present design. Two budgets of the regulator (its crossover window and its own rejection) are missed, though no specification row checks them; under a strong input the precharge's slow pass-gate slew lets VREG sag as the core starts, and a trial with a stronger precharge tail boost, not yet committed, is recorded with them. A row marked 'tool:' covers signoff's extraction, which merges the replica's four instances into one device and so one mismatch draw. The aims of an input 1 dB compression of -20 dBm and an IIP3 of -10 dBm (the stretch row) are missed by the model at three and four of the five corners (down to -21.4 dBm and -12.0 dBm), since T2's 2.1 to 3.2 mA bounds the output swing in RC2 and the load. The design review's DR20 to DR22, DR24 to DR28 (beyond T2's sink) and DR33 are later work, each named in `doc/design_review.rst`. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
+Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. The specification's programmable-gain version is not built. T2 still cuts off for part of each cycle under a strong input, which the design review asked to avoid, though its Vce no longer rises with it. The hot mismatch record on the core's schematic lacks its S-parameter figures, because one sample at ff_hot found no operating point. The crossing record has not been run whole on the present design, whose new corners (slow transistors against fast passives when cold) and five stress decks were run alone and met every row, and the earlier run's rows stand there with their cause. The level sweep was last run before the PTAT cell's start from FAST. The settled single-tone and two-tone records have not been run on the present design. Two budgets of the regulator (its crossover window and its own rejection) are missed, though no specification row checks them; under a strong input the precharge's slow pass-gate slew brings the rail up later, and a trial with a stronger precharge tail boost, not committed, is recorded with them. A row marked 'tool:' covers signoff's extraction, which merges the replica's four instances into one device and so one mismatch draw. The aims of an input 1 dB compression of -20 dBm and an IIP3 of -10 dBm (the stretch row) are missed by the model at three and four of the five corners (down to -21.4 dBm and -12.0 dBm), since T2's 2.1 to 3.2 mA bounds the output swing in RC2 and the load. The design review's DR20 to DR22, DR24 to DR28 (beyond T2's sink) and DR33 are later work, each named in `doc/design_review.rst`, and DR35 to DR41 are not yet worked. The operating-point start of the EN-high benches (benches/settled.inc) names the extracted core's devices, so `make settled` must follow a change to the circuits or the layout, and a test fails until it does. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
