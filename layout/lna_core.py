@@ -1369,8 +1369,6 @@ for k in sorted(start_up):
     S[d.top_net] = d
     x_ = snap(x_ + mos_width(d.name) + 2.0)
 START_RIGHT = snap(x_ - 2.0)
-box("ThickGateOx", min(d.bbox.left for d in S.values()), min(d.bbox.bottom for d in S.values()),
-    max(d.bbox.right for d in S.values()), max(d.bbox.top for d in S.values()))
 if set(S) != {"pg", "su", "ok"}:
     fail("the start-up wants its drains on pg, su and ok")
 for d in S.values():
@@ -1405,6 +1403,7 @@ for d in (msf, msfn):
 x_ = snap(max(x_ + mos_width(msfn.name) + 2.5, X_NSD_E + 3.0))
 msfl = mos(wake[2], x_, YS, top="sf")
 WAKE_RIGHT = snap(x_ + mos_width(msfl.name))
+# one thick-oxide box over the start-up and the wake-up start
 start_devices = list(S.values()) + [msf, msfn, msfl]
 box("ThickGateOx", min(d.bbox.left for d in start_devices), min(d.bbox.bottom for d in start_devices),
     max(d.bbox.right for d in start_devices), max(d.bbox.top for d in start_devices))

@@ -31,7 +31,7 @@ def bench_nets():
         if os.path.isfile(path) and path.endswith((".sp", ".inc", ".py")):
             with open(path) as handle:
                 text = re.sub(r"[vi]\.(xdut\.)?xcore\.\w+", "", handle.read())
-            nets |= {name.lower() for name in re.findall(r"xcore\.(\w+)(?![\w.])", text)}
+            nets |= {name.lower() for name in re.findall(r"xcore\.(\w+)(?!\.?\w)", text)}
     return nets - {stability.CUT_RETURN}
 
 
