@@ -57,7 +57,7 @@ VREF must be present before EN rises. With VREF late, the precharge ends at once
 
 The table below comes from the run of `signoff run signoff/lna.toml` in the clean-clone CI run of commit 2678057 on 2026-12-27 (`.ci/run` with an empty HOME and CI=true, started 17:05 UTC), at the five corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and ff_cold (3.6 V, -40 C). Every bench simulated the drawn core's extracted netlist (capacitance only, signoff's own extraction with each device's parallel MOS fingers merged, section 6) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The macro's run ended SIGNOFF PASS, every row of the specification and of the project met at every corner, and the core's configuration SIGNOFF PASS (section 6). The table is written by `python3 doc/results.py build/signoff/lna` from the run's spec/values.csv. No run of the whole configuration on the core's schematic was made for this commit, so the table has no schematic column; the hot mismatch rows on the schematic are a record of their own (below).
 
-The largest Vce of an ordinary wake-up is the cascode's (c1 to e1c) during the precharge at every corner but ss_hot, where T2's is 5 mV higher, 1.04 to 1.14 V. QB of the PTAT cell carries at most 0.97 V (ff_cold, as EN falls), since the start from FAST holds the mirror gate low from the enable edge (section 1). The -8 dBm row reads 1.457 V at ss_hot, 1.417 V at ff_hot and 1.386 V at ff_cold. At ss_hot the tone's own swing sets it in the settled state (section 5), 43 mV inside the limit, and ten fixed-seed mismatch samples of that run read 1.443 to 1.474 V (`signoff sim` of the wake_level bench with ten samples, 2026-12-27, circuits of commit 2678057). The same samples ended their wake window with VREG at 1.934 to 1.969 V (1.951 V without mismatch), below the regulated range in some of them, which the -8 dBm rows do not judge (the design review's DR35, section 9). Ten wake_mismatch samples at ff_cold, where QB had stood 12 mV inside the limit before the start from FAST, read 1.129 to 1.154 V (`signoff sim` with the bench's own seeds, 2026-12-27, circuits of commit 985889b). The mismatch samples moved against the run of 8c3cd35 (S11 of the hot samples from -11.10 to -10.53 dB at worst, the settled Vce from 1.190 to 0.987 V): the fixed seeds now draw the MOS mismatch of 20 merged devices instead of 17. The active power at 3.6 V exceeds 32 mW at ff_hot (36.1 mW), where the specification does not hold it. The power-up row read 2.0335 V at 3.0 V and 2.0398 V at 3.6 V, the table giving the worse.
+The largest Vce of an ordinary wake-up is the cascode's (c1 to e1c) during the precharge at every corner but ss_hot, where T2's is 5 mV higher, 1.04 to 1.14 V. QB of the PTAT cell carries at most 0.97 V (ff_cold, as EN falls), since the start from FAST holds the mirror gate low from the enable edge (section 1). The -8 dBm row reads 1.457 V at ss_hot, 1.417 V at ff_hot and 1.386 V at ff_cold. At ss_hot the tone's own swing sets it in the settled state (section 5), 43 mV inside the limit, and ten fixed-seed mismatch samples of that run read 1.443 to 1.474 V (`signoff sim` of the wake_level bench with ten samples, 2026-12-27, circuits of commit 2678057). The same samples ended their wake window with VREG at 1.934 to 1.969 V (1.951 V without mismatch), below the regulated range in some of them, which the -8 dBm rows do not judge (the design review's DR35, section 9). Ten wake_mismatch samples at ff_cold, where QB had stood 12 mV inside the limit before the start from FAST, read 1.129 to 1.154 V (`signoff sim` with the bench's own seeds, 2026-12-27, circuits of commit 985889b). The other figures within 50 mV of a limit had ten fixed-seed mismatch samples run at their corner as well (`signoff sim` with ten samples, 2026-12-27, circuits of commit 2678057). The wake bench kept VREG's peak at 2.006 to 2.033 V and the settled rail at 1.982 to 2.007 V at ss_cold, and 2.001 to 2.025 V and 1.996 to 2.020 V at ff_cold. Two rows miss under mismatch and stand in section 9. The power-up row read 2.029 to 2.052 V at ff_hot and 3.6 V, two samples above 2.05 V. The core's clamp_knee row read 0.203 to 0.487 V at ff_hot, two samples under 0.4 V. The mismatch samples moved against the run of 8c3cd35 (S11 of the hot samples from -11.10 to -10.53 dB at worst, the settled Vce from 1.190 to 0.987 V): the fixed seeds now draw the MOS mismatch of 20 merged devices instead of 17. The active power at 3.6 V exceeds 32 mW at ff_hot (36.1 mW), where the specification does not hold it. The power-up row read 2.0335 V at 3.0 V and 2.0398 V at 3.6 V, the table giving the worse.
 
 <!-- results table, written by doc/results.py -->
 | Figure | Limit | Unit | From | tt | ss_cold | ss_hot | ff_hot | ff_cold |
@@ -263,4 +263,4 @@ Longer runs are make targets outside CI: `make schematic` (every macro bench on 
 
 ## 9 Open items
 
-Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. The specification's programmable-gain version is not built. T2 still cuts off for part of each cycle under a strong input, which the design review asked to avoid, though its Vce no longer rises with it. The hot mismatch record on the core's schematic lacks its S-parameter figures, because one sample at ff_hot found no operating point. The crossing record has not been run whole on the present design, whose new corners (slow transistors against fast passives when cold) and five stress decks were run alone and met every row, and the earlier run's rows stand there with their cause. The level sweep was last run before the PTAT cell's start from FAST. The settled single-tone and two-tone records have not been run on the present design. Two budgets of the regulator (its crossover window and its own rejection) are missed, though no specification row checks them; under a strong input the precharge's slow pass-gate slew brings the rail up later, and a trial with a stronger precharge tail boost, not committed, is recorded with them. A row marked 'tool:' covers signoff's extraction, which merges the replica's four instances into one device and so one mismatch draw. The aims of an input 1 dB compression of -20 dBm and an IIP3 of -10 dBm (the stretch row) are missed by the model at three and four of the five corners (down to -21.4 dBm and -12.0 dBm), since T2's 2.1 to 3.2 mA bounds the output swing in RC2 and the load. The design review's DR20 to DR22, DR24 to DR28 (beyond T2's sink) and DR33 are later work, each named in `doc/design_review.rst`, and DR35 to DR41 are not yet worked. The operating-point start of the EN-high benches (benches/settled.inc) names the extracted core's devices, so `make settled` must follow a change to the circuits or the layout, and a test fails until it does. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
+Everything not yet met or not yet built stands in `signoff/pending`, which `make check` prints after the sign-off runs. The specification's programmable-gain version is not built. T2 still cuts off for part of each cycle under a strong input, which the design review asked to avoid, though its Vce no longer rises with it. The hot mismatch record on the core's schematic lacks its S-parameter figures, because one sample at ff_hot found no operating point. The crossing record has not been run whole on the present design, whose new corners (slow transistors against fast passives when cold) and five stress decks were run alone and met every row, and the earlier run's rows stand there with their cause. The level sweep was last run before the PTAT cell's start from FAST. The settled single-tone and two-tone records have not been run on the present design. Two budgets of the regulator (its crossover window and its own rejection) are missed, though no specification row checks them; under a strong input the precharge's slow pass-gate slew brings the rail up later, and a trial with a stronger precharge tail boost, not committed, is recorded with them. A row marked 'tool:' covers signoff's extraction, which merges the replica's four instances into one device and so one mismatch draw. The aims of an input 1 dB compression of -20 dBm and an IIP3 of -10 dBm (the stretch row) are missed by the model at three and four of the five corners (down to -21.4 dBm and -12.0 dBm), since T2's 2.1 to 3.2 mA bounds the output swing in RC2 and the load. The design review's DR20 to DR22, DR24 to DR28 (beyond T2's sink) and DR33 are later work, each named in `doc/design_review.rst`, and DR35 to DR41 are not yet worked. Under mismatch, the power-up row and the core's clamp_knee row each miss in two of ten samples (section 3), though both are met without it. The operating-point start of the EN-high benches (benches/settled.inc) names the extracted core's devices, so `make settled` must follow a change to the circuits or the layout, and a test fails until it does. Design failures met on the way are kept in `doc/failures.md`, and the review findings with their cover in `doc/design_review.rst`.
