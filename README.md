@@ -57,7 +57,7 @@ VREF must be present before EN rises. With VREF late, the precharge ends at once
 
 The table below comes from the run of `signoff run signoff/lna.toml` in the clean-clone CI run of commit 2678057 on 2026-12-27 (`.ci/run` with an empty HOME and CI=true, started 17:05 UTC), at the five corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_hot (3.6 V, 85 C) and ff_cold (3.6 V, -40 C). Every bench simulated the drawn core's extracted netlist (capacitance only, signoff's own extraction with each device's parallel MOS fingers merged, section 6) inside the macro, with the regulator and control blocks as schematics with estimated wire loads. The signoff tool's own table marks these rows 'met on the schematic', and its report lists the three undrawn blocks as simulated from their SPICE netlists. The column From says whether a figure comes from the extracted core or from the behavioural model (section 4). The macro's run ended SIGNOFF PASS, every row of the specification and of the project met at every corner, and the core's configuration SIGNOFF PASS (section 6). The table is written by `python3 doc/results.py build/signoff/lna` from the run's spec/values.csv. No run of the whole configuration on the core's schematic was made for this commit, so the table has no schematic column; the hot mismatch rows on the schematic are a record of their own (below).
 
-The largest Vce of an ordinary wake-up is the cascode's (c1 to e1c) during the precharge at every corner but ss_hot, where T2's is 5 mV higher, 1.04 to 1.14 V. QB of the PTAT cell carries at most 0.97 V (ff_cold, as EN falls), since the start from FAST holds the mirror gate low from the enable edge (section 1). The -8 dBm row reads 1.457 V at ss_hot, 1.417 V at ff_hot and 1.386 V at ff_cold. At ss_hot the tone's own swing sets it in the settled state (section 5), 43 mV inside the limit, and ten fixed-seed mismatch samples of that run read 1.443 to 1.474 V (`signoff sim` of the wake_level bench with ten samples, 2026-12-27, circuits of commit 2678057). The same samples ended their wake window with VREG at 1.934 to 1.969 V (1.951 V without mismatch), below the regulated range in some of them, which the -8 dBm rows do not judge (the design review's DR35, section 9). Ten wake_mismatch samples at ff_cold, where QB had stood 12 mV inside the limit before the start from FAST, read 1.129 to 1.154 V (`signoff sim` with the bench's own seeds, 2026-12-27, circuits of commit 985889b). The other figures within 50 mV of a limit had ten fixed-seed mismatch samples run at their corner as well (`signoff sim` with ten samples, 2026-12-27, circuits of commit 2678057). The wake bench kept VREG's peak at 2.006 to 2.033 V and the settled rail at 1.982 to 2.007 V at ss_cold, and 2.001 to 2.025 V and 1.996 to 2.020 V at ff_cold. At tt, ss_hot and ff_hot the peak stayed at or below 2.025 V and the settled rail between 1.985 and 2.019 V. Two rows miss under mismatch and stand in section 9. The power-up row read 2.029 to 2.052 V at ff_hot and 3.6 V, two samples above 2.05 V. The core's clamp_knee row read 0.203 to 0.487 V at ff_hot, two samples under 0.4 V. The mismatch samples moved against the run of 8c3cd35 (S11 of the hot samples from -11.10 to -10.53 dB at worst, the settled Vce from 1.190 to 0.987 V): the fixed seeds now draw the MOS mismatch of 20 merged devices instead of 17. The active power at 3.6 V exceeds 32 mW at ff_hot (36.1 mW), where the specification does not hold it. The power-up row read 2.0335 V at 3.0 V and 2.0398 V at 3.6 V, the table giving the worse.
+The largest Vce of an ordinary wake-up is the cascode's (c1 to e1c) during the precharge at every corner but ss_hot, where T2's is 5 mV higher, 1.04 to 1.14 V. QB of the PTAT cell carries at most 0.97 V (ff_cold, as EN falls), since the start from FAST holds the mirror gate low from the enable edge (section 1). The -8 dBm row reads 1.457 V at ss_hot, 1.417 V at ff_hot and 1.386 V at ff_cold. At ss_hot the tone's own swing sets it in the settled state (section 5), 43 mV inside the limit, and ten fixed-seed mismatch samples of that run read 1.443 to 1.474 V (`signoff sim` of the wake_level bench with ten samples, 2026-12-27, circuits of commit 2678057). The same samples ended their wake window with VREG at 1.934 to 1.969 V (1.951 V without mismatch), below the regulated range in some of them, which the -8 dBm rows do not judge (the design review's DR35, section 9). Ten wake_mismatch samples at ff_cold, where QB had stood 12 mV inside the limit before the start from FAST, read 1.129 to 1.154 V (`signoff sim` with the bench's own seeds, 2026-12-27, circuits of commit 985889b). The other figures within 50 mV of a limit had ten fixed-seed mismatch samples run at their corner as well (`signoff sim` with ten samples, 2026-12-27, circuits of commit 2678057). The wake bench kept VREG's peak at 2.006 to 2.033 V and the settled rail at 1.982 to 2.007 V at ss_cold, and 2.001 to 2.025 V and 1.996 to 2.020 V at ff_cold. At tt, ss_hot and ff_hot the peak stayed at or below 2.025 V and the settled rail between 1.985 and 2.018 V. Two rows miss under mismatch and stand in section 9. The power-up row read 2.029 to 2.052 V at ff_hot and 3.6 V, two samples above 2.05 V. The core's clamp_knee row read 0.203 to 0.487 V at ff_hot, two samples under 0.4 V. The mismatch samples moved against the run of 8c3cd35 (S11 of the hot samples from -11.10 to -10.53 dB at worst, the settled Vce from 1.190 to 0.987 V): the fixed seeds now draw the MOS mismatch of 20 merged devices instead of 17. The active power at 3.6 V exceeds 32 mW at ff_hot (36.1 mW), where the specification does not hold it. The power-up row read 2.0335 V at 3.0 V and 2.0398 V at 3.6 V, the table giving the worse.
 
 <!-- results table, written by doc/results.py -->
 | Figure | Limit | Unit | From | tt | ss_cold | ss_hot | ff_hot | ff_cold |
